@@ -1,0 +1,30 @@
+# Set-up, tests and the main job on a fresh machine: 'make test' and 'make char'.
+
+PYTHON ?= python3
+VENV := .venv
+CELLS := sg13g2_inv_1,sg13g2_nand2_2
+CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
+JOBS ?= $(shell nproc)
+
+.PHONY: venv test extract char signoff
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+test: venv
+	$(VENV)/bin/python -m pytest -q
+
+extract:
+	signoff extract signoff/egcarry.toml
+
+# char exits 3 when it leaves a cell out; signoff then judges that against signoff/pending.
+char: venv extract
+	$(VENV)/bin/python -m egcarry char --cells $(CELLS) --corners $(CORNERS) -j $(JOBS)
+
+signoff:
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml

@@ -1,0 +1,98 @@
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..cells import arcs
+from ..spice.run import RunError, progress
+from . import capacitance, leakage
+from .setup import Setup, subckt_ports
+from .timing import ArcFailure, ArcRun
+
+
+def setup_for(kit, corner, view, cell, runner, build="build"):
+    netlist = kit.netlist(view, cell.name, build)
+    return Setup(kit=kit, corner=corner, view=view, cell=cell, netlist=netlist,
+                 ports=subckt_ports(netlist, cell.name), header=kit.core_header(corner.process),
+                 runner=runner)
+
+
+def _arc(setup, arc, slews, loads):
+    run = ArcRun(setup, arc)
+    try:
+        grid = run.characterise(slews, loads)
+    except (ArcFailure, RunError) as error:
+        return None, str(error), run
+    return run.summary(*grid), None, run
+
+
+def characterise(setup):
+    """Every arc, pin capacitance and leakage state of one cell at one corner."""
+    cell, corner = setup.cell, setup.corner
+    slews, loads = setup.kit.template(corner.process, cell.name)
+    cell_arcs = arcs(cell)
+    result = {
+        "cell": cell.name, "corner": corner.name, "view": setup.view, "family": cell.family,
+        "process": corner.process, "vdd": setup.vdd, "temp": corner.temp,
+        "extrapolated": corner.extrapolated, "netlist": str(setup.netlist),
+        "kit_index": {"index_1": list(slews), "index_2": list(loads)},
+        "arcs": [], "capacitance": {}, "leakage": None, "failures": [], "decks": {},
+        "transients": 0,
+    }
+
+    # SIMULATE
+    first_arc = {}
+    for arc in cell_arcs:
+        first_arc.setdefault(arc.pin, arc)
+    capacitance_jobs = {pin: capacitance.submit(setup, arc, slews, loads)
+                        for pin, arc in sorted(first_arc.items())}
+    leakage_job = leakage.submit(setup)
+    with ThreadPoolExecutor(max_workers=len(cell_arcs)) as pool:
+        arc_jobs = [pool.submit(_arc, setup, arc, slews, loads) for arc in cell_arcs]
+        arc_results = [job.result() for job in arc_jobs]
+
+    # COLLECT
+    for summary, failure, run in arc_results:
+        result["decks"].update(run.decks)
+        result["transients"] += run.transients
+        if failure:
+            result["failures"].append(failure)
+        else:
+            result["arcs"].append(summary)
+    for pin, job in capacitance_jobs.items():
+        try:
+            values, decks = capacitance.collect(setup, job)
+        except RunError as error:
+            result["failures"].append(str(error))
+            continue
+        result["capacitance"][pin] = values
+        result["decks"].update(decks)
+        result["transients"] += 1
+    try:
+        values, decks = leakage.collect(setup, leakage_job)
+        result["leakage"] = values
+        result["decks"].update(decks)
+    except RunError as error:
+        result["failures"].append(str(error))
+    result["status"] = "failed" if result["failures"] else "passed"
+    return result
+
+
+def save(result, build="build"):
+    path = Path(build) / "char" / result["corner"] / f"{result['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
+    return path
+
+
+def load(corner, cell, build="build"):
+    path = Path(build) / "char" / corner / f"{cell}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} missing: run 'egcarry char' for {cell} at {corner}")
+    return json.loads(path.read_text())
+
+
+def report(result):
+    state = "written" if result["status"] == "passed" else "left out"
+    progress(f"{result['cell']} at {result['corner']}: {state}, {result['transients']} transients")
+    for failure in result["failures"]:
+        progress(f"  {failure}")

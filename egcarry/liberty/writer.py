@@ -1,0 +1,175 @@
+from pathlib import Path
+
+from ..cells import cell as cell_of
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def quoted(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def attribute(self, name, value):
+        self.lines.append("  " * self.depth + f"{name} : {value};")
+
+    def complex(self, name, *values):
+        self.lines.append("  " * self.depth + f"{name} ({', '.join(str(v) for v in values)});")
+
+    def open(self, name, argument=""):
+        self.lines.append("  " * self.depth + f"{name} ({argument}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.lines.append("  " * self.depth + "}")
+
+    def table(self, name, template, index_1, index_2, values):
+        self.open(name, template)
+        self.complex("index_1", quoted(index_1))
+        self.complex("index_2", quoted(index_2))
+        pad = "  " * (self.depth + 1)
+        rows = [pad + quoted(row) for row in values]
+        self.lines.append("  " * self.depth + "values ( \\")
+        self.lines.append(", \\\n".join(rows) + " \\")
+        self.lines.append("  " * self.depth + ");")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def library_name(cell, corner):
+    return f"egcarry_{cell}_{corner}"
+
+
+def liberty(result, header, area):
+    """One NLDM library of one cell at one corner from its characterisation record."""
+    if result["status"] != "passed":
+        raise ValueError(f"{result['cell']} at {result['corner']} failed characterisation")
+    cell = cell_of(result["cell"])
+    corner, vdd, temp = result["corner"], result["vdd"], result["temp"]
+    w = Writer()
+
+    # HEADER
+    w.open("library", f'"{library_name(cell.name, corner)}"')
+    comment = (f"egcarry: {cell.name} at corner {corner} ({vdd:g} V, {temp} C), "
+               f"ngspice runs of the {result['view']} view")
+    if result["extrapolated"]:
+        comment += "; the temperature lies outside the kit's shipped corners, an extrapolation of the models"
+    w.attribute("comment", f'"{comment}"')
+    w.attribute("delay_model", "table_lookup")
+    w.attribute("time_unit", f'"{header.time_unit}"')
+    w.attribute("voltage_unit", f'"{header.voltage_unit}"')
+    w.attribute("current_unit", f'"{header.current_unit}"')
+    w.attribute("leakage_power_unit", f'"{header.leakage_power_unit}"')
+    w.attribute("pulling_resistance_unit", f'"{header.pulling_resistance_unit}"')
+    w.complex("capacitive_load_unit", number(header.capacitive_load_unit[0]),
+              header.capacitive_load_unit[1])
+    for key, value in sorted(header.thresholds.items()):
+        w.attribute(key, number(value))
+    w.attribute("slew_derate_from_library", number(header.slew_derate))
+    w.attribute("nom_process", number(header.nom_process))
+    w.attribute("nom_temperature", number(temp))
+    w.attribute("nom_voltage", number(vdd))
+    w.complex("voltage_map", "VDD", number(vdd))
+    w.complex("voltage_map", "VSS", "0")
+    w.open("operating_conditions", f'"{corner}"')
+    w.attribute("process", number(header.nom_process))
+    w.attribute("temperature", number(temp))
+    w.attribute("voltage", number(vdd))
+    w.close()
+    w.attribute("default_operating_conditions", f'"{corner}"')
+
+    # TEMPLATES
+    templates = []
+    for number_of_arc, arc in enumerate(result["arcs"]):
+        name = f"delay_{number_of_arc}_{len(arc['index_1'])}x{len(arc['index_2'])}"
+        templates.append(name)
+        w.open("lu_table_template", name)
+        w.attribute("variable_1", "input_net_transition")
+        w.attribute("variable_2", "total_output_net_capacitance")
+        w.complex("index_1", quoted(arc["index_1"]))
+        w.complex("index_2", quoted(arc["index_2"]))
+        w.close()
+
+    # CELL
+    w.open("cell", cell.name)
+    w.attribute("area", number(area))
+    leakage = result["leakage"]
+    w.attribute("cell_leakage_power", number(leakage["cell_leakage_power"]))
+    for state in leakage["states"]:
+        w.open("leakage_power")
+        w.attribute("related_pg_pin", "VDD")
+        w.attribute("when", f'"{state["when"]}"')
+        w.attribute("value", number(state["value"]))
+        w.close()
+    for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        w.open("pg_pin", pin)
+        w.attribute("pg_type", kind)
+        w.attribute("voltage_name", pin)
+        w.close()
+
+    last_slew = min(arc["index_1"][-1] for arc in result["arcs"])
+    last_load = min(arc["index_2"][-1] for arc in result["arcs"])
+    for pin in cell.inputs:
+        values = result["capacitance"][pin]
+        w.open("pin", pin)
+        w.attribute("direction", "input")
+        w.attribute("related_power_pin", "VDD")
+        w.attribute("related_ground_pin", "VSS")
+        w.attribute("capacitance", number(values["capacitance"]))
+        w.attribute("rise_capacitance", number(values["rise_capacitance"]))
+        w.attribute("fall_capacitance", number(values["fall_capacitance"]))
+        w.attribute("max_transition", number(last_slew))
+        w.close()
+
+    w.open("pin", cell.output)
+    w.attribute("direction", "output")
+    w.attribute("function", f'"{cell.function}"')
+    w.attribute("related_power_pin", "VDD")
+    w.attribute("related_ground_pin", "VSS")
+    w.attribute("max_capacitance", number(last_load))
+    for template, arc in zip(templates, result["arcs"]):
+        w.open("timing")
+        w.attribute("related_pin", f'"{arc["pin"]}"')
+        w.attribute("timing_sense", arc["timing_sense"])
+        w.attribute("timing_type", "combinational")
+        if arc["when"]:
+            w.attribute("when", f'"{arc["when"]}"')
+            w.attribute("sdf_cond", f'"{arc["sdf_cond"]}"')
+        for name in TABLE_ORDER:
+            w.table(name, template, arc["index_1"], arc["index_2"], arc["tables"][name])
+        w.close()
+    w.close()
+    w.close()
+    w.close()
+    return w.text()
+
+
+def path_of(build, corner, cell, family="core"):
+    folder = Path(build) / "lib"
+    if family != "core":
+        folder = folder / family
+    return folder / corner / f"{cell}.lib"
+
+
+def write(result, header, area, build="build"):
+    path = path_of(build, result["corner"], result["cell"], result["family"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty(result, header, area))
+    return path
+
+
+def remove(build, corner, cell, family="core"):
+    path = path_of(build, corner, cell, family)
+    if path.exists():
+        path.unlink()

@@ -1,0 +1,6 @@
+{{alters}}
+op
+let power = -{{vdd}} * ({{currents}})
+let temper_seen = v(temper_echo)
+let vdd_seen = v(VDD)
+echo "egc state={{state}} power=$&power temper=$&temper_seen vdd=$&vdd_seen"

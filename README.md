@@ -1,0 +1,69 @@
+# egcarry
+
+egcarry characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA
+and Yosys read. The plan goes on to fit logical effort, find temperature-inversion voltages and
+compare a sparse-tree adder with Kogge-Stone at the edges of a mission's supply and temperature
+range. What is built today is the first step of that plan: `egcarry char` for sg13g2_inv_1 and
+sg13g2_nand2_2 at the kit's three shipped corners. Every part not built yet stands in
+`signoff/pending` with its reason.
+
+## Set-up and commands
+
+On a fresh machine, from the repository's root:
+
+```
+make char     # Python environment, signoff extract, egcarry char at the three shipped corners
+make test     # Python environment, then pytest
+```
+
+Both create `.venv` with the packages of `pyproject.toml` on the first call. `make signoff` runs
+the sign-off on what `make char` built. `.ci/run` does all three and checks the pending list.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, with the kit's PSP models and `.spiceinit` |
+| IHP SG13G2 kit under `$PDK_ROOT` | models, cell netlists, LEF, the shipped Liberty headers and index templates |
+| `signoff` | the project's sign-off: `signoff extract` writes the extracted netlists, `signoff run signoff/egcarry.toml` judges the libraries |
+| OpenSTA (`sta`), Yosys | read the written Liberty inside signoff's checks |
+| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, pytest |
+
+Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
+that failed stands in `signoff/pending`, which is the case while parts of the plan are missing.
+
+## char
+
+```
+python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
+    --corners typ_nom_25,slow_nom_125,fast_nom_-40 --view extracted -j 8
+```
+
+- Corners are `PROCESS_VDD_TEMP`, as `slow_0.6_-55`. Supplies come from the kit's shipped
+  headers per cell family (core, pads, thick-oxide), scaled by the supply factor.
+- Arcs and side states come from the Liberty function in `egcarry/cells.py`. A pin with several
+  sensitising states gets a `when` arc per state with its `sdf_cond`.
+- Each slew row is one ngspice run that sweeps the loads in a `.control` loop. The grid starts
+  from the kit's index plus two loads in the first load interval and gains midpoints where a
+  direct run and bilinear interpolation differ by more than 3 % or 1.5 ps, up to 20 points an
+  axis.
+- Any ngspice error, failed measurement, unsettled output, echoed temperature or supply that
+  differs from the corner, or delay or slew row that does not rise with load leaves the cell out
+  at that corner. Nothing is filled in. The command then exits 3 and prints why.
+- Output: `build/lib/CORNER/CELL.lib` and `build/char/CORNER/CELL.json`, which holds every
+  measurement and the deck that made it. `python -m egcarry liberty` writes the libraries again
+  from the JSON without simulating.
+
+The deck templates are in `egcarry/spice/decks/`. A rendered deck in `build/run/workerN/` runs by
+hand with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set and `PDK=ihp-sg13g2`.
+
+## Layout
+
+```
+egcarry/        package: cli, kit, corners, cells, spice/ (decks, runner, parsing),
+                char/ (timing, capacitance, leakage, refinement), liberty/ (writer, interpolation)
+signoff/        egcarry.toml, the locked egcarry.limits.toml, pending
+tests/          pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate test bugs)
+doc/            engineering notes and the design review table
+reports/        short committed reports, each naming the run that made it
+```
