@@ -83,29 +83,30 @@ def parse_function(text):
             node = ("not", node)
         return node
 
-    def expr_and():
+    # Liberty's order: inversion, then XOR, then AND, then OR.
+    def expr_xor():
         node = primary()
+        while peek() == "^":
+            take()
+            node = ("xor", node, primary())
+        return node
+
+    def expr_and():
+        node = expr_xor()
         while True:
             if peek() in ("&", "*"):
                 take()
-                node = ("and", node, primary())
+                node = ("and", node, expr_xor())
             elif peek() is not None and (peek() in ("!", "(") or re.match(r"[A-Za-z_]", peek())):
-                node = ("and", node, primary())
+                node = ("and", node, expr_xor())
             else:
                 return node
 
-    def expr_xor():
-        node = expr_and()
-        while peek() == "^":
-            take()
-            node = ("xor", node, expr_and())
-        return node
-
     def expr_or():
-        node = expr_xor()
+        node = expr_and()
         while peek() in ("|", "+"):
             take()
-            node = ("or", node, expr_xor())
+            node = ("or", node, expr_and())
         return node
 
     tree = expr_or()

@@ -18,7 +18,7 @@ FAMILIES = {
     "hv": {"VDD": ("io", "iovdd")},
 }
 
-NAME = re.compile(r"^(?P<process>[a-z]+)_(?P<factor>nom|[0-9.]+)_(?P<temp>-?[0-9]+)$")
+NAME = re.compile(r"(?P<process>[a-z]+)_(?P<factor>nom|[0-9.]+)_(?P<temp>-?[0-9]+)")
 
 
 class CornerError(ValueError):
@@ -51,8 +51,8 @@ class Corner:
 
 
 def parse_name(name):
-    match = NAME.match(name)
-    if match is None:
+    match = NAME.fullmatch(name)
+    if match is None or match["temp"] != str(int(match["temp"])):
         raise CornerError(f"corner '{name}' is not PROCESS_VDD_TEMP, e.g. slow_0.6_-55")
     process, factor, temp = match["process"], match["factor"], int(match["temp"])
     if process not in PROCESSES:

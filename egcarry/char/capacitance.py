@@ -1,5 +1,5 @@
 from ..spice.measure import check_echo, records
-from ..spice.run import render
+from ..spice.run import RunError, render
 from .setup import START
 
 # Index point of the ramp: the kit's fourth slew (0.3294 ns at every shipped corner), slow enough
@@ -36,7 +36,10 @@ def submit(setup, arc, slews, loads):
 def collect(setup, job):
     name, text, slew, load, future = job
     result = future.result()
-    row = records(result, ("rise", "fall", "temper", "vdd"))[0]
+    rows = records(result, ("rise", "fall", "temper", "vdd"))
+    if len(rows) != 1:
+        raise RunError(f"{len(rows)} capacitance lines printed for one: deck {result.deck}, log {result.log}")
+    row = rows[0]
     check_echo(row, setup.corner, setup.vdd, result)
     rise, fall = row["rise"] * 1e12, row["fall"] * 1e12
     return {

@@ -137,8 +137,11 @@ class ArcRun:
                            f"deck {result.deck}, log {result.log}")
         self.transients += len(rows)
         self.rows += 1
-        for row in rows:
+        for index, (row, load) in enumerate(zip(rows, loads)):
             check_echo(row, self.setup.corner, self.setup.vdd, result)
+            if int(row["point"]) != index or abs(row["load"] * 1e12 - load) > 1e-6 * load:
+                raise RunError(f"point {index} echoes point {row['point']:g}, load {row['load']:g} F "
+                               f"for {load:g} pF: deck {result.deck}, log {result.log}")
         return rows, result
 
     # PILOT: the window and time step of every later point
@@ -242,8 +245,8 @@ class ArcRun:
             for rank, (*_, s, l, kind) in enumerate(misses):
                 slew_rank.setdefault(s, rank)
                 load_rank.setdefault(l, rank)
-            new_slews = set(sorted(new_slews, key=slew_rank.get)[:CAP - len(slews)])
-            new_loads = set(sorted(new_loads, key=load_rank.get)[:CAP - len(loads)])
+            new_slews = set(sorted(new_slews, key=slew_rank.get)[:max(CAP - len(slews), 0)])
+            new_loads = set(sorted(new_loads, key=load_rank.get)[:max(CAP - len(loads), 0)])
             if not new_slews and not new_loads:
                 worst = misses[0]
                 raise ArcFailure(

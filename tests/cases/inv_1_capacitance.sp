@@ -1,0 +1,28 @@
+* sg13g2_inv_1 pin A capacitance by hand, charge over each PWL ramp, corner typ_nom_25 (1.2 V, 25 C), schematic view
+* Fill the netlist, ramp (s, 0 to VDD) and load (F) fields, then run 'ngspice -b' beside the kit's
+* .spiceinit with PDK_ROOT set and PDK=ihp-sg13g2.
+.lib cornerMOSlv.lib mos_tt
+.include {{netlist}}
+.temp 25
+.param vdd=1.2 ramp={{ramp}} load={{load}}
+
+* SUPPLIES
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+
+* INPUT
+* A straight ramp from 0 to VDD in 'ramp' at 0.1 ns and back at 3 ns. The pin current passes a
+* 0 V source of its own, so the charge is not read from the ramp source.
+VDRIVE DRIVE 0 PWL(0 0 100p 0 {100p+ramp} {vdd} 3n {vdd} {3n+ramp} 0)
+VSENSE DRIVE A 0
+
+* CELL AND LOAD
+XINV Y A VDD VSS sg13g2_inv_1
+CL Y 0 {load}
+
+.tran 1p 6n 0 1p
+
+* CHARGE INTO THE PIN OVER EACH RAMP
+.measure tran charge_rise integ i(VSENSE) from=100p to={100p+ramp}
+.measure tran charge_fall integ i(VSENSE) from=3n to={3n+ramp}
+.end

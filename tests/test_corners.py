@@ -1,0 +1,95 @@
+import pytest
+
+from egcarry.corners import CornerError, corner, corners
+from egcarry.kit import Kit, KitError
+
+
+# NAMES
+@pytest.mark.parametrize("name, process, factor, temp", [
+    ("typ_nom_25", "typ", "nom", 25),
+    ("slow_0.6_-55", "slow", "0.6", -55),
+    ("fast_0.8_-40", "fast", "0.8", -40),
+    ("slow_nom_125", "slow", "nom", 125),
+])
+def test_valid_name(kit, name, process, factor, temp):
+    k = corner(name, kit)
+    assert (k.name, k.process, k.factor, k.temp) == (name, process, factor, temp)
+
+
+# One step past each end of the temperature and supply grid.
+@pytest.mark.parametrize("name", [
+    "typ_nom_126", "typ_nom_124", "typ_nom_-56", "typ_nom_-54", "typ_0.5_25", "typ_0.7_25",
+    "typ_0.9_25", "typ_1.0_25",
+])
+def test_name_outside_grid(kit, name):
+    with pytest.raises(CornerError):
+        corner(name, kit)
+
+
+@pytest.mark.parametrize("name", [
+    "", "typ", "typ_nom", "typ-nom-25", "typ_nom_25C", "typ_nom_25_", "_nom_25", "typ__25",
+    "typ_nom_--55", "TYP_nom_25", "typ nom 25", "typ_nom_ 25",
+    "typ_nom_025", "typ_nom_25\n",
+])
+def test_garbled_name(kit, name):
+    try:
+        corner(name, kit)
+    except CornerError:
+        return
+    raise AssertionError(f"corner {name!r} parsed")
+
+
+def test_empty_list(kit):
+    with pytest.raises(CornerError):
+        corners("", kit)
+
+
+# KIT
+def test_unknown_kit():
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+# EXTRAPOLATION
+# The kit ships corners from -40 C to 125 C.
+@pytest.mark.parametrize("name, extrapolated", [
+    ("slow_0.6_-55", True),
+    ("typ_nom_-55", True),
+    ("fast_nom_-40", False),
+    ("slow_nom_-40", False),
+    ("typ_nom_25", False),
+    ("slow_nom_125", False),
+])
+def test_extrapolated(kit, name, extrapolated):
+    assert corner(name, kit).extrapolated is extrapolated
+
+
+# SUPPLIES
+# Nominals of the shipped headers times the factor, rounded to 1 mV (architecture section 2).
+# The core nominals are 1.20, 1.08 and 1.32 V (typ, slow, fast), the pads' I/O side 3.3, 3.0
+# and 3.6 V.
+def test_supplies_per_family(kit):
+    k = corner("typ_0.6_25", kit)
+    assert k.supplies == {
+        "core": {"VDD": 0.72},                    # 1.20 x 0.6
+        "io": {"VDD": 0.72, "IOVDD": 1.98},       # 1.20 x 0.6, 3.3 x 0.6
+        "hv": {"VDD": 1.98},                      # the I/O nominal, 3.3 x 0.6
+    }
+    assert k.vdd("core") == 0.72
+    assert k.vdd("io") == 0.72
+    assert k.vdd("hv") == 1.98
+
+
+def test_supply_at_edge_corner(kit):
+    k = corner("slow_0.6_-55", kit)
+    assert k.vdd() == 0.648                       # 1.08 x 0.6
+    assert k.supplies["io"]["IOVDD"] == 1.8       # 3.0 x 0.6
+
+
+@pytest.mark.parametrize("name, vdd", [
+    ("typ_nom_25", 1.2), ("typ_0.8_25", 0.96), ("typ_0.6_25", 0.72),
+    ("slow_nom_25", 1.08), ("slow_0.8_25", 0.864), ("slow_0.6_25", 0.648),
+    ("fast_nom_25", 1.32), ("fast_0.8_25", 1.056), ("fast_0.6_25", 0.792),
+])
+def test_core_supply(kit, name, vdd):
+    assert corner(name, kit).vdd() == vdd

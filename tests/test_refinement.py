@@ -1,0 +1,335 @@
+import math
+import re
+from concurrent.futures import Future
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from egcarry.cells import CELLS, arcs
+from egcarry.char.setup import Setup
+from egcarry.char.timing import ArcFailure, ArcRun, additions, check_points, miss, start_grid
+from egcarry.corners import Corner
+from egcarry.liberty.interp import bilinear
+from egcarry.spice.run import Result, RunError
+
+# MISS BOUNDS
+# The larger of 3 % of the direct value and 1.5 ps (0.0015 ns).
+@pytest.mark.parametrize("direct, interpolated, missed", [
+    (1.0, 1.0301, True),          # 3.01 % of 1 ns, over 1.5 ps
+    (1.0, 1.0299, False),
+    (1.0, 0.9699, True),
+    (1.0, 0.9701, False),
+    (-1.0, -1.0301, True),        # relative to the size of a negative delay
+    (0.01, 0.0116, True),         # 1.6 ps on 10 ps, where 3 % is 0.3 ps
+    (0.01, 0.0114, False),
+    (0.01, 0.0084, True),
+    (0.01, 0.0086, False),
+])
+def test_miss(direct, interpolated, missed):
+    assert miss(direct, interpolated)[0] is missed
+    assert miss(direct, interpolated)[1] == pytest.approx(abs(interpolated - direct))
+
+
+# START GRID
+def test_start_grid():
+    slews, loads = start_grid([0.1, 0.2], [0.001, 0.004, 0.01])
+    assert slews == [0.1, 0.2]
+    assert loads == [0.001, 0.002, 0.003, 0.004, 0.01]
+
+
+# CHECK POINTS
+def test_check_points():
+    slews, loads = [0.1, 0.2, 0.4], [0.001, 0.003, 0.007, 0.015]
+    points = check_points(slews, loads)
+
+    # 3 rows x 3 load midpoints, 2 slew midpoints x 4 loads, 2 x 3 centres
+    kinds = [kind for _, _, kind in points]
+    assert (kinds.count("load"), kinds.count("slew"), kinds.count("centre")) == (9, 8, 6)
+    assert len(set(points)) == 23
+    assert (0.1, 0.002, "load") in points
+    assert (0.3, 0.015, "slew") in points
+    assert (0.15, 0.011, "centre") in points
+
+
+# ADDITIONS
+SLEWS, LOADS = [0.1, 0.2, 0.4], [0.001, 0.003, 0.007]
+
+
+@pytest.mark.parametrize("missed, new_slews, new_loads", [
+    # a centre alone adds both axes
+    ([(0.3, 0.005, "centre")], {0.3}, {0.005}),
+    # with a load midpoint of the row below or above, the load axis
+    ([(0.3, 0.005, "centre"), (0.2, 0.005, "load")], set(), {0.005}),
+    ([(0.3, 0.005, "centre"), (0.4, 0.005, "load")], set(), {0.005}),
+    # with a slew midpoint of the column left or right, the slew axis
+    ([(0.3, 0.005, "centre"), (0.3, 0.003, "slew")], {0.3}, set()),
+    ([(0.3, 0.005, "centre"), (0.3, 0.007, "slew")], {0.3}, set()),
+    # with both, both axes
+    ([(0.3, 0.005, "centre"), (0.2, 0.005, "load"), (0.3, 0.007, "slew")], {0.3}, {0.005}),
+    # an edge miss of another cell leaves the centre alone
+    ([(0.3, 0.005, "centre"), (0.1, 0.002, "load")], {0.3}, {0.002, 0.005}),
+    # edges alone
+    ([(0.1, 0.002, "load")], set(), {0.002}),
+    ([(0.15, 0.007, "slew")], {0.15}, set()),
+])
+def test_additions(missed, new_slews, new_loads):
+    assert additions(missed, SLEWS, LOADS) == (new_slews, new_loads)
+
+
+# A FAKE RUNNER
+# It reads the slew from the deck's title line, the loads from its 'compose loads values' line,
+# the output edges from its delay measurements and the temperature and supply from its .temp and
+# VVDD lines, and prints the deck's 'egc' line from an analytic model in ns and pF.
+class FakeRunner:
+    def __init__(self, model, folder):
+        self.model = model
+        self.folder = folder
+        self.names = []
+
+    def submit(self, name, text):
+        slew = float(re.search(r"input slew (\S+) ns", text.splitlines()[0]).group(1))
+        farads = re.search(r"^compose loads values (.*) 0$", text, re.M).group(1).split()
+        temper = float(re.search(r"^\.temp (\S+)$", text, re.M).group(1))
+        vdd = float(re.search(r"^VVDD VDD 0 (\S+)$", text, re.M).group(1))
+        first = re.search(r"^\s*meas tran delay1 .* (rise|fall)=1$", text, re.M).group(1)
+        second = re.search(r"^\s*meas tran delay2 .* (rise|fall)=1$", text, re.M).group(1)
+        lines = []
+        for point, farad in enumerate(farads):
+            load = float(farad) * 1e12
+            delay1, slew1 = self.model(first, slew, load)
+            delay2, slew2 = self.model(second, slew, load)
+            settle1 = 0.0 if first == "fall" else vdd
+            settle2 = 0.0 if second == "fall" else vdd
+            lines.append(
+                f"egc point={point} load={farad} delay1={delay1 * 1e-9:.12e} slew1={slew1 * 1e-9:.12e} "
+                f"settle1={settle1} delay2={delay2 * 1e-9:.12e} slew2={slew2 * 1e-9:.12e} "
+                f"settle2={settle2} temper={temper} vdd={vdd}")
+        self.names.append(name)
+        future = Future()
+        future.set_result(Result(self.folder / f"{name}.sp", self.folder / f"{name}.log",
+                                 "\n".join(lines) + "\n"))
+        return future
+
+
+def arc_run(model, tmp_path, header):
+    inverter = CELLS["sg13g2_inv_1"]
+    setup = Setup(
+        kit=SimpleNamespace(model_section=lambda process: "mos_tt"),
+        corner=Corner(name="typ_nom_25", process="typ", factor="nom", temp=25,
+                      supplies={"core": {"VDD": 1.2}}),
+        view="schematic", cell=inverter, netlist=Path("sg13g2_stdcell.spice"),
+        ports=("Y", "A", "VDD", "VSS"), header=header, runner=FakeRunner(model, tmp_path))
+    return ArcRun(setup, arcs(inverter)[0])
+
+
+# AXES OF THE MODEL RUNS, ns and pF
+AXIS_SLEWS = [0.02, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2]
+AXIS_LOADS = [0.001, 0.01, 0.02, 0.05, 0.1, 0.2, 0.4]
+
+
+def output_slew(slew, load):
+    return 0.01 + 0.05 * slew + 6 * load
+
+
+# SMOOTH MODEL
+# sqrt(slew x load) bends near the small loads and slews. The rise is 1.3 times the fall.
+def smooth(edge, slew, load):
+    scale = 1.3 if edge == "rise" else 1.0
+    delay = 0.005 + 0.05 * slew + 2 * load + 2 * math.sqrt(slew * load)
+    return scale * delay, scale * output_slew(slew, load)
+
+
+def test_smooth_model_converges(tmp_path, header):
+    run = arc_run(smooth, tmp_path, header)
+    slews, loads, passes = run.characterise(AXIS_SLEWS, AXIS_LOADS)
+
+    assert passes >= 2
+    assert len(slews) < 20 and len(loads) < 20
+    assert set(AXIS_SLEWS) <= set(slews) and set(AXIS_LOADS) <= set(loads)
+
+    # Every grid point holds the model's value, rise and fall in their own tables.
+    tables = {name: run.table(name, slews, loads)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for i, s in enumerate(slews):
+        for j, l in enumerate(loads):
+            assert tables["cell_rise"][i][j] == pytest.approx(smooth("rise", s, l)[0], rel=1e-9)
+            assert tables["cell_fall"][i][j] == pytest.approx(smooth("fall", s, l)[0], rel=1e-9)
+            assert tables["rise_transition"][i][j] == pytest.approx(smooth("rise", s, l)[1], rel=1e-9)
+            assert tables["fall_transition"][i][j] == pytest.approx(smooth("fall", s, l)[1], rel=1e-9)
+
+    # Each check point of the final grid meets the bound against the model itself.
+    for s, l, _ in check_points(slews, loads):
+        for edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            assert not miss(smooth(edge, s, l)[0], bilinear(slews, loads, tables[name], s, l))[0]
+
+
+# SHARP KINK
+# The delay bends by S ns/pF along the line load = 0.1 x slew, which no grid line follows.
+def ridge(rise_kink, fall_kink):
+    def model(edge, slew, load):
+        kink = rise_kink if edge == "rise" else fall_kink
+        delay = 0.02 + 0.1 * slew + load + kink * max(0.0, load - 0.1 * slew)
+        return delay, output_slew(slew, load)
+    return model
+
+
+FAILURE = re.compile(r"misses by ([0-9.]+) % \(([0-9.]+) ps\) in (\w+) at slew (\S+) ns, "
+                     r"load (\S+) pF with (\d+)x(\d+) points \(cap 20 an axis\)")
+
+
+def failure_of(run):
+    with pytest.raises(ArcFailure) as error:
+        run.characterise(AXIS_SLEWS, AXIS_LOADS)
+    match = FAILURE.search(str(error.value))
+    assert match, str(error.value)
+    percent, picoseconds, table = float(match[1]), float(match[2]), match[3]
+    slew, load, rows, columns = float(match[4]), float(match[5]), int(match[6]), int(match[7])
+    return percent, picoseconds, table, slew, load, rows, columns
+
+
+def test_sharp_kink_fails_at_cap(tmp_path, header):
+    model = ridge(20.0, 20.0)
+    percent, picoseconds, table, slew, load, rows, columns = failure_of(arc_run(model, tmp_path, header))
+
+    assert max(rows, columns) == 20
+    assert percent > 3 and picoseconds > 1.5
+
+    # The named error is the one at the named point, so error / (error / direct) is the
+    # model's delay there.
+    direct = model(table.split("_")[1], slew, load)[0]
+    assert picoseconds / 1000 / (percent / 100) == pytest.approx(direct, rel=0.01)
+
+
+# The rise and fall tables bend by unequal amounts, and the failure names the worse one.
+@pytest.mark.parametrize("rise_kink, fall_kink, worst", [
+    (20.0, 10.0, "cell_rise"),
+    (10.0, 20.0, "cell_fall"),
+])
+def test_worst_miss_named(tmp_path, header, rise_kink, fall_kink, worst):
+    model = ridge(rise_kink, fall_kink)
+    percent, picoseconds, table, slew, load, _, _ = failure_of(arc_run(model, tmp_path, header))
+    assert table == worst
+    direct = model(worst.split("_")[1], slew, load)[0]
+    assert picoseconds / 1000 / (percent / 100) == pytest.approx(direct, rel=0.01)
+
+
+# WORST FIRST AT THE CAP
+# 17 loads start as 19, so one load can join. Two load intervals each hold a steep step of
+# unequal height just above their midpoint. The interval with the larger relative miss gets the
+# load, and only that interval's quarter points are checked on the next pass.
+CAP_LOADS = [0.001, 0.002] + [round(0.01 * k, 6) for k in range(1, 16)]
+STEP_WIDTH = 1e-5
+
+
+def steps(first_height, second_height, first_midpoint, second_midpoint):
+    def rise(load, midpoint):
+        return min(max((load - midpoint - STEP_WIDTH) / STEP_WIDTH, 0.0), 1.0)
+
+    def model(edge, slew, load):
+        delay = (0.2 + 0.1 * slew + 0.05 * load + first_height * rise(load, first_midpoint)
+                 + second_height * rise(load, second_midpoint))
+        return delay, output_slew(slew, load)
+    return model
+
+
+@pytest.mark.parametrize("first_height, second_height, split", [
+    (0.04, 0.02, "first"),
+    (0.02, 0.04, "second"),
+])
+def test_worst_first_at_cap(tmp_path, header, first_height, second_height, split):
+    first = (0.03, 0.04)
+    second = (0.1, 0.11)
+    model = steps(first_height, second_height, sum(first) / 2, sum(second) / 2)
+    run = arc_run(model, tmp_path, header)
+    with pytest.raises(ArcFailure, match="with 7x20 points"):
+        run.characterise(AXIS_SLEWS, CAP_LOADS)
+
+    checked = {l for _, l in run.points}
+    quarters = {name: {round(a + (b - a) / 4, 6), round(a + 3 * (b - a) / 4, 6)}
+                for name, (a, b) in (("first", first), ("second", second))}
+    other = "second" if split == "first" else "first"
+    assert quarters[split] <= checked
+    assert not quarters[other] & checked
+
+
+# A start grid already past the cap gains no point.
+def test_start_past_cap(tmp_path, header):
+    loads = [0.001, 0.002] + [round(0.01 * k, 6) for k in range(1, 18)]
+    model = steps(0.04, 0.02, 0.035, 0.105)
+    run = arc_run(model, tmp_path, header)
+    with pytest.raises(ArcFailure) as error:
+        run.characterise(AXIS_SLEWS, loads)
+    assert "with 7x21 points" in str(error.value)
+
+
+# DELAY THAT FALLS WITH LOAD
+def test_delay_falling_with_load(tmp_path, header):
+    def model(edge, slew, load):
+        return 0.2 + 0.1 * slew - 0.1 * load, output_slew(slew, load)
+    with pytest.raises(ArcFailure, match="cell_rise does not rise with load"):
+        arc_run(model, tmp_path, header).characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
+def test_flat_slew_row(tmp_path, header):
+    def model(edge, slew, load):
+        return 0.02 + 0.1 * slew + load, 0.05 + 0.05 * slew
+    with pytest.raises(ArcFailure, match="rise_transition does not rise with load"):
+        arc_run(model, tmp_path, header).characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
+# POINTS MATCHED TO LOADS
+# A deck that prints its points in another order than its loads fails, not mislabels.
+class ReversedRunner(FakeRunner):
+    def submit(self, name, text):
+        result = super().submit(name, text).result()
+        lines = result.text.splitlines()[::-1]
+        future = Future()
+        future.set_result(Result(result.deck, result.log, "\n".join(lines) + "\n"))
+        return future
+
+
+def test_points_out_of_order(tmp_path, header):
+    run = arc_run(smooth, tmp_path, header)
+    run.setup.runner = ReversedRunner(smooth, tmp_path)
+    with pytest.raises(RunError, match="echoes point"):
+        run.characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
+# UNSETTLED OUTPUT
+# The output of every point at the largest load has not settled on the first run; the retry
+# with a longer window settles it. A model that never settles fails after the retries.
+class UnsettledRunner(FakeRunner):
+    def __init__(self, model, folder, tries):
+        super().__init__(model, folder)
+        self.tries = tries
+        self.seen = {}
+
+    def submit(self, name, text):
+        result = super().submit(name, text).result()
+        lines = []
+        for line in result.text.splitlines():
+            load = float(re.search(r"load=(\S+)", line).group(1)) * 1e12
+            key = (text.splitlines()[0], load)
+            if load == max(AXIS_LOADS) and "pilot" not in name:
+                self.seen[key] = self.seen.get(key, 0) + 1
+                if self.seen[key] <= self.tries:
+                    line = re.sub(r"settle1=\S+", "settle1=0.6", line)
+            lines.append(line)
+        future = Future()
+        future.set_result(Result(result.deck, result.log, "\n".join(lines) + "\n"))
+        return future
+
+
+def test_unsettled_point_runs_again(tmp_path, header):
+    run = arc_run(smooth, tmp_path, header)
+    run.setup.runner = UnsettledRunner(smooth, tmp_path, tries=1)
+    slews, loads, _ = run.characterise(AXIS_SLEWS, AXIS_LOADS)
+    assert max(loads) == max(AXIS_LOADS)
+
+
+def test_never_settles(tmp_path, header):
+    run = arc_run(smooth, tmp_path, header)
+    run.setup.runner = UnsettledRunner(smooth, tmp_path, tries=99)
+    with pytest.raises(RunError, match="does not settle"):
+        run.characterise(AXIS_SLEWS, AXIS_LOADS)
