@@ -6,7 +6,7 @@ from egcarry.cells import CELLS, Cell, CellError, arcs, cell, leakage_states
 
 NEGATIVE, POSITIVE = "negative_unate", "positive_unate"
 
-# ARCS BY HAND
+# EXPECTED ARCS
 # (pin, when, timing_sense, sdf_cond). A pin with one sensitising state has no when.
 EXPECTED = {
     "sg13g2_inv_1": [

@@ -16,13 +16,13 @@ from egcarry.spice.run import Runner
 CASES = Path(__file__).parent / "cases"
 INVERTER = "sg13g2_inv_1"
 
-# The point is a 30 ps input slew and a 60 fF load. The hand deck's ramp runs 0 to VDD in
+# The point is a 30 ps input slew and a 60 fF load. The second deck's ramp runs 0 to VDD in
 # 30 / 0.6 = 50 ps.
 SLEW, LOAD = 0.03, 0.06
 RAMP = 50e-12
 
 
-# HAND DECKS
+# SECOND DECKS
 # Each runs in its own folder beside a copy of the kit's .spiceinit, with PDK_ROOT and PDK set
 # as the runner sets them.
 def run_case(kit, folder, case, **values):
@@ -59,7 +59,7 @@ def test_setup(kit, setup):
     assert setup.ports == ("Y", "A", "VDD", "VSS")
 
 
-# DELAY AGAINST THE HAND DECK
+# DELAY AGAINST THE SECOND DECK
 # typ_nom_25, schematic view, both from the runs of this test.
 def test_inverter_delay(kit, setup, tmp_path):
     slews, loads = kit.template("typ", INVERTER)
@@ -68,21 +68,21 @@ def test_inverter_delay(kit, setup, tmp_path):
     run.ensure([(SLEW, LOAD)])
     product = run.points[(SLEW, LOAD)]
 
-    hand = run_case(kit, tmp_path / "hand", "inv_1_delay.sp",
+    second = run_case(kit, tmp_path / "second", "inv_1_delay.sp",
                     netlist=kit.netlist("schematic", INVERTER), ramp=RAMP, load=LOAD * 1e-12)
-    assert hand["input_slew"] == pytest.approx(SLEW * 1e-9, rel=1e-3)
+    assert second["input_slew"] == pytest.approx(SLEW * 1e-9, rel=1e-3)
 
     # Rise and fall differ by more than 10 %, so a swap or a factor of 2 misses 1 %.
-    rise, fall = hand["rise_delay"] * 1e9, hand["fall_delay"] * 1e9
+    rise, fall = second["rise_delay"] * 1e9, second["fall_delay"] * 1e9
     assert abs(rise - fall) > 0.1 * min(rise, fall)
 
     assert product["cell_rise"] == pytest.approx(rise, rel=0.01)
     assert product["cell_fall"] == pytest.approx(fall, rel=0.01)
-    assert product["rise_transition"] == pytest.approx(hand["rise_slew"] * 1e9, rel=0.01)
-    assert product["fall_transition"] == pytest.approx(hand["fall_slew"] * 1e9, rel=0.01)
+    assert product["rise_transition"] == pytest.approx(second["rise_slew"] * 1e9, rel=0.01)
+    assert product["fall_transition"] == pytest.approx(second["fall_slew"] * 1e9, rel=0.01)
 
 
-# PIN CAPACITANCE AGAINST THE HAND DECK
+# PIN CAPACITANCE AGAINST THE SECOND DECK
 # typ_nom_25, schematic view, both from the runs of this test.
 def test_inverter_capacitance(kit, setup, tmp_path):
     slews, loads = kit.template("typ", INVERTER)
@@ -90,11 +90,11 @@ def test_inverter_capacitance(kit, setup, tmp_path):
     product, _ = capacitance.collect(setup, job)
 
     # The same ramp, 0 to VDD in slew / 0.6, and the same load.
-    hand = run_case(kit, tmp_path / "hand", "inv_1_capacitance.sp",
+    second = run_case(kit, tmp_path / "second", "inv_1_capacitance.sp",
                     netlist=kit.netlist("schematic", INVERTER),
                     ramp=f"{product['slew'] * 1e-9 / 0.6:.6g}", load=f"{product['load'] * 1e-12:.6g}")
-    rise = hand["charge_rise"] / 1.2 * 1e12
-    fall = -hand["charge_fall"] / 1.2 * 1e12
+    rise = second["charge_rise"] / 1.2 * 1e12
+    fall = -second["charge_fall"] / 1.2 * 1e12
     assert rise > 0 and fall > 0
 
     assert product["rise_capacitance"] == pytest.approx(rise, rel=0.02)

@@ -14,7 +14,7 @@ def tables(rows, columns, start):
             for k, name in enumerate(TABLES)}
 
 
-# A RESULT BY HAND
+# A SMALL RESULT
 # sg13g2_mux2_1 with two arcs, A0 (one state, no when) and S when !A0&A1. The last slews are
 # 1.0 and 0.8 ns and the last loads 0.2 and 0.3 pF, so the least of each comes from a different
 # arc, max_transition 0.8 ns from S and max_capacitance 0.2 pF from A0.

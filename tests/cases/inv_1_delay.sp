@@ -1,4 +1,4 @@
-* sg13g2_inv_1 A to Y delay and slew by hand, PWL input, corner typ_nom_25 (1.2 V, 25 C), schematic view
+* sg13g2_inv_1 A to Y delay and slew, a second deck apart from the templates, PWL input, corner typ_nom_25 (1.2 V, 25 C), schematic view
 * Fill the netlist, ramp (s, 0 to VDD) and load (F) fields, then run 'ngspice -b' beside the kit's
 * .spiceinit with PDK_ROOT set and PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib mos_tt
