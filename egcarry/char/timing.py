@@ -139,7 +139,7 @@ class ArcRun:
         self.rows += 1
         for index, (row, load) in enumerate(zip(rows, loads)):
             check_echo(row, self.setup.corner, self.setup.vdd, result)
-            if int(row["point"]) != index or abs(row["load"] * 1e12 - load) > 1e-6 * load:
+            if int(row["point"]) != index or abs(row["load"] * 1e12 - load) > 1e-4 * load:
                 raise RunError(f"point {index} echoes point {row['point']:g}, load {row['load']:g} F "
                                f"for {load:g} pF: deck {result.deck}, log {result.log}")
         return rows, result

@@ -54,7 +54,8 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
   measurement and the deck that made it. `python -m egcarry liberty` writes the libraries again
   from the JSON without simulating.
 
-The deck templates are in `egcarry/spice/decks/`. A rendered deck in `build/run/workerN/` runs by
+The method and the figures of the CI run (kit median per corner, points per axis, run times) are
+in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in `build/run/workerN/` runs by
 hand with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set and `PDK=ihp-sg13g2`.
 
 ## Layout
