@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from egcarry.cells import arcs, cell
-from egcarry.char import setup_for
+from egcarry.char import characterise, setup_for
 from egcarry.char.timing import ArcRun
 from egcarry.corners import CornerError, corner
 from egcarry.kit import Kit, KitError
@@ -41,6 +41,13 @@ ADDITIONS = 20_000
 ACTIVITIES = (0.05, 0.1, 0.25, 0.5)
 TARGET = 0.01             # standard error of the mean, relative
 PLAN_ADDITIONS = 200      # the plan's default N (architecture section 9)
+
+# WHEN A CASE HOLDS
+# Case 1: the rise and fall slopes differ by more than 5 %. Case 2: the B1 states' cell_rise
+# spreads by more than 5 %. Case 3: a 1 % error needs more additions than the plan's default N
+# at each activity.
+SLOPES_DIFFER = 0.05
+STATES_DIFFER = 0.05
 
 # CASE 4: SUPPLIES PER FAMILY
 CASE4_CORNERS = ("typ_nom_25", "typ_0.6_25")
@@ -76,23 +83,26 @@ def identity(argv):
 
 
 # CASE 1
-def case1(build):
-    path = Path(build) / "char" / CASE1_CORNER / f"{INVERTER}.json"
-    if not path.is_file():
-        raise CaseError(f"{path} missing: run 'python -m egcarry char --cells {INVERTER} "
-                        f"--corners {CASE1_CORNER}' first")
-    record = json.loads(path.read_text())
+def case1(build, jobs):
+    kit = Kit()
+    runs = Path(build) / "second_review"
+    runner = Runner(kit, jobs=jobs, build=runs)
+    try:
+        setup = setup_for(kit, corner(CASE1_CORNER, kit), "extracted", cell(INVERTER), runner, build)
+        record = characterise(setup)
+    finally:
+        runner.close()
     if record["status"] != "passed":
-        raise CaseError(f"{path}: {INVERTER} was left out at {CASE1_CORNER}: {record['failures']}")
+        raise CaseError(f"{INVERTER} was left out at {CASE1_CORNER}: {record['failures']}")
     if len(record["arcs"]) != 1:
-        raise CaseError(f"{path}: {len(record['arcs'])} arcs, the inverter has one")
+        raise CaseError(f"{len(record['arcs'])} arcs of {INVERTER}, the inverter has one")
     arc = record["arcs"][0]
     slews = np.array(arc["index_1"])
     loads = np.array(arc["index_2"])
     row = int(np.argmin(abs(slews - CASE1_SLEW)))
     chosen = loads <= CASE1_LAST_LOAD + 1e-9
     if chosen.sum() < 3:
-        raise CaseError(f"{path}: {chosen.sum()} index loads up to {CASE1_LAST_LOAD} pF, a fit needs 3")
+        raise CaseError(f"{chosen.sum()} index loads up to {CASE1_LAST_LOAD} pF, a fit needs 3")
     input_capacitance = record["capacitance"]["A"]["capacitance"] * 1e3
 
     # LINE PER OUTPUT EDGE
@@ -117,10 +127,9 @@ def case1(build):
     out = [
         "## Case 1: one tau for both edges",
         "",
-        f"{INVERTER} A to Y at {CASE1_CORNER}, {record['view']} view, from the record of our "
-        f"`egcarry char` run at that corner ({path.as_posix()}, written "
-        f"{datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()}). "
-        f"We fitted a line to the cell_rise and cell_fall rows at the index slew "
+        f"{INVERTER} A to Y at {CASE1_CORNER}, {record['view']} view, characterised by this run "
+        f"with egcarry's own char ({record['transients']} transients, the grid refined as in "
+        f"`egcarry char`). We fitted a line to the cell_rise and cell_fall rows at the index slew "
         f"{slews[row]:g} ns over the {chosen.sum()} index loads up to {loads[chosen][-1]:g} pF. "
         f"tau is the slope times the input capacitance of A from the same run "
         f"({input_capacitance:.3f} fF), so h = load / C_in.",
@@ -149,6 +158,10 @@ def case1(build):
          for h, d, r, f in path_rows])
     figures = dict(ratio=ratio, error=max(abs(r / d - 1) for _, d, r, _ in path_rows))
     return out, figures
+
+
+def holds(condition):
+    return "the case holds" if condition else "the case does not hold on this run"
 
 
 # CASE 2
@@ -245,7 +258,7 @@ def case3():
         ("activity", "mean toggles", "sd", "sd / mean", "n for 1 %", "closed mean", "closed sd",
          "closed n", f"error at N = {PLAN_ADDITIONS}"),
         rows)
-    return out, dict(total=total)
+    return out, dict(total=total, beyond_default=total > PLAN_ADDITIONS * len(ACTIVITIES))
 
 
 # CASE 4
@@ -288,14 +301,14 @@ def main(argv=None):
     top.add_argument("--build", default="build", help="build folder, relative to the repository")
     top.add_argument("--view", default="extracted", choices=("extracted", "schematic"),
                      help="netlist view of case 2")
-    top.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once in case 2")
+    top.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
     top.add_argument("--output", default="reports/second_review_cases.md")
     args = top.parse_args(argv)
     os.chdir(ROOT)
 
     try:
         command, commit, date = identity(argv)
-        one, first = case1(args.build)
+        one, first = case1(args.build, args.jobs)
         two, second = case2(args.build, args.view, args.jobs)
         three, third = case3()
         four, _ = case4()
@@ -313,17 +326,22 @@ def main(argv=None):
         *one, "", *two, "", *three, "", *four, "",
         "## Outcome",
         "",
-        f"- Case 1: the case holds. tau differs per edge (slope ratio {first['ratio']:.2f}), and one "
-        f"tau misses the per-edge sum by up to {100 * first['error']:.0f} % at the h of the table. The "
+        f"A case holds where case 1's slopes differ by more than {100 * SLOPES_DIFFER:.0f} %, "
+        f"case 2's states by more than {100 * STATES_DIFFER:.0f} %, and case 3 needs more than "
+        f"{PLAN_ADDITIONS} additions an activity.",
+        "",
+        f"- Case 1: {holds(abs(first['ratio'] - 1) > SLOPES_DIFFER)}. The rise slope is "
+        f"{first['ratio']:.2f} times the fall slope, and one tau misses the per-edge sum by up to "
+        f"{100 * first['error']:.0f} % at the h of the table. The "
         "effort fit and the LE estimate are not built yet. The rule D = sum of tau_e (g h + p) "
         "stands in the architecture, sections 6 and 8, and in the pending row plan:effort.",
-        f"- Case 2: the case holds. The three B1 states differ ({100 * second['spreads'][0]:.0f} % "
-        "spread in cell_rise), so the path deck must know the state STA took. The adders with "
-        "their walker and path deck are not built yet (architecture section 8, pending row "
-        "plan:adders).",
-        f"- Case 3: the case holds. A 1 % standard error from transistor-level runs alone needs about "
-        f"{third['total']:,.0f} additions over the four activities. The energy study is not built "
-        "yet (architecture section 9, pending row plan:energy).",
+        f"- Case 2: {holds(second['spreads'][0] > STATES_DIFFER)}. The three B1 states spread by "
+        f"{100 * second['spreads'][0]:.0f} % in cell_rise, so the path deck must know the state STA "
+        "took. The adders with their walker and path deck are not built yet (architecture "
+        "section 8, pending row plan:adders).",
+        f"- Case 3: {holds(third['beyond_default'])}. A 1 % standard error from transistor-level "
+        f"runs alone needs about {third['total']:,.0f} additions over the four activities. The "
+        "energy study is not built yet (architecture section 9, pending row plan:energy).",
         "- Case 4: fixed in egcarry/corners.py, which gives each family its own supplies. The hv "
         "cells and the pads are not built yet (architecture sections 2 and 14, pending rows "
         "plan:hv_cells and plan:io_pads).",

@@ -137,6 +137,8 @@ class ArcRun:
                            f"deck {result.deck}, log {result.log}")
         self.transients += len(rows)
         self.rows += 1
+        # Match each printed point to its load. ngspice echoes 6 digits, and loads on the grid lie
+        # at least 1e-3 apart relative, so 1e-4 tells them apart.
         for index, (row, load) in enumerate(zip(rows, loads)):
             check_echo(row, self.setup.corner, self.setup.vdd, result)
             if int(row["point"]) != index or abs(row["load"] * 1e12 - load) > 1e-4 * load:
