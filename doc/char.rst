@@ -56,6 +56,22 @@ with status 3, naming the deck and its log.
   axis are not held to this, design review finding 12)
 - an arc that misses at the cap
 
+Job control
+-----------
+
+- **One command a build folder.** ``char`` and ``liberty`` take a lock on ``BUILD/.lock`` and a
+  second command on the same folder is refused with the holder's process number. Two commands
+  sharing ``build/run/workerN`` would overwrite each other's decks.
+- **Whole files.** Records and libraries are written beside their target and renamed into place.
+  ``liberty`` checks every record before it writes any library.
+- **Watchdog.** ngspice has iteration limits but no limit on the steps of a transient, and a hung
+  process never returns. We end a run after 900 s and fail it. The watchdog only fails a run,
+  never shortens or accepts one, so every result stays limited by counts. The longest row deck of
+  the CI sample takes a few seconds, so the limit is far from any real run.
+- **Stop.** Ctrl-C and SIGTERM end each running ngspice with its process group, cancel the queued
+  runs and write nothing more. Each run has a session of its own, so a terminal's Ctrl-C reaches
+  ``egcarry`` alone, which then ends the runs itself.
+
 Results
 -------
 

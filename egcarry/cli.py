@@ -1,25 +1,48 @@
 import argparse
-import os
+import signal
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import char
 from .cells import CellError, cell
+from .char import RecordError
 from .corners import SHIPPED, CornerError, corners
+from .files import BuildError, BuildLock
 from .kit import VIEWS, Kit, KitError
 from . import pending
 from .pending import PendingError
 from .liberty import writer
-from .spice.run import RunError, Runner, progress
+from .liberty.writer import LibertyError
+from .spice.run import RunError, Runner, Stopped, progress, usable_cores
 
 # Exit status of char: 0 every library written, 3 some cell left out (printed, and judged by
-# signoff against signoff/pending), 1 an error that stopped the command.
+# signoff against signoff/pending), 1 an error that stopped the command, 130 stopped by Ctrl-C or
+# SIGTERM with nothing written after the stop.
 LEFT_OUT = 3
+STOPPED = 130
 
 
 def _cells(text):
-    return [cell(name) for name in text.split(",") if name]
+    names = [name.strip() for name in text.split(",")]
+    if not any(names):
+        raise CellError("no cell named: --cells takes a comma-separated list such as sg13g2_inv_1,sg13g2_nand2_2")
+    if not all(names):
+        raise CellError(f"--cells '{text}' has an empty name")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CellError(f"--cells names {', '.join(twice)} more than once")
+    return [cell(name) for name in names]
+
+
+def jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value}: the number of ngspice runs at once must be 1 or more")
+    return value
 
 
 def _write(result, kit, build):
@@ -33,6 +56,11 @@ def command_char(args):
     chosen_corners = corners(args.corners, kit)
     for c in chosen:
         kit.netlist(args.view, c.name, args.build)
+    with BuildLock(args.build):
+        return _char(args, kit, chosen, chosen_corners)
+
+
+def _char(args, kit, chosen, chosen_corners):
     runner = Runner(kit, jobs=args.jobs, build=args.build)
     started = time.time()
     units = [(c, k) for k in chosen_corners for c in chosen]
@@ -43,18 +71,28 @@ def command_char(args):
         c, k = unit
         setup = char.setup_for(kit, k, args.view, c, runner, args.build)
         result = char.characterise(setup)
-        char.save(result, args.build)
-        if result["status"] == "passed":
-            _write(result, kit, args.build)
-        else:
-            writer.remove(args.build, k.name, c.name, c.family)
+        with runner.writing:
+            runner.check()
+            char.save(result, args.build)
+            if result["status"] == "passed":
+                _write(result, kit, args.build)
+            else:
+                writer.remove(args.build, k.name, c.name, c.family)
         char.report(result)
         return result
 
+    pool = ThreadPoolExecutor(max_workers=len(units))
+    futures = []
     try:
-        with ThreadPoolExecutor(max_workers=len(units)) as pool:
-            results = list(pool.map(one, units))
+        futures = [pool.submit(one, unit) for unit in units]
+        results = [future.result() for future in futures]
+    except BaseException:
+        runner.stop()
+        for future in futures:
+            future.cancel()
+        raise
     finally:
+        pool.shutdown(wait=True)
         runner.close()
     transients = sum(r["transients"] for r in results)
     progress(f"char: {transients} transients in {runner.count} ngspice runs, "
@@ -67,12 +105,18 @@ def command_char(args):
 
 def command_liberty(args):
     kit = Kit(args.kit)
-    for k in corners(args.corners, kit):
-        for c in _cells(args.cells):
-            result = char.load(k.name, c.name, args.build)
+    chosen = _cells(args.cells)
+    chosen_corners = corners(args.corners, kit)
+    with BuildLock(args.build):
+        # Every record is read and checked before any library is touched.
+        results = [char.load(k.name, c.name, args.build) for k in chosen_corners for c in chosen]
+        for result in results:
+            if result["status"] == "passed":
+                writer.check(result)
+        for result in results:
             if result["status"] != "passed":
-                writer.remove(args.build, k.name, c.name, c.family)
-                print(f"left out: {c.name} at {k.name}: " + "; ".join(result["failures"]))
+                writer.remove(args.build, result["corner"], result["cell"], result["family"])
+                print(f"left out: {result['cell']} at {result['corner']}: " + "; ".join(result["failures"]))
                 continue
             print(f"wrote {_write(result, kit, args.build)}")
     return 0
@@ -91,7 +135,8 @@ def command_pending(args):
 
 def parser():
     top = argparse.ArgumentParser(prog="egcarry", description="IHP SG13G2 cells with ngspice")
-    top.add_argument("--build", default="build", help="build folder (default: build)")
+    top.add_argument("--build", default="build",
+                     help="build folder (default: build); comes before the command")
     top.add_argument("--kit", default="ihp-sg13g2")
     commands = top.add_subparsers(dest="command", required=True)
 
@@ -99,7 +144,8 @@ def parser():
     c.add_argument("--cells", required=True, help="comma-separated cell names")
     c.add_argument("--corners", default=",".join(SHIPPED), help="comma-separated corner names")
     c.add_argument("--view", default="extracted", choices=VIEWS)
-    c.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    c.add_argument("-j", "--jobs", type=jobs, default=usable_cores(),
+                   help="ngspice runs at once (default: the cores this process may use)")
     c.set_defaults(run=command_char)
 
     w = commands.add_parser("liberty", help="write Liberty again from build/char without simulating")
@@ -113,11 +159,24 @@ def parser():
     return top
 
 
+def _terminate(number, frame):
+    raise KeyboardInterrupt
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    # SIGTERM stops a command as Ctrl-C does: no new run, no file written after it.
+    signal.signal(signal.SIGTERM, _terminate)
     try:
         return args.run(args)
-    except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError) as error:
+    except KeyboardInterrupt:
+        print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
+        return STOPPED
+    except Stopped:
+        print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
+        return STOPPED
+    except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
+            RecordError, LibertyError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
 

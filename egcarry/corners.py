@@ -68,8 +68,9 @@ def parse_name(name):
 
 def nominals(kit, process):
     """Nominal supply of every family's pg_pin at a process, from the kit's shipped headers."""
+    core = getattr(kit.core_header(process), "nom_voltage", None)
     sources = {
-        "core": {"nom_voltage": kit.core_header(process).nom_voltage},
+        "core": {} if core is None else {"nom_voltage": core},
         "io": kit.io_header(process).voltage_map,
     }
     table = {}
@@ -96,5 +97,8 @@ def corners(names, kit):
         names = [n for n in names.split(",") if n]
     if not names:
         raise CornerError("no corner named")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CornerError(f"corner {', '.join(twice)} named more than once")
     return [corner(name, kit) for name in names]
 

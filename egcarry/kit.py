@@ -195,12 +195,19 @@ def read_cell_index(path, cell):
 def lef_sizes(path):
     sizes = {}
     macro = None
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if len(words) >= 2 and words[0] == "MACRO":
             macro = words[1]
-        elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
+        elif macro and words[:2] == ["END", macro]:
+            macro = None
+        elif macro and words[:1] == ["SIZE"]:
+            try:
+                if len(words) < 4 or words[2] != "BY":
+                    raise ValueError
+                sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
+            except ValueError:
+                raise KitError(f"{path}:{number}: SIZE of MACRO {macro} is not 'SIZE W BY H ;': '{line.strip()}'")
     return sizes
 
 

@@ -1,7 +1,8 @@
+from types import SimpleNamespace
+
 import pytest
 
-from egcarry.corners import CornerError, corner, corners
-from egcarry.kit import Kit, KitError
+from egcarry.corners import CornerError, corner, corners, nominals
 
 
 # NAMES
@@ -42,12 +43,6 @@ def test_garbled_name(kit, name):
 def test_empty_list(kit):
     with pytest.raises(CornerError):
         corners("", kit)
-
-
-# KIT
-def test_unknown_kit():
-    with pytest.raises(KitError, match="nokit"):
-        Kit("nokit")
 
 
 # EXTRAPOLATION
@@ -93,3 +88,28 @@ def test_supply_at_edge_corner(kit):
 ])
 def test_core_supply(kit, name, vdd):
     assert corner(name, kit).vdd() == vdd
+
+
+# SHIPPED HEADERS WITHOUT A NOMINAL
+# A stand-in kit whose headers hold only what nominals() reads.
+def stand_in(core, io):
+    return SimpleNamespace(core_header=lambda process: core, io_header=lambda process: io)
+
+
+CORE = SimpleNamespace(nom_voltage=1.2)
+IO = SimpleNamespace(voltage_map={"vdd": 1.2, "iovdd": 3.3, "vss": 0.0})
+
+
+def test_nominals_of_stand_in():
+    assert nominals(stand_in(CORE, IO), "typ") == {
+        "core": {"VDD": 1.2}, "io": {"VDD": 1.2, "IOVDD": 3.3}, "hv": {"VDD": 3.3}}
+
+
+@pytest.mark.parametrize("core, io, key", [
+    (SimpleNamespace(), IO, "nom_voltage"),
+    (CORE, SimpleNamespace(voltage_map={"vdd": 1.2, "vss": 0.0}), "iovdd"),
+    (CORE, SimpleNamespace(voltage_map={"iovdd": 3.3, "vss": 0.0}), "vdd"),
+])
+def test_header_without_nominal(core, io, key):
+    with pytest.raises(CornerError, match=rf"\b{key}\b"):
+        nominals(stand_in(core, io), "typ")

@@ -48,7 +48,8 @@ def test_bilinear(x, y, expected):
 @pytest.mark.parametrize("slews, loads, values", [
     ([1.0, 4.0, 2.0], LOADS, VALUES),                         # falling slew axis
     (SLEWS, [10.0, 40.0, 20.0], VALUES),                      # falling load axis
-    ([1.0, 2.0, 2.0], LOADS, VALUES),                         # flat step
+    ([1.0, 2.0, 2.0], LOADS, VALUES),                         # flat slew step
+    (SLEWS, [10.0, 20.0, 20.0], VALUES),                      # flat load step
     (SLEWS, LOADS, VALUES[:2]),                               # two rows for three slews
     (SLEWS, LOADS, [row[:2] for row in VALUES]),              # two columns for three loads
     (SLEWS, LOADS, [VALUES[0], VALUES[1], VALUES[2][:2]]),    # one short row

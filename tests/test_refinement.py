@@ -4,6 +4,7 @@ from concurrent.futures import Future
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from egcarry.cells import CELLS, arcs
@@ -275,6 +276,34 @@ def test_flat_slew_row(tmp_path, header):
     def model(edge, slew, load):
         return 0.02 + 0.1 * slew + load, 0.05 + 0.05 * slew
     with pytest.raises(ArcFailure, match="rise_transition does not rise with load"):
+        arc_run(model, tmp_path, header).characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
+# ONE FALLING STEP
+# The fall delay, or the rise slew, falls from 0.05 to 0.1 pF and rises at every other step.
+# Its kinks lie on the start grid, so bilinear interpolation meets every check point and only the
+# monotonic check can stop the arc. Two steps along, 0.02 to 0.1 and 0.05 to 0.2 pF, it rises.
+def dip(load):
+    return float(np.interp(load, [0.0, 0.05, 0.1, 0.4], [0.0, 0.05, 0.04, 0.4]))
+
+
+def falling_delay(edge, slew, load):
+    delay = 0.02 + 0.1 * slew + (dip(load) if edge == "fall" else load)
+    return delay, output_slew(slew, load)
+
+
+def falling_slew(edge, slew, load):
+    transition = 0.01 + 0.05 * slew + 6 * (dip(load) if edge == "rise" else load)
+    return 0.02 + 0.1 * slew + load, transition
+
+
+@pytest.mark.parametrize("table, model", [
+    ("cell_fall", falling_delay),
+    ("rise_transition", falling_slew),
+])
+def test_one_falling_step(tmp_path, header, table, model):
+    with pytest.raises(ArcFailure, match=rf"{table} does not rise with load at slew \S+ ns "
+                                         rf"\(\S+ ns at 0\.05 pF, \S+ ns at 0\.1 pF\)"):
         arc_run(model, tmp_path, header).characterise(AXIS_SLEWS, AXIS_LOADS)
 
 

@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..cells import arcs
-from ..spice.run import RunError, progress
+from ..files import write_whole
+from ..spice.run import RunError, Stopped, progress
 from . import capacitance, leakage
 from .setup import Setup, subckt_ports
 from .timing import ArcFailure, ArcRun
@@ -16,12 +17,23 @@ def setup_for(kit, corner, view, cell, runner, build="build"):
                  runner=runner)
 
 
+class RecordError(ValueError):
+    pass
+
+
 def _arc(setup, arc, slews, loads):
     run = ArcRun(setup, arc)
+    where = f"{setup.cell.name} at {setup.corner.name}: {arc.key}"
     try:
         grid = run.characterise(slews, loads)
+    except Stopped:
+        raise
     except (ArcFailure, RunError) as error:
+        progress(f"{where}: failed, {run.transients} transients")
         return None, str(error), run
+    final_slews, final_loads, passes = grid
+    progress(f"{where}: {len(final_slews)}x{len(final_loads)} points, {passes} passes, "
+             f"{run.transients} transients")
     return run.summary(*grid), None, run
 
 
@@ -77,18 +89,27 @@ def characterise(setup):
     return result
 
 
+def record_path(corner, cell, build="build"):
+    return Path(build) / "char" / corner / f"{cell}.json"
+
+
 def save(result, build="build"):
-    path = Path(build) / "char" / result["corner"] / f"{result['cell']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1))
-    return path
+    return write_whole(record_path(result["corner"], result["cell"], build), json.dumps(result, indent=1))
 
 
 def load(corner, cell, build="build"):
-    path = Path(build) / "char" / corner / f"{cell}.json"
+    path = record_path(corner, cell, build)
     if not path.is_file():
         raise FileNotFoundError(f"{path} missing: run 'egcarry char' for {cell} at {corner}")
-    return json.loads(path.read_text())
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path} is not a whole char record ({error.msg} at line {error.lineno}): "
+                          f"run 'egcarry char' for {cell} at {corner} again")
+    if not isinstance(result, dict) or result.get("cell") != cell or result.get("corner") != corner:
+        raise RecordError(f"{path} is not the char record of {cell} at {corner}")
+    result["record"] = str(path)
+    return result
 
 
 def report(result):

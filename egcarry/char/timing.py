@@ -4,7 +4,7 @@ import numpy as np
 
 from ..liberty.interp import bilinear
 from ..spice.measure import check_echo, records
-from ..spice.run import RunError, render
+from ..spice.run import RunError, progress, render
 from .setup import START
 
 # REFINEMENT LIMITS (architecture section 5)
@@ -238,6 +238,9 @@ class ArcRun:
                     missed, error = miss(direct, interpolated)
                     if missed:
                         misses.append((error / abs(direct), error, name, s, l, kind))
+            progress(f"{self.setup.cell.name} at {self.setup.corner.name}: {self.arc.key} pass {passes}, "
+                     f"{len(slews)}x{len(loads)} points, {len(misses)} of {len(checks) * len(TABLES)} "
+                     f"checks missed")
             if not misses:
                 break
             misses.sort(key=lambda m: -m[0])

@@ -1,8 +1,62 @@
+import math
 from pathlib import Path
 
 from ..cells import cell as cell_of
+from ..files import write_whole
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# RECORD CHECKS
+# Every table must match its index and every figure be finite before a file is written; OpenSTA
+# only warns on a table with a row too few.
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _axis(values):
+    return (isinstance(values, list) and len(values) >= 2 and all(_finite(v) for v in values)
+            and all(b > a for a, b in zip(values, values[1:])))
+
+
+def check(result):
+    """Raise LibertyError naming the record and the first fault that would make a broken library."""
+    where = result.get("record") or f"the char record of {result.get('cell')} at {result.get('corner')}"
+    faults = []
+    try:
+        if not result["arcs"]:
+            faults.append("no arc")
+        for arc in result["arcs"]:
+            name = f"arc {arc['pin']}->{arc['output']}" + (f" when {arc['when']}" if arc["when"] else "")
+            rows, columns = arc["index_1"], arc["index_2"]
+            if not _axis(rows) or not _axis(columns):
+                faults.append(f"{name}: an index does not rise strictly over two or more finite points")
+                continue
+            for table in TABLE_ORDER:
+                values = arc["tables"][table]
+                if len(values) != len(rows) or any(len(row) != len(columns) for row in values):
+                    shape = f"{len(values)} rows of " + "/".join(sorted({str(len(r)) for r in values}))
+                    faults.append(f"{name}: {table} has {shape} values for a "
+                                  f"{len(rows)}x{len(columns)} index")
+                elif not all(_finite(v) for row in values for v in row):
+                    faults.append(f"{name}: {table} holds a value that is not a finite number")
+        for pin in cell_of(result["cell"]).inputs:
+            values = result["capacitance"][pin]
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if not _finite(values[key]) or values[key] <= 0:
+                    faults.append(f"pin {pin}: {key} {values[key]!r} is not a positive number")
+        leakage = result["leakage"]
+        states = [state["value"] for state in leakage["states"]] + [leakage["cell_leakage_power"]]
+        if not leakage["states"] or not all(_finite(v) for v in states):
+            faults.append("leakage holds no state or a value that is not a finite number")
+    except (KeyError, TypeError, AttributeError) as error:
+        faults.append(f"field {error} missing or of the wrong kind")
+    if faults:
+        raise LibertyError(f"{where}: " + "; ".join(faults))
 
 
 def number(value):
@@ -54,7 +108,8 @@ def library_name(cell, corner):
 def liberty(result, header, area):
     """One NLDM library of one cell at one corner from its characterisation record."""
     if result["status"] != "passed":
-        raise ValueError(f"{result['cell']} at {result['corner']} failed characterisation")
+        raise LibertyError(f"{result['cell']} at {result['corner']} failed characterisation")
+    check(result)
     cell = cell_of(result["cell"])
     corner, vdd, temp = result["corner"], result["vdd"], result["temp"]
     w = Writer()
@@ -164,9 +219,7 @@ def path_of(build, corner, cell, family="core"):
 
 def write(result, header, area, build="build"):
     path = path_of(build, result["corner"], result["cell"], result["family"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty(result, header, area))
-    return path
+    return write_whole(path, liberty(result, header, area))
 
 
 def remove(build, corner, cell, family="core"):

@@ -2,6 +2,7 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -13,8 +14,24 @@ DECKS = Path(__file__).parent / "decks"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 
 
+# WATCHDOG
+# A run that has not returned after this many seconds is ended and fails; it never yields a
+# result. The longest row deck of the CI sample takes a few seconds, so this only catches a hung
+# ngspice, which has no step or iteration limit that would end such a run itself.
+WATCHDOG = 900
+
+
 class RunError(Exception):
     pass
+
+
+class Stopped(RunError):
+    """The command was stopped (Ctrl-C or SIGTERM): no run starts and nothing more is written."""
+
+
+def usable_cores():
+    """Cores this process may run on, which a container or taskset can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
 
 
 def render(template, **values):
@@ -42,9 +59,12 @@ ERROR_LINE = re.compile(r"^(?:Error|ERROR)\b|\bfailed!|^\s*Fatal|^\s*doAnalyses:
 class Runner:
     """A pool of ngspice workers, each in its own run folder with the kit's .spiceinit."""
 
-    def __init__(self, kit, jobs=None, build="build", ngspice="ngspice"):
+    def __init__(self, kit, jobs=None, build="build", ngspice="ngspice", watchdog=WATCHDOG):
         self.kit = kit
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = usable_cores() if jobs is None else jobs
+        if not isinstance(self.jobs, int) or self.jobs < 1:
+            raise RunError(f"-j {jobs}: the number of ngspice runs at once must be 1 or more")
+        self.watchdog = watchdog
         self.ngspice = shutil.which(ngspice)
         if self.ngspice is None:
             raise RunError(f"{ngspice} not found on PATH")
@@ -60,8 +80,14 @@ class Runner:
                                 OMP_NUM_THREADS="1")
         self.count = 0
         self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = threading.Event()
+        # Held while results are written, so that a stop never lands inside a write.
+        self.writing = threading.Lock()
 
     def submit(self, name, text):
+        if self.stopped.is_set():
+            raise Stopped("stopped before deck " + name)
         return self.pool.submit(self._run, name, text)
 
     def run(self, name, text):
@@ -70,16 +96,51 @@ class Runner:
     def close(self):
         self.pool.shutdown(wait=True)
 
+    # STOP
+    def stop(self):
+        """Start no run, end the running ones, and drop the queued ones."""
+        with self.writing:
+            self.stopped.set()
+        with self.lock:
+            live = list(self.live)
+        for process in live:
+            _end(process)
+        self.pool.shutdown(wait=False, cancel_futures=True)
+
+    def check(self):
+        if self.stopped.is_set():
+            raise Stopped("stopped")
+
+    # ONE RUN
     def _run(self, name, text):
         folder = self.folders.get()
         try:
+            self.check()
             deck = folder / f"{name}.sp"
             log = folder / f"{name}.log"
             deck.write_text(text)
             with open(log, "w") as handle:
-                process = subprocess.run([self.ngspice, "-b", deck.name], cwd=folder,
-                                         env=self.environment, stdout=handle,
-                                         stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                # Own session: the stop ends the whole group, and a terminal's Ctrl-C reaches only
+                # egcarry, which then ends its runs in order.
+                process = subprocess.Popen([self.ngspice, "-b", deck.name], cwd=folder,
+                                           env=self.environment, stdout=handle,
+                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                           start_new_session=True)
+                with self.lock:
+                    self.live.add(process)
+                    late = self.stopped.is_set()
+                if late:
+                    _end(process)
+                try:
+                    process.wait(timeout=self.watchdog)
+                except subprocess.TimeoutExpired:
+                    _end(process)
+                    raise RunError(f"ngspice did not return within the watchdog's {self.watchdog} s "
+                                   f"and was ended: deck {deck}, log {log}")
+                finally:
+                    with self.lock:
+                        self.live.discard(process)
+            self.check()
             with self.lock:
                 self.count += 1
             output = log.read_text(errors="replace")
@@ -92,6 +153,15 @@ class Runner:
             return Result(deck, log, output)
         finally:
             self.folders.put(folder)
+
+
+def _end(process):
+    """End a run and every process it started."""
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    process.wait()
 
 
 def progress(message):

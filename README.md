@@ -18,6 +18,7 @@ make test     # Python environment, then pytest
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make signoff` runs
 the sign-off on what `make char` built. `.ci/run` does all three and checks the pending list.
+`make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use).
 
 ## Tools the project needs
 
@@ -52,7 +53,16 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
   at that corner. Nothing is filled in. The command then exits 3 and prints why.
 - Output: `build/lib/CORNER/CELL.lib` and `build/char/CORNER/CELL.json`, which holds every
   measurement and the deck that made it. `python -m egcarry liberty` writes the libraries again
-  from the JSON without simulating.
+  from the JSON without simulating. It checks every record first (each table against its index,
+  every figure finite) and writes nothing if one is broken.
+- `--build DIR` (default `build`) comes before the command, as in
+  `python -m egcarry --build build_schematic char ...`. One command at a time owns a build
+  folder, and a second is refused. Each file is written whole or not at all.
+- `-j N` (default: the cores this process may use) sets the ngspice runs at once. Progress goes to
+  stderr, a line per refinement pass and per arc.
+- Ctrl-C or SIGTERM ends every ngspice run, starts no other and writes nothing more. The command
+  then exits 130. A run that has not returned after 900 s is ended by a watchdog and fails (the reason
+  is in `doc/char.rst`).
 
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
 in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in `build/run/workerN/` runs by
