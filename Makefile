@@ -6,7 +6,7 @@ CELLS := sg13g2_inv_1,sg13g2_nand2_2
 CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
 JOBS ?= $(shell nproc)
 
-.PHONY: venv test extract char signoff
+.PHONY: venv test test-built extract char signoff
 
 venv: $(VENV)/installed
 
@@ -16,8 +16,12 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
+# The fast suite needs no built file. The tests marked built read what 'char' makes.
 test: venv
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -m "not built"
+
+test-built: char
+	$(VENV)/bin/python -m pytest -q -m built
 
 extract:
 	signoff extract signoff/egcarry.toml

@@ -14,6 +14,8 @@ from . import pending
 from .pending import PendingError
 from .liberty import writer
 from .liberty.writer import LibertyError
+from . import waveform
+from .waveform import WaveformError
 from .spice.run import RunError, Runner, Stopped, progress, usable_cores
 
 # Exit status of char: 0 every library written, 3 some cell left out (printed, and judged by
@@ -54,13 +56,19 @@ def command_char(args):
     kit = Kit(args.kit)
     chosen = _cells(args.cells)
     chosen_corners = corners(args.corners, kit)
+    shape = waveform.read(args.waveform)
+    judged = [k.name for k in chosen_corners if k.name not in shape.corners]
+    if judged:
+        raise WaveformError(f"{args.waveform} judges no corner {', '.join(judged)} (its corners: "
+                            f"{', '.join(shape.corners) or 'none'}): give --waveform the "
+                            f"configuration that holds it, whose input edge char must drive")
     for c in chosen:
         kit.netlist(args.view, c.name, args.build)
     with BuildLock(args.build):
-        return _char(args, kit, chosen, chosen_corners)
+        return _char(args, kit, chosen, chosen_corners, shape)
 
 
-def _char(args, kit, chosen, chosen_corners):
+def _char(args, kit, chosen, chosen_corners, shape):
     runner = Runner(kit, jobs=args.jobs, build=args.build)
     started = time.time()
     units = [(c, k) for k in chosen_corners for c in chosen]
@@ -69,7 +77,7 @@ def _char(args, kit, chosen, chosen_corners):
 
     def one(unit):
         c, k = unit
-        setup = char.setup_for(kit, k, args.view, c, runner, args.build)
+        setup = char.setup_for(kit, k, args.view, c, runner, shape, args.build)
         result = char.characterise(setup)
         with runner.writing:
             runner.check()
@@ -144,6 +152,9 @@ def parser():
     c.add_argument("--cells", required=True, help="comma-separated cell names")
     c.add_argument("--corners", default=",".join(SHIPPED), help="comma-separated corner names")
     c.add_argument("--view", default="extracted", choices=VIEWS)
+    c.add_argument("--waveform", default="signoff/egcarry.toml",
+                   help="signoff configuration whose [models] waveform drives every input "
+                        "(default: signoff/egcarry.toml)")
     c.add_argument("-j", "--jobs", type=jobs, default=usable_cores(),
                    help="ngspice runs at once (default: the cores this process may use)")
     c.set_defaults(run=command_char)
@@ -176,7 +187,7 @@ def main(argv=None):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
-            RecordError, LibertyError) as error:
+            RecordError, LibertyError, WaveformError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
 

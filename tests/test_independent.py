@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,14 +13,29 @@ from egcarry.char import capacitance
 from egcarry.char.timing import ArcRun
 from egcarry.corners import corner
 from egcarry.spice.run import Runner
+from egcarry import waveform
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 INVERTER = "sg13g2_inv_1"
 
-# The point is a 30 ps input slew and a 60 fF load. The second deck's ramp runs 0 to VDD in
-# 30 / 0.6 = 50 ps.
+# The point is a 30 ps input slew and a 60 fF load.
 SLEW, LOAD = 0.03, 0.06
-RAMP = 50e-12
+RISE_AT, FALL_AT = 100e-12, 3e-9
+
+
+# THE DRIVER SHAPE, STRETCHED HERE
+# The table's 0.2 and 0.8 points lie one table unit apart, so one unit is the 20-80 % slew. Read
+# apart from egcarry.waveform, straight from the configuration's file.
+def second_input(slew, vdd=1.2):
+    with open(ROOT / "signoff" / "waveform_typ_nom_25.toml", "rb") as handle:
+        table = tomllib.load(handle)["models"]["waveform"]
+    shares = [share for _, share in table]
+    unit = slew * 1e-9 / (table[shares.index(0.8)][0] - table[shares.index(0.2)][0])
+    rise = [(RISE_AT + t * unit, vdd * share) for t, share in table]
+    fall = [(FALL_AT + t * unit, vdd * (1 - share)) for t, share in table]
+    points = [(0.0, 0.0)] + rise + fall
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points), table[-1][0] * unit
 
 
 # SECOND DECKS
@@ -48,7 +64,8 @@ def run_case(kit, folder, case, **values):
 def setup(kit, tmp_path):
     k = corner("typ_nom_25", kit)
     runner = Runner(kit, jobs=1, build=tmp_path)
-    s = char.setup_for(kit, k, "schematic", cell(INVERTER), runner, build=tmp_path)
+    shape = waveform.read(ROOT / "signoff" / "egcarry.toml")
+    s = char.setup_for(kit, k, "schematic", cell(INVERTER), runner, shape, build=tmp_path)
     yield s
     runner.close()
 
@@ -69,7 +86,8 @@ def test_inverter_delay(kit, setup, tmp_path):
     product = run.points[(SLEW, LOAD)]
 
     second = run_case(kit, tmp_path / "second", "inv_1_delay.sp",
-                    netlist=kit.netlist("schematic", INVERTER), ramp=RAMP, load=LOAD * 1e-12)
+                    netlist=kit.netlist("schematic", INVERTER), input=second_input(SLEW)[0],
+                    load=LOAD * 1e-12)
     assert second["input_slew"] == pytest.approx(SLEW * 1e-9, rel=1e-3)
 
     # Rise and fall differ by more than 10 %, so a swap or a factor of 2 misses 1 %.
@@ -89,10 +107,11 @@ def test_inverter_capacitance(kit, setup, tmp_path):
     job = capacitance.submit(setup, arcs(INVERTER)[0], slews, loads)
     product, _ = capacitance.collect(setup, job)
 
-    # The same ramp, 0 to VDD in slew / 0.6, and the same load.
+    # The same edge and the same load.
+    text, edge = second_input(product["slew"])
     second = run_case(kit, tmp_path / "second", "inv_1_capacitance.sp",
-                    netlist=kit.netlist("schematic", INVERTER),
-                    ramp=f"{product['slew'] * 1e-9 / 0.6:.6g}", load=f"{product['load'] * 1e-12:.6g}")
+                      netlist=kit.netlist("schematic", INVERTER), input=text, edge=f"{edge:.6g}",
+                      load=f"{product['load'] * 1e-12:.6g}")
     rise = second["charge_rise"] / 1.2 * 1e12
     fall = -second["charge_fall"] / 1.2 * 1e12
     assert rise > 0 and fall > 0

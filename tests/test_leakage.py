@@ -54,8 +54,9 @@ def second_currents(kit, folder):
 def product_states(kit, name, build):
     runner = Runner(kit, jobs=1, build=build)
     try:
+        # An operating point has no input edge, so no shape.
         setup = char.setup_for(kit, corner("typ_nom_25", kit), "schematic", cell(name), runner,
-                               build=build)
+                               None, build=build)
         values, _ = leakage.collect(setup, leakage.submit(setup))
     finally:
         runner.close()

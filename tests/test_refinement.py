@@ -13,6 +13,7 @@ from egcarry.char.timing import ArcFailure, ArcRun, additions, check_points, mis
 from egcarry.corners import Corner
 from egcarry.liberty.interp import bilinear
 from egcarry.spice.run import Result, RunError
+from egcarry.waveform import Shape
 
 # MISS BOUNDS
 # The larger of 3 % of the direct value and 1.5 ps (0.0015 ns).
@@ -79,7 +80,7 @@ def test_additions(missed, new_slews, new_loads):
 
 
 # A FAKE RUNNER
-# It reads the slew from the deck's title line, the loads from its 'compose loads values' line,
+# It reads the slew from the deck's title line, the loads from its 'alter cload' lines,
 # the output edges from its delay measurements and the temperature and supply from its .temp and
 # VVDD lines, and prints the deck's 'egc' line from an analytic model in ns and pF.
 class FakeRunner:
@@ -90,7 +91,7 @@ class FakeRunner:
 
     def submit(self, name, text):
         slew = float(re.search(r"input slew (\S+) ns", text.splitlines()[0]).group(1))
-        farads = re.search(r"^compose loads values (.*) 0$", text, re.M).group(1).split()
+        farads = re.findall(r"^alter cload (\S+)$", text, re.M)
         temper = float(re.search(r"^\.temp (\S+)$", text, re.M).group(1))
         vdd = float(re.search(r"^VVDD VDD 0 (\S+)$", text, re.M).group(1))
         first = re.search(r"^\s*meas tran delay1 .* (rise|fall)=1$", text, re.M).group(1)
@@ -120,7 +121,8 @@ def arc_run(model, tmp_path, header):
         corner=Corner(name="typ_nom_25", process="typ", factor="nom", temp=25,
                       supplies={"core": {"VDD": 1.2}}),
         view="schematic", cell=inverter, netlist=Path("sg13g2_stdcell.spice"),
-        ports=("Y", "A", "VDD", "VSS"), header=header, runner=FakeRunner(model, tmp_path))
+        ports=("Y", "A", "VDD", "VSS"), header=header, runner=FakeRunner(model, tmp_path),
+        shape=Shape(points=((0.0, 0.0), (0.5, 0.2), (1.5, 0.8), (3.0, 1.0)), source="test"))
     return ArcRun(setup, arcs(inverter)[0])
 
 

@@ -10,11 +10,11 @@ from .setup import Setup, subckt_ports
 from .timing import ArcFailure, ArcRun
 
 
-def setup_for(kit, corner, view, cell, runner, build="build"):
+def setup_for(kit, corner, view, cell, runner, shape, build="build"):
     netlist = kit.netlist(view, cell.name, build)
     return Setup(kit=kit, corner=corner, view=view, cell=cell, netlist=netlist,
                  ports=subckt_ports(netlist, cell.name), header=kit.core_header(corner.process),
-                 runner=runner)
+                 runner=runner, shape=shape)
 
 
 class RecordError(ValueError):
@@ -47,6 +47,8 @@ def characterise(setup):
         "process": corner.process, "vdd": setup.vdd, "temp": corner.temp,
         "extrapolated": corner.extrapolated, "netlist": str(setup.netlist),
         "kit_index": {"index_1": list(slews), "index_2": list(loads)},
+        "waveform": {"configuration": setup.shape.configuration, "source": setup.shape.source,
+                     "points": [list(point) for point in setup.shape.points]},
         "arcs": [], "capacitance": {}, "leakage": None, "failures": [], "decks": {},
         "transients": 0,
     }

@@ -2,26 +2,23 @@ from ..spice.measure import check_echo, records
 from ..spice.run import RunError, render
 from .setup import START
 
-# Index point of the ramp: the kit's fourth slew (0.3294 ns at every shipped corner), slow enough
-# that the output has switched inside the ramp, so the charge holds the Miller share.
+# Index point of the input edge: the kit's fourth slew (0.3294 ns at every shipped corner), slow enough
+# that the output has switched inside the edge, so the charge holds the Miller share.
 SLEW_POINT = 3
-HOLD = 2e-9               # s after each ramp, for the output to settle
+HOLD = 2e-9               # s after each edge, for the output to settle
 
 
 def deck(setup, arc, slew, load):
     s = setup
-    rise, fall = s.ramp(slew, "rise"), s.ramp(slew, "fall")
-    rise_to = START + rise
-    fall_from = rise_to + HOLD
-    fall_to = fall_from + fall
+    text, fall_from, fall_to = s.pulse(slew, START, HOLD)
+    rise_to = START + s.duration(slew, "rise")
     stop = fall_to + HOLD
     return render(
         "capacitance.sp", **s.common(arc.key),
         slew=slew, load=load, load_farad=f"{load * 1e-12:.6g}",
-        pin=arc.pin, output=arc.output,
+        pin=arc.pin, output=arc.output, shape=s.shape.source,
         side_sources=s.sources(arc.side_values(s.cell.inputs)),
-        start=START, ramp_rise=f"{rise:.6g}", ramp_fall=f"{fall:.6g}",
-        high=HOLD, period=2 * stop, step=f"{min(rise, fall) / 50:.6g}", stop=f"{stop:.6g}",
+        input=text, step=f"{s.ramp(slew, 'rise') / 50:.6g}", stop=f"{stop:.6g}",
         rise_from=START, rise_to=f"{rise_to:.6g}", fall_from=f"{fall_from:.6g}", fall_to=f"{fall_to:.6g}",
     )
 

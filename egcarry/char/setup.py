@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import waveform
 from ..kit import KitError
 
 # The deck's first input edge starts here, after the operating point at time 0.
@@ -19,6 +20,8 @@ class Setup:
     ports: tuple
     header: object
     runner: object
+    shape: object             # the input edge of the signoff configuration (egcarry.waveform)
+    driver: Path = None       # netlist of the sg13g2_inv_1 that drives pins in capacitance decks
 
     @property
     def vdd(self):
@@ -33,17 +36,36 @@ class Setup:
         return round(self.header.thresholds[key] / 100 * self.vdd, 6)
 
     def ramp(self, slew, edge):
-        """Full-swing time (s) of an input ramp whose slew-threshold time is the index slew (ns)."""
+        """Full-swing time (s) of a straight ramp whose slew-threshold time is the index slew (ns).
+        Windows and time steps scale with it; the decks drive the shaped edge below."""
         t = self.header.thresholds
         span = (t[f"slew_upper_threshold_pct_{edge}"] - t[f"slew_lower_threshold_pct_{edge}"]) / 100
         return slew * 1e-9 * self.header.slew_derate / span
 
+    def edge(self, slew, edge, start):
+        """PWL points (s, V) of one input edge of the declared shape, from start."""
+        return waveform.pwl(self.shape, slew, edge, self.header, self.vdd, start)
+
+    def duration(self, slew, edge):
+        return waveform.duration(self.shape, slew, edge, self.header)
+
+    def pulse(self, slew, start, high, fall_slew=None):
+        """The input of a deck: low, a rising edge from start, high for 'high' seconds after it,
+        then a falling edge (of fall_slew where given). Returns the PWL text, the end of the high
+        time and the end of the fall."""
+        rise = self.edge(slew, "rise", start)
+        fall_from = rise[-1][0] + high
+        fall = self.edge(slew if fall_slew is None else fall_slew, "fall", fall_from)
+        points = [(0.0, 0.0)] + rise + fall
+        return pwl_text(points), fall_from, fall[-1][0]
+
+    def conditions(self):
+        return dict(corner=self.corner.name, view=self.view, section=self.section,
+                    temp=self.corner.temp, vdd=self.vdd)
+
     def common(self, arc_text):
-        return dict(
-            cell=self.cell.name, arc=arc_text, corner=self.corner.name, view=self.view,
-            section=self.section, netlist=self.netlist, temp=self.corner.temp, vdd=self.vdd,
-            ports=" ".join(self.ports),
-        )
+        return dict(cell=self.cell.name, arc=arc_text, netlist=self.netlist,
+                    ports=" ".join(self.ports), **self.conditions())
 
     def sources(self, values, prefix="VSIDE"):
         return "\n".join(f"{prefix}_{pin} {pin} 0 {self.vdd if value else 0}"
@@ -52,6 +74,10 @@ class Setup:
     def deck_name(self, *parts):
         text = ".".join([self.cell.name, self.corner.name, *parts])
         return re.sub(r"[^A-Za-z0-9_.+-]", "_", text)
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
 
 
 def subckt_ports(netlist, cell):

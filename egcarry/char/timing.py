@@ -14,7 +14,7 @@ ABSOLUTE = 0.0015         # ns, a margin under signoff's 2 ps
 EXTRA_FIRST_LOADS = 2     # inside the first load interval, where delay bends most
 
 # WINDOW AND STEP
-PILOT_WINDOW = 10e-9      # s after the ramp, first try
+PILOT_WINDOW = 10e-9      # s after the input edge, first try
 PILOT_TRIES = 4           # each four times longer
 SETTLE_TRIES = 3          # a point whose output has not settled runs again with twice the window
 SETTLED = 0.02            # of the supply, at the end of each half
@@ -106,19 +106,26 @@ class ArcRun:
         s = self.setup
         mid1, from1, to1 = self._levels(self.edge1)
         mid2, from2, to2 = self._levels(self.edge2)
+        blocks = []
+        first_input = None
+        for point, (load, high, step) in enumerate(zip(loads, highs, steps)):
+            text, first_end, fall_end = s.pulse(slew, START, high)
+            first_input = first_input or text
+            stop = fall_end + high
+            blocks.append(render(
+                "timing_point.sp", point=point, load=f"{load * 1e-12:.6g}", input=text,
+                step=f"{step:.6g}", stop=f"{stop:.6g}", first_end=f"{first_end:.6g}",
+                last=f"{stop - high / 100:.6g}", pin=self.arc.pin, output=self.arc.output,
+                input_rise=s.level("input_threshold_pct_rise"),
+                input_fall=s.level("input_threshold_pct_fall"),
+                edge1=self.edge1, output_mid1=mid1, slew_from1=from1, slew_to1=to1,
+                edge2=self.edge2, output_mid2=mid2, slew_from2=from2, slew_to2=to2,
+            ))
         text = render(
             "timing_row.sp", **s.common(self.arc.key),
             slew=slew, pin=self.arc.pin, output=self.arc.output,
             side_sources=s.sources(self.arc.side_values(s.cell.inputs)),
-            start=START, ramp_rise=f"{s.ramp(slew, 'rise'):.6g}", ramp_fall=f"{s.ramp(slew, 'fall'):.6g}",
-            loads=" ".join(f"{l * 1e-12:.6g}" for l in loads),
-            highs=" ".join(f"{h:.6g}" for h in highs),
-            steps=" ".join(f"{t:.6g}" for t in steps),
-            count=len(loads),
-            input_rise=s.level("input_threshold_pct_rise"),
-            input_fall=s.level("input_threshold_pct_fall"),
-            edge1=self.edge1, output_mid1=mid1, slew_from1=from1, slew_to1=to1,
-            edge2=self.edge2, output_mid2=mid2, slew_from2=from2, slew_to2=to2,
+            shape=s.shape.source, first_input=first_input, points="\n".join(blocks),
         )
         self.decks[name] = text
         return text

@@ -1,19 +1,18 @@
-* sg13g2_inv_1 A to Y delay and slew, a second deck apart from the templates, PWL input, corner typ_nom_25 (1.2 V, 25 C), schematic view
-* Fill the netlist, ramp (s, 0 to VDD) and load (F) fields, then run 'ngspice -b' beside the kit's
+* sg13g2_inv_1 A to Y delay and slew, a second deck apart from the templates, driver-shape input, corner typ_nom_25 (1.2 V, 25 C), schematic view
+* Fill the netlist, input (PWL points, s and V) and load (F) fields, then run 'ngspice -b' beside the kit's
 * .spiceinit with PDK_ROOT set and PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib mos_tt
 .include {{netlist}}
 .temp 25
-.param vdd=1.2 ramp={{ramp}} load={{load}}
+.param vdd=1.2 load={{load}}
 
 * SUPPLIES
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 
 * INPUT
-* A straight ramp from 0 to VDD in 'ramp' at 0.1 ns and back at 3 ns. Its 20-80 % time is
-* 0.6 ramp, the index slew.
-VA A 0 PWL(0 0 100p 0 {100p+ramp} {vdd} 3n {vdd} {3n+ramp} 0)
+* The driver shape stretched to the slew, rising from 0.1 ns and falling from 3 ns.
+VA A 0 PWL({{input}})
 
 * CELL AND LOAD
 XINV Y A VDD VSS sg13g2_inv_1

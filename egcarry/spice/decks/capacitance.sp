@@ -9,8 +9,9 @@ VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 {{side_sources}}
 
-* INPUT RAMP, CELL AND LOAD
-VIN {{pin}} 0 PULSE(0 {{vdd}} {{start}} {{ramp_rise}} {{ramp_fall}} {{high}} {{period}})
+* INPUT EDGE, CELL AND LOAD
+* The configuration's driver shape ({{shape}}), rising then its mirror falling.
+VIN {{pin}} 0 PWL({{input}})
 XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 {{load_farad}}
 
@@ -21,7 +22,7 @@ BTEMPER temper_echo 0 V=temper
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}
 
-* Charge delivered into the pin over each input ramp.
+* Charge delivered into the pin over each input edge.
 meas tran charge_rise integ i(VIN) from={{rise_from}} to={{rise_to}}
 meas tran charge_fall integ i(VIN) from={{fall_from}} to={{fall_to}}
 let capacitance_rise = -charge_rise / {{vdd}}
