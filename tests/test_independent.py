@@ -27,15 +27,17 @@ RISE_AT, FALL_AT = 100e-12, 3e-9
 # THE DRIVER SHAPE, STRETCHED HERE
 # The table's 0.2 and 0.8 points lie one table unit apart, so one unit is the 20-80 % slew. Read
 # apart from egcarry.waveform, straight from the configuration's file.
-def second_input(slew, vdd=1.2):
+def second_input(slew, vdd=1.2, fall_slew=None):
     with open(ROOT / "signoff" / "waveform_typ_nom_25.toml", "rb") as handle:
         table = tomllib.load(handle)["models"]["waveform"]
     shares = [share for _, share in table]
-    unit = slew * 1e-9 / (table[shares.index(0.8)][0] - table[shares.index(0.2)][0])
-    rise = [(RISE_AT + t * unit, vdd * share) for t, share in table]
-    fall = [(FALL_AT + t * unit, vdd * (1 - share)) for t, share in table]
+    span = table[shares.index(0.8)][0] - table[shares.index(0.2)][0]
+    rise_unit = slew * 1e-9 / span
+    fall_unit = (slew if fall_slew is None else fall_slew) * 1e-9 / span
+    rise = [(RISE_AT + t * rise_unit, vdd * share) for t, share in table]
+    fall = [(FALL_AT + t * fall_unit, vdd * (1 - share)) for t, share in table]
     points = [(0.0, 0.0)] + rise + fall
-    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points), table[-1][0] * unit
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
 
 
 # SECOND DECKS
@@ -86,7 +88,7 @@ def test_inverter_delay(kit, setup, tmp_path):
     product = run.points[(SLEW, LOAD)]
 
     second = run_case(kit, tmp_path / "second", "inv_1_delay.sp",
-                    netlist=kit.netlist("schematic", INVERTER), input=second_input(SLEW)[0],
+                    netlist=kit.netlist("schematic", INVERTER), input=second_input(SLEW),
                     load=LOAD * 1e-12)
     assert second["input_slew"] == pytest.approx(SLEW * 1e-9, rel=1e-3)
 
@@ -101,21 +103,23 @@ def test_inverter_delay(kit, setup, tmp_path):
 
 
 # PIN CAPACITANCE AGAINST THE SECOND DECK
-# typ_nom_25, schematic view, both from the runs of this test.
+# typ_nom_25, schematic view, both from the runs of this test. The second deck drives the pin
+# and two plain capacitors of the written values from like drivers at the product's FO4 slews;
+# each capacitor must delay its driver as the pin does. At about 3 ps a fF on a 36 ps delay, a
+# capacitor of twice the value moves the delay by more than 15 %, so 1 % catches a factor of 2.
 def test_inverter_capacitance(kit, setup, tmp_path):
-    slews, loads = kit.template("typ", INVERTER)
-    job = capacitance.submit(setup, arcs(INVERTER)[0], slews, loads)
-    product, _ = capacitance.collect(setup, job)
+    record = capacitance.Record()
+    slews = capacitance.fo4(setup, record)
+    product, _ = capacitance.measure(setup, arcs(INVERTER)[0], slews)
+    rise, fall = product["rise_capacitance"], product["fall_capacitance"]
+    assert product["load"] == pytest.approx(4 * (rise + fall) / 2, rel=0.02)
 
-    # The same edge and the same load.
-    text, edge = second_input(product["slew"])
     second = run_case(kit, tmp_path / "second", "inv_1_capacitance.sp",
-                      netlist=kit.netlist("schematic", INVERTER), input=text, edge=f"{edge:.6g}",
-                      load=f"{product['load'] * 1e-12:.6g}")
-    rise = second["charge_rise"] / 1.2 * 1e12
-    fall = -second["charge_fall"] / 1.2 * 1e12
-    assert rise > 0 and fall > 0
-
-    assert product["rise_capacitance"] == pytest.approx(rise, rel=0.02)
-    assert product["fall_capacitance"] == pytest.approx(fall, rel=0.02)
-    assert product["capacitance"] == pytest.approx((rise + fall) / 2, rel=0.02)
+                      netlist=kit.netlist("schematic", INVERTER),
+                      input=second_input(slews["rise"], fall_slew=slews["fall"]),
+                      load=f"{product['load'] * 1e-12:.6g}", c_rise=f"{rise * 1e-12:.6g}",
+                      c_fall=f"{fall * 1e-12:.6g}")
+    assert second["plain_rise"] == pytest.approx(second["pin_rise"], rel=0.01)
+    assert second["plain_fall"] == pytest.approx(second["pin_fall"], rel=0.01)
+    assert product["delay"]["rise"] == pytest.approx(second["pin_rise"] * 1e9, rel=0.01)
+    assert product["delay"]["fall"] == pytest.approx(second["pin_fall"] * 1e9, rel=0.01)

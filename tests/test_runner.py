@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from egcarry.char import capacitance, leakage
+from egcarry.char import leakage
 from egcarry.corners import corner
 from egcarry.kit import KitError
 from egcarry.spice.measure import check_echo, records
@@ -148,8 +148,8 @@ def test_render_unused_value():
         render("leakage_state.sp", load=1e-15, **LEAKAGE_STATE)
 
 
-# CAPACITANCE AND LEAKAGE COLLECTION
-# One line a capacitance deck and one a leakage state, in order; anything else fails.
+# LEAKAGE COLLECTION
+# One line a leakage state, in order; anything else fails.
 class Finished:
     def __init__(self, result):
         self._result = result
@@ -158,24 +158,8 @@ class Finished:
         return self._result
 
 
-def capacitance_setup(kit):
+def leakage_setup(kit):
     return SimpleNamespace(corner=corner("typ_nom_25", kit), vdd=1.2)
-
-
-def test_capacitance_two_lines(kit, tmp_path):
-    line = "egc rise=3e-15 fall=3e-15 temper=25 vdd=1.2\n"
-    result = result_of(tmp_path, line * 2)
-    with pytest.raises(RunError, match="2 capacitance lines") as error:
-        capacitance.collect(capacitance_setup(kit), ("cap", "", 0.3, 0.001, Finished(result)))
-    assert names_deck_and_log(error.value, result)
-
-
-def test_capacitance_one_line(kit, tmp_path):
-    result = result_of(tmp_path, "egc rise=3e-15 fall=2e-15 temper=25 vdd=1.2\n")
-    values, _ = capacitance.collect(capacitance_setup(kit), ("cap", "", 0.3, 0.001, Finished(result)))
-    assert values["rise_capacitance"] == pytest.approx(0.003)
-    assert values["fall_capacitance"] == pytest.approx(0.002)
-    assert values["capacitance"] == pytest.approx(0.0025)
 
 
 def test_leakage_states_out_of_order(kit, tmp_path):
@@ -184,4 +168,4 @@ def test_leakage_states_out_of_order(kit, tmp_path):
     result = result_of(tmp_path, text)
     states = [(("A", 0),), (("A", 1),)]
     with pytest.raises(RunError, match="out of order"):
-        leakage.collect(capacitance_setup(kit), ("leak", "", states, Finished(result)))
+        leakage.collect(leakage_setup(kit), ("leak", "", states, Finished(result)))

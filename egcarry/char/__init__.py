@@ -14,7 +14,7 @@ def setup_for(kit, corner, view, cell, runner, shape, build="build"):
     netlist = kit.netlist(view, cell.name, build)
     return Setup(kit=kit, corner=corner, view=view, cell=cell, netlist=netlist,
                  ports=subckt_ports(netlist, cell.name), header=kit.core_header(corner.process),
-                 runner=runner, shape=shape)
+                 runner=runner, shape=shape, driver=kit.netlist(view, capacitance.DRIVER, build))
 
 
 class RecordError(ValueError):
@@ -37,6 +37,34 @@ def _arc(setup, arc, slews, loads):
     return run.summary(*grid), None, run
 
 
+def _fo4(setup):
+    record = capacitance.Record()
+    try:
+        return capacitance.fo4(setup, record), None, record
+    except Stopped:
+        raise
+    except RunError as error:
+        return None, str(error), record
+
+
+def _pin(setup, arc, fo4_job):
+    slews, failure, _ = fo4_job.result()
+    if failure:
+        return None, failure, capacitance.Record()
+    where = f"{setup.cell.name} at {setup.corner.name}: pin {arc.pin}"
+    try:
+        values, record = capacitance.measure(setup, arc, slews)
+    except Stopped:
+        raise
+    except RunError as error:
+        progress(f"{where}: capacitance failed")
+        return None, str(error), getattr(error, "record", capacitance.Record())
+    progress(f"{where}: rise_capacitance {1e3 * values['rise_capacitance']:.3f} fF, "
+             f"fall_capacitance {1e3 * values['fall_capacitance']:.3f} fF, "
+             f"{record.transients} transients")
+    return values, None, record
+
+
 def characterise(setup):
     """Every arc, pin capacitance and leakage state of one cell at one corner."""
     cell, corner = setup.cell, setup.corner
@@ -57,12 +85,14 @@ def characterise(setup):
     first_arc = {}
     for arc in cell_arcs:
         first_arc.setdefault(arc.pin, arc)
-    capacitance_jobs = {pin: capacitance.submit(setup, arc, slews, loads)
-                        for pin, arc in sorted(first_arc.items())}
     leakage_job = leakage.submit(setup)
-    with ThreadPoolExecutor(max_workers=len(cell_arcs)) as pool:
+    with ThreadPoolExecutor(max_workers=len(cell_arcs) + len(first_arc) + 1) as pool:
+        fo4_job = pool.submit(_fo4, setup)
+        pin_jobs = {pin: pool.submit(_pin, setup, arc, fo4_job) for pin, arc in sorted(first_arc.items())}
         arc_jobs = [pool.submit(_arc, setup, arc, slews, loads) for arc in cell_arcs]
         arc_results = [job.result() for job in arc_jobs]
+        pin_results = {pin: job.result() for pin, job in pin_jobs.items()}
+        fo4_slews, fo4_failure, fo4_record = fo4_job.result()
 
     # COLLECT
     for summary, failure, run in arc_results:
@@ -72,15 +102,18 @@ def characterise(setup):
             result["failures"].append(failure)
         else:
             result["arcs"].append(summary)
-    for pin, job in capacitance_jobs.items():
-        try:
-            values, decks = capacitance.collect(setup, job)
-        except RunError as error:
-            result["failures"].append(str(error))
+    result["decks"].update(fo4_record.decks)
+    result["transients"] += fo4_record.transients
+    if fo4_failure:
+        result["failures"].append(fo4_failure)
+    for pin, (values, failure, record) in pin_results.items():
+        result["decks"].update(record.decks)
+        result["transients"] += record.transients
+        if failure:
+            if not fo4_failure:
+                result["failures"].append(failure)
             continue
         result["capacitance"][pin] = values
-        result["decks"].update(decks)
-        result["transients"] += 1
     try:
         values, decks = leakage.collect(setup, leakage_job)
         result["leakage"] = values

@@ -1,28 +1,38 @@
-* sg13g2_inv_1 pin A capacitance, a second deck apart from the templates, charge over each input edge, corner typ_nom_25 (1.2 V, 25 C), schematic view
-* Fill the netlist, input (PWL points, s and V), edge (s, the length of one edge) and load (F) fields, then run 'ngspice -b' beside the kit's
-* .spiceinit with PDK_ROOT set and PDK=ihp-sg13g2.
+* sg13g2_inv_1 pin A capacitance, a second deck apart from the templates: one input drives three inv_1 drivers, into pin A, into c_rise and into c_fall, corner typ_nom_25 (1.2 V, 25 C), schematic view
+* Fill the netlist, input (PWL points, s and V), load (F, at the driven inverter's output),
+* c_rise and c_fall (F) fields, then run 'ngspice -b' beside the kit's .spiceinit with PDK_ROOT
+* set and PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib mos_tt
 .include {{netlist}}
 .temp 25
-.param vdd=1.2 edge={{edge}} load={{load}}
+.param vdd=1.2
 
 * SUPPLIES
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 
 * INPUT
-* The driver shape stretched to the slew, rising from 0.1 ns and falling from 3 ns. The pin
-* current passes a 0 V source of its own, so the charge is not read from the input source.
-VDRIVE DRIVE 0 PWL({{input}})
-VSENSE DRIVE A 0
+* The driver shape at the FO4 slews, rising from 0.1 ns and falling from 3 ns.
+VIN in 0 PWL({{input}})
 
-* CELL AND LOAD
-XINV Y A VDD VSS sg13g2_inv_1
-CL Y 0 {load}
+* DRIVER INTO THE PIN
+XDRIVE_PIN pin in VDD VSS sg13g2_inv_1
+XPIN y pin VDD VSS sg13g2_inv_1
+CL y 0 {{load}}
+
+* DRIVERS INTO PLAIN CAPACITORS
+XDRIVE_RISE plain_rise in VDD VSS sg13g2_inv_1
+CRISE plain_rise 0 {{c_rise}}
+XDRIVE_FALL plain_fall in VDD VSS sg13g2_inv_1
+CFALL plain_fall 0 {{c_fall}}
 
 .tran 1p 6n 0 1p
 
-* CHARGE INTO THE PIN OVER EACH EDGE
-.measure tran charge_rise integ i(VSENSE) from=100p to={100p+edge}
-.measure tran charge_fall integ i(VSENSE) from=3n to={3n+edge}
+* IN RISES, THE DRIVEN NODES FALL
+.measure tran pin_fall trig v(in) val={0.5*vdd} rise=1 targ v(pin) val={0.5*vdd} fall=1
+.measure tran plain_fall trig v(in) val={0.5*vdd} rise=1 targ v(plain_fall) val={0.5*vdd} fall=1
+
+* IN FALLS, THE DRIVEN NODES RISE
+.measure tran pin_rise trig v(in) val={0.5*vdd} fall=1 targ v(pin) val={0.5*vdd} rise=1
+.measure tran plain_rise trig v(in) val={0.5*vdd} fall=1 targ v(plain_rise) val={0.5*vdd} rise=1
 .end

@@ -1,7 +1,7 @@
-* egcarry pin capacitance: {{cell}} pin {{pin}} ({{arc}}), input slew {{slew}} ns, load {{load}} pF, corner {{corner}} ({{vdd}} V, {{temp}} C), {{view}} view
+* egcarry pin capacitance: sg13g2_inv_1 driving {{cell}} pin {{pin}} ({{arc}}), {{pin}} loaded {{load}} pF at {{output}}, input slew {{slew_rise}}/{{slew_fall}} ns (rise/fall), corner {{corner}} ({{vdd}} V, {{temp}} C), {{view}} view
 * Run with 'ngspice -b' beside the kit's .spiceinit, with PDK_ROOT set and PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib {{section}}
-.include {{netlist}}
+{{includes}}
 .temp {{temp}}
 
 * SUPPLIES AND SIDE INPUTS
@@ -9,9 +9,14 @@ VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 {{side_sources}}
 
-* INPUT EDGE, CELL AND LOAD
-* The configuration's driver shape ({{shape}}), rising then its mirror falling.
-VIN {{pin}} 0 PWL({{input}})
+* INPUT EDGE AND DRIVER
+* The configuration's driver shape ({{shape}}) at the corner's FO4 slew, rising then falling.
+VIN in 0 PWL({{input}})
+XDRIVER drive in VDD VSS sg13g2_inv_1
+
+* CELL AND LOAD
+* The pin current passes a 0 V source of its own, for the pin's settled charge.
+VSENSE drive {{pin}} 0
 XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 {{load_farad}}
 
@@ -22,14 +27,19 @@ BTEMPER temper_echo 0 V=temper
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}
 
-* Charge delivered into the pin over each input edge.
-meas tran charge_rise integ i(VIN) from={{rise_from}} to={{rise_to}}
-meas tran charge_fall integ i(VIN) from={{fall_from}} to={{fall_to}}
-let capacitance_rise = -charge_rise / {{vdd}}
-let capacitance_fall = charge_fall / {{vdd}}
+* IN RISES, THE PIN FALLS
+meas tran delay_fall trig v(in) val={{input_rise}} rise=1 targ v(drive) val={{output_fall}} fall=1
+meas tran charge_fall integ i(VSENSE) from={{start}} to={{first_end}}
+meas tran settle_fall find v(drive) at={{first_end}}
+
+* IN FALLS, THE PIN RISES
+meas tran delay_rise trig v(in) val={{input_fall}} fall=1 targ v(drive) val={{output_rise}} rise=1
+meas tran charge_rise integ i(VSENSE) from={{first_end}} to={{stop}}
+meas tran settle_rise find v(drive) at={{last}}
 
 meas tran temper_seen find v(temper_echo) at=0
 meas tran vdd_seen find v(VDD) at=0
-echo "egc rise=$&capacitance_rise fall=$&capacitance_fall temper=$&temper_seen vdd=$&vdd_seen"
+let load_seen = @cload[capacitance]
+echo "egc load=$&load_seen delay_fall=$&delay_fall charge_fall=$&charge_fall settle_fall=$&settle_fall delay_rise=$&delay_rise charge_rise=$&charge_rise settle_rise=$&settle_rise temper=$&temper_seen vdd=$&vdd_seen"
 .endc
 .end
