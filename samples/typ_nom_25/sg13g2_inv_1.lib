@@ -58,9 +58,9 @@ library ("egcarry_sg13g2_inv_1_typ_nom_25") {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0030901;
-      rise_capacitance : 0.00309378;
-      fall_capacitance : 0.00308641;
+      capacitance : 0.00220574;
+      rise_capacitance : 0.0021954;
+      fall_capacitance : 0.00221608;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -77,76 +77,76 @@ library ("egcarry_sg13g2_inv_1_typ_nom_25") {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0191687, 0.0246165, 0.0299575, 0.0404837, 0.061269, 0.0819293, 0.124976, 0.196053, 0.314987, 0.513166, 0.843433", \
-            "0.0319056, 0.0400529, 0.046445, 0.0570527, 0.0778544, 0.0985177, 0.141622, 0.212772, 0.331757, 0.529983, 0.860264", \
-            "0.0397543, 0.0508278, 0.0595211, 0.0732933, 0.094721, 0.115404, 0.158495, 0.229572, 0.348576, 0.546827, 0.87712", \
-            "0.0455792, 0.0590346, 0.069652, 0.0864688, 0.111496, 0.132235, 0.175365, 0.246371, 0.365325, 0.563567, 0.893861", \
-            "0.0502996, 0.0657715, 0.0780666, 0.097592, 0.126624, 0.149109, 0.192239, 0.263327, 0.382109, 0.580333, 0.910604", \
-            "0.0578082, 0.076631, 0.0917518, 0.115976, 0.152107, 0.180019, 0.226151, 0.297251, 0.416065, 0.61399, 0.944233", \
-            "0.0637043, 0.0852764, 0.102744, 0.130945, 0.173278, 0.206015, 0.259343, 0.3313, 0.450098, 0.647907, 0.978044", \
-            "0.0727299, 0.0988028, 0.120092, 0.154835, 0.207693, 0.248839, 0.315868, 0.399199, 0.518282, 0.716265, 1.04584", \
-            "0.0795174, 0.109265, 0.133688, 0.173782, 0.23539, 0.283738, 0.362777, 0.460899, 0.586556, 0.78452, 1.1138", \
-            "0.0893153, 0.125009, 0.154495, 0.203269, 0.27912, 0.339412, 0.438898, 0.562883, 0.717848, 0.921003, 1.25087", \
-            "0.0961212, 0.136644, 0.170258, 0.226095, 0.313541, 0.383621, 0.50025, 0.646613, 0.829807, 1.05716, 1.38742", \
-            "0.104761, 0.153029, 0.193301, 0.260577, 0.366813, 0.452699, 0.597336, 0.781356, 1.0133, 1.30077, 1.66027", \
-            "0.109537, 0.163994, 0.209647, 0.286202, 0.407707, 0.506499, 0.673923, 0.889001, 1.1626, 1.50301, 1.92388" \
+            "0.0216728, 0.0288446, 0.0351345, 0.0469356, 0.0684848, 0.0891773, 0.132225, 0.203304, 0.32224, 0.520418, 0.850684", \
+            "0.0319463, 0.0415741, 0.0499777, 0.0652243, 0.0918231, 0.115782, 0.162849, 0.235093, 0.354169, 0.552413, 0.882717", \
+            "0.0390483, 0.0507955, 0.0607187, 0.0781346, 0.108528, 0.135707, 0.186584, 0.264767, 0.385991, 0.584365, 0.914746", \
+            "0.0443937, 0.0581905, 0.0695402, 0.0889758, 0.122022, 0.151688, 0.207036, 0.289051, 0.416263, 0.616008, 0.946499", \
+            "0.048805, 0.0643752, 0.0770923, 0.0985033, 0.134183, 0.165546, 0.224803, 0.310744, 0.443446, 0.647506, 0.978229", \
+            "0.0561403, 0.0744026, 0.0896622, 0.114785, 0.155344, 0.190274, 0.254956, 0.349888, 0.490026, 0.70664, 1.04179", \
+            "0.0619791, 0.0826163, 0.0998103, 0.128508, 0.173746, 0.211798, 0.281225, 0.382911, 0.532075, 0.757349, 1.10394", \
+            "0.070994, 0.095959, 0.11631, 0.150506, 0.204683, 0.248923, 0.327533, 0.439124, 0.604791, 0.846055, 1.21541", \
+            "0.0778409, 0.106362, 0.129731, 0.168275, 0.230118, 0.280192, 0.367361, 0.488771, 0.665682, 0.925906, 1.31005", \
+            "0.0878837, 0.122146, 0.150414, 0.19709, 0.27059, 0.33134, 0.434712, 0.573843, 0.770663, 1.05838, 1.47893", \
+            "0.0950369, 0.133965, 0.166214, 0.219724, 0.303389, 0.372213, 0.490909, 0.647003, 0.862813, 1.17065, 1.62469", \
+            "0.104529, 0.150952, 0.189635, 0.25418, 0.355938, 0.438056, 0.580333, 0.768641, 1.01976, 1.36742, 1.86692", \
+            "0.110261, 0.162701, 0.206586, 0.280097, 0.396598, 0.491153, 0.652143, 0.867612, 1.15222, 1.53626, 2.07622" \
           );
         }
         rise_transition (delay_0_13x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0118023, 0.0189082, 0.0263828, 0.0412965, 0.0711238, 0.100959, 0.163283, 0.266387, 0.439013, 0.726745, 1.2063", \
-            "0.0210861, 0.0260135, 0.0311781, 0.043356, 0.0712405, 0.101063, 0.163314, 0.266455, 0.439051, 0.726757, 1.20628", \
-            "0.0290365, 0.0357382, 0.0411627, 0.0509062, 0.0748751, 0.102029, 0.163475, 0.266529, 0.439114, 0.726817, 1.20634", \
-            "0.035719, 0.0438987, 0.0503387, 0.0607897, 0.0816844, 0.106375, 0.163927, 0.266614, 0.439161, 0.726808, 1.20638", \
-            "0.0416451, 0.0511658, 0.0586379, 0.070559, 0.0902873, 0.11282, 0.166919, 0.266469, 0.439391, 0.726898, 1.20644", \
-            "0.0520987, 0.0640112, 0.073331, 0.088063, 0.110428, 0.129825, 0.17767, 0.269731, 0.439568, 0.72689, 1.2066", \
-            "0.0613436, 0.0752642, 0.0862474, 0.103569, 0.129347, 0.149856, 0.192744, 0.277982, 0.44043, 0.727101, 1.2066", \
-            "0.0777777, 0.0950149, 0.108779, 0.130681, 0.16302, 0.188102, 0.230401, 0.304109, 0.451874, 0.727096, 1.20668", \
-            "0.0925116, 0.112483, 0.128548, 0.154331, 0.192627, 0.22209, 0.270682, 0.338677, 0.473049, 0.732912, 1.20767", \
-            "0.119064, 0.143501, 0.163336, 0.195481, 0.243969, 0.281401, 0.342027, 0.418755, 0.534235, 0.767395, 1.21257", \
-            "0.143357, 0.171411, 0.194332, 0.231715, 0.288694, 0.333069, 0.404903, 0.494289, 0.610597, 0.819723, 1.23426", \
-            "0.18824, 0.222007, 0.249937, 0.295886, 0.366717, 0.422612, 0.514116, 0.627138, 0.769037, 0.959195, 1.32299", \
-            "0.230347, 0.268535, 0.30046, 0.353395, 0.435627, 0.500973, 0.60905, 0.743286, 0.910184, 1.12111, 1.44682" \
+            "0.0156856, 0.0232263, 0.0305902, 0.0445954, 0.0729674, 0.101838, 0.16338, 0.26639, 0.439012, 0.726747, 1.2063", \
+            "0.0228557, 0.0315027, 0.0399683, 0.0558403, 0.0856736, 0.114254, 0.172475, 0.271139, 0.439918, 0.726779, 1.20628", \
+            "0.0293043, 0.0386305, 0.0472614, 0.0643276, 0.0960324, 0.125928, 0.186366, 0.282608, 0.447551, 0.728442, 1.20634", \
+            "0.0349933, 0.0451449, 0.0543563, 0.0715958, 0.105058, 0.136177, 0.19836, 0.29647, 0.458279, 0.735245, 1.20724", \
+            "0.0402206, 0.0511857, 0.0609348, 0.078856, 0.11285, 0.145505, 0.208827, 0.310079, 0.471127, 0.744756, 1.21089", \
+            "0.0494196, 0.0623509, 0.0731261, 0.0924905, 0.127515, 0.16146, 0.228906, 0.332581, 0.499298, 0.767874, 1.22676", \
+            "0.0577146, 0.072219, 0.0843478, 0.105165, 0.142017, 0.176223, 0.246143, 0.353382, 0.524384, 0.795703, 1.24756", \
+            "0.0729253, 0.0897305, 0.104131, 0.128306, 0.168605, 0.205171, 0.276641, 0.390924, 0.56759, 0.850411, 1.2979", \
+            "0.0865346, 0.105651, 0.121649, 0.149077, 0.193206, 0.231903, 0.306034, 0.42303, 0.608133, 0.895953, 1.35495", \
+            "0.11086, 0.134406, 0.153398, 0.185382, 0.237741, 0.281016, 0.361538, 0.482238, 0.677101, 0.979124, 1.45625", \
+            "0.13288, 0.160072, 0.18212, 0.218034, 0.277017, 0.325889, 0.412608, 0.539909, 0.737617, 1.05473, 1.54173", \
+            "0.17303, 0.206184, 0.233249, 0.277439, 0.346284, 0.40454, 0.505551, 0.645528, 0.854946, 1.18223, 1.70238", \
+            "0.210141, 0.248101, 0.279293, 0.33046, 0.409304, 0.474045, 0.588952, 0.742533, 0.964919, 1.30023, 1.83921" \
           );
         }
         cell_fall (delay_0_13x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0177593, 0.0221306, 0.0263841, 0.0347352, 0.0512501, 0.0676858, 0.10193, 0.158492, 0.253156, 0.410898, 0.673784", \
-            "0.0306295, 0.0377733, 0.043358, 0.052233, 0.0687844, 0.0852222, 0.119464, 0.176065, 0.270758, 0.428532, 0.691429", \
-            "0.0389937, 0.0488031, 0.0564636, 0.0685172, 0.0865449, 0.102996, 0.137193, 0.193734, 0.288428, 0.44619, 0.709099", \
-            "0.0454422, 0.0574534, 0.0668648, 0.0816822, 0.103564, 0.120697, 0.154907, 0.211388, 0.305944, 0.463714, 0.726633", \
-            "0.0508232, 0.0647356, 0.0756952, 0.0929805, 0.118477, 0.138102, 0.17267, 0.22914, 0.323579, 0.481279, 0.744183", \
-            "0.059697, 0.0768195, 0.0904339, 0.112052, 0.144015, 0.168497, 0.208331, 0.264824, 0.359145, 0.516602, 0.779423", \
-            "0.0669646, 0.0867681, 0.102624, 0.127964, 0.165585, 0.194489, 0.241251, 0.300544, 0.39493, 0.552099, 0.814816", \
-            "0.0787453, 0.10298, 0.122545, 0.154123, 0.201538, 0.238094, 0.297257, 0.370117, 0.466651, 0.623844, 0.885785", \
-            "0.0882705, 0.116151, 0.1388, 0.175557, 0.23125, 0.274463, 0.344523, 0.430802, 0.538335, 0.69556, 0.957293", \
-            "0.103476, 0.137306, 0.164975, 0.210256, 0.279653, 0.334095, 0.423018, 0.532796, 0.668846, 0.838885, 1.10052", \
-            "0.115651, 0.154322, 0.186115, 0.238395, 0.31911, 0.382944, 0.487936, 0.618228, 0.779774, 0.978878, 1.24417", \
-            "0.134961, 0.181417, 0.21988, 0.283565, 0.382826, 0.462064, 0.593818, 0.759101, 0.965304, 1.21862, 1.53", \
-            "0.150347, 0.203043, 0.246908, 0.319887, 0.434329, 0.526254, 0.680105, 0.87491, 1.11951, 1.42073, 1.79008" \
+            "0.0199559, 0.0260223, 0.0312898, 0.0409446, 0.0586265, 0.0752066, 0.109435, 0.165991, 0.260647, 0.418385, 0.681269", \
+            "0.0306033, 0.0390009, 0.0462674, 0.0591806, 0.0817203, 0.101549, 0.14029, 0.199224, 0.294018, 0.451756, 0.714634", \
+            "0.0381988, 0.0486107, 0.0573153, 0.0724041, 0.0981894, 0.121246, 0.16378, 0.228094, 0.327148, 0.485177, 0.748036", \
+            "0.0440984, 0.0564727, 0.0665108, 0.0835052, 0.111934, 0.137057, 0.184019, 0.251912, 0.357077, 0.518358, 0.781214", \
+            "0.0490815, 0.0631422, 0.0745314, 0.0934141, 0.124371, 0.151103, 0.201359, 0.273867, 0.38286, 0.550416, 0.814424", \
+            "0.0575886, 0.0742526, 0.0880428, 0.110517, 0.146163, 0.176396, 0.231467, 0.312027, 0.429133, 0.607568, 0.880726", \
+            "0.0646588, 0.0835878, 0.0992509, 0.125129, 0.165269, 0.198496, 0.258408, 0.344533, 0.471167, 0.656713, 0.943012", \
+            "0.0761304, 0.0992924, 0.117969, 0.149148, 0.197904, 0.237039, 0.30563, 0.401413, 0.54189, 0.745966, 1.04938", \
+            "0.0854262, 0.112114, 0.133738, 0.169091, 0.22516, 0.270074, 0.346936, 0.452162, 0.602565, 0.82345, 1.14304", \
+            "0.100291, 0.132726, 0.159211, 0.202454, 0.269769, 0.324805, 0.417313, 0.539707, 0.709958, 0.953827, 1.31093", \
+            "0.112214, 0.149344, 0.179808, 0.229822, 0.306931, 0.369792, 0.476975, 0.615517, 0.803658, 1.06746, 1.45261", \
+            "0.131157, 0.175852, 0.21278, 0.273813, 0.368716, 0.444316, 0.574245, 0.743976, 0.966176, 1.2682, 1.69431", \
+            "0.146268, 0.197047, 0.239221, 0.309254, 0.418828, 0.506643, 0.654553, 0.850217, 1.10489, 1.44225, 1.90897" \
           );
         }
         fall_transition (delay_0_13x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0090259, 0.0140548, 0.019584, 0.0306813, 0.0528387, 0.0749919, 0.12128, 0.197853, 0.326067, 0.539754, 0.895923", \
-            "0.0176198, 0.0215915, 0.0249801, 0.0333525, 0.0532953, 0.0751436, 0.121367, 0.19794, 0.32612, 0.539786, 0.895943", \
-            "0.0250146, 0.0302835, 0.0344834, 0.0413873, 0.0577547, 0.0770718, 0.121551, 0.198089, 0.326232, 0.53987, 0.895954", \
-            "0.0313744, 0.0378808, 0.0429136, 0.0510401, 0.0650567, 0.0821141, 0.123237, 0.19815, 0.326168, 0.539887, 0.896045", \
-            "0.037083, 0.0447352, 0.0506349, 0.0599212, 0.0742349, 0.0891131, 0.126825, 0.198459, 0.326453, 0.540037, 0.896002", \
-            "0.0472971, 0.0570247, 0.0644948, 0.0761101, 0.0934198, 0.107139, 0.139167, 0.203822, 0.326809, 0.540236, 0.896257", \
-            "0.0564266, 0.0679692, 0.0768636, 0.0906628, 0.110802, 0.126579, 0.15539, 0.213939, 0.329856, 0.540395, 0.89656", \
-            "0.0727805, 0.0873987, 0.0987695, 0.116485, 0.142152, 0.161751, 0.194077, 0.242732, 0.344726, 0.541778, 0.897504", \
-            "0.0875258, 0.104746, 0.118238, 0.139386, 0.170081, 0.193306, 0.231027, 0.279395, 0.369283, 0.552823, 0.897696", \
-            "0.114199, 0.135756, 0.152814, 0.17978, 0.219334, 0.249217, 0.297059, 0.356164, 0.435813, 0.593239, 0.909882", \
-            "0.138638, 0.163778, 0.183814, 0.215731, 0.262899, 0.298785, 0.355918, 0.425797, 0.514396, 0.652164, 0.939235", \
-            "0.183804, 0.214727, 0.23969, 0.279817, 0.339869, 0.386009, 0.460013, 0.549568, 0.660221, 0.799851, 1.04093", \
-            "0.226148, 0.261628, 0.290606, 0.337573, 0.408448, 0.463295, 0.551891, 0.659445, 0.790941, 0.953533, 1.1734" \
+            "0.0125669, 0.0183717, 0.0239599, 0.0345752, 0.0552929, 0.0764601, 0.121575, 0.197846, 0.326066, 0.539755, 0.895923", \
+            "0.0192382, 0.0260424, 0.0327163, 0.0452206, 0.0678297, 0.0896312, 0.132835, 0.204685, 0.328274, 0.539858, 0.895935", \
+            "0.0253777, 0.0328332, 0.0397044, 0.0529497, 0.0779167, 0.100666, 0.146529, 0.217971, 0.337963, 0.543784, 0.896125", \
+            "0.0308308, 0.03912, 0.0463866, 0.0599653, 0.0860898, 0.110553, 0.157617, 0.232468, 0.350758, 0.552937, 0.898687", \
+            "0.0358351, 0.0448459, 0.0527463, 0.0669272, 0.0933834, 0.119048, 0.16801, 0.24464, 0.365553, 0.563975, 0.905628", \
+            "0.0448016, 0.055579, 0.0643985, 0.0800125, 0.107616, 0.133839, 0.186782, 0.266223, 0.392739, 0.591598, 0.925555", \
+            "0.0529637, 0.0651672, 0.0752385, 0.0921314, 0.12143, 0.148227, 0.202767, 0.286743, 0.415642, 0.620861, 0.949463", \
+            "0.0681047, 0.0823686, 0.0944578, 0.114482, 0.147156, 0.17592, 0.231739, 0.321065, 0.458248, 0.671624, 1.00797", \
+            "0.0818036, 0.0981479, 0.111681, 0.134587, 0.170628, 0.201825, 0.260346, 0.350958, 0.496216, 0.715467, 1.0647", \
+            "0.106472, 0.127013, 0.14319, 0.170205, 0.213744, 0.248958, 0.313512, 0.408657, 0.559624, 0.796516, 1.15671", \
+            "0.128951, 0.15298, 0.172053, 0.202544, 0.251992, 0.292442, 0.362738, 0.463645, 0.617569, 0.865445, 1.24144", \
+            "0.17022, 0.199972, 0.223828, 0.262029, 0.320282, 0.369059, 0.452565, 0.565716, 0.731183, 0.985149, 1.39269", \
+            "0.208601, 0.242975, 0.270787, 0.315623, 0.382948, 0.437583, 0.533386, 0.658746, 0.836856, 1.10066, 1.5183" \
           );
         }
       }
