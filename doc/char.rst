@@ -4,7 +4,8 @@ char: NLDM Liberty from our own ngspice runs
 ``egcarry char`` characterises one cell at one corner into one library,
 ``build/lib/CORNER/CELL.lib``, with every measurement and the deck that made it in
 ``build/char/CORNER/CELL.json``. Today it covers sg13g2_inv_1 and sg13g2_nand2_2 at the kit's three
-shipped corners in the extracted view. This note gives the method and the figures of the CI run.
+shipped corners in the extracted view. This note gives the method and the figures of the runs
+that made them.
 
 Design
 ------
@@ -16,17 +17,167 @@ Design
   of other inputs whose every value either blocks the input or passes it with one sense. Each
   passing value is a side state. A pin with one state gets an unconditional arc. A pin with
   several gets a ``when`` arc per state with its ``sdf_cond``.
-- **Decks.** Three templates in ``egcarry/spice/decks/``. A timing row sweeps the loads of one
-  input slew in a ``.control`` loop, both output edges from one transient. The pin capacitance
-  deck integrates the pin current over each input ramp. The leakage deck takes one operating point
-  per input state and counts the power of every source. Each deck echoes ``temper`` and
-  ``v(VDD)``.
-- **Waveform and thresholds.** The input is a straight ramp whose 20-80 % time is the index slew.
-  Delays run from 50 % to 50 % and slews from 20 % to 80 %, as read from the shipped header.
+- **Decks.** Templates in ``egcarry/spice/decks/``. A timing row (``timing_row.sp``) holds one
+  block a load (``timing_point.sp``), each with its own load, hold time and input, both output
+  edges from one transient. Pin capacitance takes three decks (``fo4.sp``, ``capacitance.sp``,
+  ``capacitor.sp``, below). The leakage deck takes one operating point per input state and counts
+  the power of every source. Each deck echoes ``temper`` and ``v(VDD)``.
+- **Input edge.** Every deck that drives an input takes the driver shape that the signoff
+  configuration declares in ``[models] waveform`` (``--waveform``, default
+  ``signoff/egcarry.toml``, which includes ``signoff/waveform_typ_nom_25.toml``). The shape is
+  stretched so that its 20-80 % time is the index slew, and mirrored for a falling input, as
+  signoff does. ``char`` refuses a corner that the configuration does not judge.
+- **Thresholds.** Delays run from 50 % to 50 % and slews from 20 % to 80 %, as read from the
+  shipped header.
 - **Window and step.** A pilot run at the smallest slew and the two end loads sets each point's
-  window (three times the expected delay plus slew, plus half the ramp) and its time step (a
-  tenth of the faster of the ramp and the expected output slew). A point whose output has not
-  settled within 2 % of the rail runs again with twice the window, up to three times.
+  hold time after the input edge (three times the expected delay plus slew, plus half a straight
+  ramp of the same slew) and its time step (a tenth of the faster of that ramp and the expected
+  output slew). A point whose output has not settled within 2 % of the rail runs again with twice
+  the hold time, up to three times.
+
+The input edge
+--------------
+
+A straight ramp lacks the slow tails of a real edge, and the next stage feels them. We drive
+every input with the rising output edge of a real driver instead.
+
+- **Set-up.** ``reports/driver_waveform.py`` runs ``driver_edge.sp``. A straight ramp drives an
+  sg13g2_inv_1 with a fanout of four (stage 0), which drives the driver inv_1 (stage 1). Stage 1
+  drives four inv_1, each loaded with four inv_1 of its own, as an adder stage is. The ramp's slew
+  follows stage 1's until the two agree within 1 %. Extracted view.
+- **Table.** Stage 1's rising edge in shares of the swing, 15 points chosen by share, time in
+  units of the header's 20-80 % slew, so 0.2 and 0.8 lie exactly 1 apart. The table departs from
+  the simulated edge by at most 0.0069 of the swing at typ_nom_25. Its 10-90 % time is 1.85
+  of its 20-80 % time, against 1.33 for a ramp.
+- **One shape a configuration.** signoff takes one shape and mirrors it for a falling input, so
+  char applies exactly that shape and its mirror. The shipped configuration takes the typ_nom_25
+  shape. ``signoff/waveform_slow_0.6_-55.toml`` waits for the edge configuration of the corner grid.
+
+.. list-table:: inv_1 delay with one shape at another corner, and with other driver set-ups
+   (extracted view, run ``python reports/driver_waveform.py -j 6`` at commit 0894f12)
+   :header-rows: 1
+
+   * - case
+     - corner
+     - change of cell_rise and cell_fall
+   * - typ_nom_25 shape against the corner's own, 3 grid points
+     - slow_nom_125
+     - +0.9 to +1.5 %
+   * - typ_nom_25 shape against the corner's own, 3 grid points
+     - fast_nom_-40
+     - -0.1 to 0.0 %
+   * - fanout unloaded against loaded, 0.3294 ns, 64.8 fF
+     - typ_nom_25
+     - -0.2 and +1.7 %
+   * - straight ramp against the loaded shape, 0.3294 ns, 64.8 fF
+     - typ_nom_25
+     - -13.5 and -12.8 %
+   * - slow_0.6_-55 shape taken unloaded against loaded, 0.85 ns, 10 fF
+     - slow_0.6_-55
+     - +20.7 and +17.4 %
+   * - typ_nom_25 shape (loaded) against the corner's own (loaded), 0.85 ns, 10 fF
+     - slow_0.6_-55
+     - +23.6 and +21.8 %
+
+Within the shipped configuration one shape serves all three corners to 1.5 %. At slow_0.6_-55
+the shape and its driver's load each move the delay by a fifth, so the edge configuration needs
+its own shape, taken with a loaded fanout.
+
+**Measured limitation.** The real falling edge of stage 1 in place of the mirrored rising one
+moves inv_1's cell_rise by -7.4 to -8.5 % and its rise_transition by -8.1 to -10.5 % at three
+points at typ_nom_25 (same run). signoff mirrors its one shape, and its 5 % bound would not pass
+a library made with the real falling edge, so we keep the mirror.
+
+Pin capacitance
+---------------
+
+A pin's capacitance is the load a driver sees, the one STA and h = Cout/Cin need. We take it by
+delay matching (``egcarry/char/capacitance.py``).
+
+- **FO4 slew.** ``fo4.sp`` drives an inv_1 with a fanout of four loaded inv_1 from a like stage.
+  The input slew of each edge is set to the output slew of that edge until the two agree within
+  1 %, at most 8 runs.
+- **Pin.** ``capacitance.sp`` drives the pin from an inv_1 at the FO4 slews, the other inputs at
+  the pin's first sensitising state, and gives the driver's 50 % delay for each edge. The pin
+  current passes a 0 V source, whose integral over each half is the pin's settled charge.
+- **Match.** ``capacitor.sp`` puts a plain capacitor in place of the pin. A bisection
+  (``egcarry/bisect.py``) on the capacitor finds the one with the pin's delay, per edge, from a
+  quarter to twice the settled charge over the swing, down to a thousandth of it, at most 15
+  runs. A target outside the bracket, or a bracket still too wide at the count, fails the cell.
+- **Output load.** The cell's output carries four times its own input capacitance. A first pin
+  run with the output unloaded gives the settled charge, the first pass loads four times its
+  mean, and the second pass four times the first match. The second pass is written.
+- **Settled charge.** Kept in the char record (``settled_capacitance``) for the energy booking
+  of architecture section 5.
+
+A charge window cannot define the value. The driven gate's output switches inside the window and
+its whole Miller charge is counted, and the shaped edge's tail lets it finish in any window.
+signoff's ``arcs`` compares the whole run's charge within a factor of 1.35, which the two
+definitions part by (inv_1 A at typ_nom_25: 2.20 fF against 3.09 fF settled). So
+``signoff/egcarry.toml`` declares the definition in ``[models] differs``, and the chain's
+stage-1 check stands in (``tests/test_built.py``). The written capacitances of the stage-1 fanout
+(nand2_2 A and two inv_1) must lie within 5 % of the plain capacitor that gives stage 1 its delay
+in the chain.
+
+.. list-table:: rise_capacitance / fall_capacitance in fF, extracted view
+   :header-rows: 1
+
+   * - pin
+     - corner
+     - first landing, ramp window (CI run of 3cda91e)
+     - shaped window (clean clone of c14cb9f)
+     - delay matching (clean clone of b441e48)
+   * - sg13g2_inv_1 A
+     - typ_nom_25
+     - 3.094 / 3.086
+     - 3.089 / 3.092
+     - 2.195 / 2.216
+   * - sg13g2_inv_1 A
+     - slow_nom_125
+     - 2.972 / 2.967
+     - 2.977 / 2.976
+     - 2.116 / 2.127
+   * - sg13g2_inv_1 A
+     - fast_nom_-40
+     - 3.211 / 3.210
+     - 3.229 / 3.229
+     - 2.281 / 2.309
+   * - sg13g2_nand2_2 A
+     - typ_nom_25
+     - 6.174 / 6.179
+     - 6.205 / 6.184
+     - 4.241 / 4.242
+   * - sg13g2_nand2_2 A
+     - slow_nom_125
+     - 5.940 / 5.940
+     - 5.955 / 5.960
+     - 4.088 / 4.073
+   * - sg13g2_nand2_2 A
+     - fast_nom_-40
+     - 6.435 / 6.428
+     - 6.428 / 6.460
+     - 4.397 / 4.419
+   * - sg13g2_nand2_2 B
+     - typ_nom_25
+     - 5.886 / 5.678
+     - 5.903 / 5.752
+     - 4.104 / 4.198
+   * - sg13g2_nand2_2 B
+     - slow_nom_125
+     - 5.643 / 5.424
+     - 5.652 / 5.501
+     - 3.941 / 4.021
+   * - sg13g2_nand2_2 B
+     - fast_nom_-40
+     - 6.139 / 5.949
+     - 6.134 / 6.021
+     - 4.290 / 4.384
+
+**Measured limitation.** A plain capacitor that matches the delay charges faster in the tail
+than the real fanout, whose Miller charge arrives late. In the chain at typ_nom_25 (run 'pin
+capacitance' of ``reports/chain_stages.md``) STA's slews lie 9 to 28 % under ngspice's, and
+stage 2 (nand2_2 A, driven by stage 1's slew) is 12.1 % (rise) and 13.9 % (fall) fast. Both
+stages stand in ``signoff/pending``. The whole path stays within 10 % (-4.0 and -7.1 %).
 
 Index grid and refinement
 -------------------------
@@ -75,31 +226,40 @@ Job control
 Results
 -------
 
-CI run of commit 62158a0 on 2 cores (``taskset -c 0,1``, ``-j 2``), extracted view, 2026-12-22.
-``signoff run signoff/egcarry.toml`` ended SIGNOFF OPEN with ``arcs`` 101 of 101 and ``reference``
-3 of 3. Its only open items are the pending rows of cells not built yet.
+CI run of commit f87caf0 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
+``-j 2``), extracted view, 2026-12-22. ``signoff run signoff/egcarry.toml`` ended SIGNOFF OPEN with
+``arcs`` 92 of 92 (capacitance declared as differing) and ``reference`` 3 of 3. Its only open
+items are the pending rows of cells not built yet. The tests on built files passed, the chain's
+whole path at -4.0 % (rise) and -7.1 % (fall) against ngspice.
 
 .. list-table:: Kit median error of delays and slews (signoff ``reference``, bound 10 %)
    :header-rows: 1
 
    * - corner
-     - median
-     - entries
-     - furthest cell
+     - straight ramp (CI run of 3cda91e)
+     - driver shape (clean clone of c14cb9f)
+     - driver shape and delay-matched capacitance (CI run of f87caf0)
+     - furthest cell in the last run
    * - typ_nom_25
      - 6.38 %
-     - 1880
-     - sg13g2_inv_1, 7.15 %
+     - 4.93 %
+     - 4.93 %, 1632 entries
+     - sg13g2_inv_1, 6.47 %
    * - slow_nom_125
      - 4.98 %
-     - 1820
-     - sg13g2_inv_1, 5.78 %
+     - 5.28 %
+     - 5.28 %, 1768 entries
+     - sg13g2_inv_1, 6.93 %
    * - fast_nom_-40
      - 6.65 %
-     - 1780
-     - sg13g2_inv_1, 7.49 %
+     - 3.69 %
+     - 3.69 %, 1584 entries
+     - sg13g2_inv_1, 4.59 %
 
-.. list-table:: Points per axis (slews x loads), refinement passes and transients per arc
+The capacitance does not enter the timing tables, so the last two columns agree.
+
+.. list-table:: Points per axis (slews x loads), refinement passes and transients per arc (CI run
+   of f87caf0)
    :header-rows: 1
 
    * - arc
@@ -109,33 +269,40 @@ CI run of commit 62158a0 on 2 cores (``taskset -c 0,1``, ``-j 2``), extracted vi
    * - sg13g2_inv_1 A to Y
      - 13 x 11, 3, 527
      - 13 x 11, 3, 527
-     - 12 x 12, 4, 531
+     - 12 x 11, 3, 485
    * - sg13g2_nand2_2 A to Y
-     - 15 x 13, 4, 727
-     - 15 x 12, 4, 669
-     - 13 x 13, 4, 627
+     - 12 x 12, 4, 531
+     - 13 x 12, 4, 577
+     - 11 x 13, 4, 527
    * - sg13g2_nand2_2 B to Y
-     - 12 x 11, 3, 485
-     - 12 x 11, 3, 485
-     - 12 x 11, 3, 485
+     - 11 x 11, 3, 443
+     - 13 x 11, 3, 527
+     - 11 x 11, 3, 443
 
-.. list-table:: Cost of the CI sample (2 cells, 3 corners, 5072 transients in 603 ngspice runs)
+.. list-table:: Cost of the CI sample (2 cells, 3 corners)
    :header-rows: 1
 
    * - run
+     - transients, ngspice runs
      - wall time
-   * - char, ``-j 2`` on 2 cores
-     - 236 s
-   * - char, ``-j 8`` on 8 cores
-     - 67 s
-   * - whole ``.ci/run`` on 2 cores, empty HOME
-     - 301 s
+   * - char with the straight ramp, ``-j 2`` on 2 cores (CI run of 3cda91e)
+     - 5072, 603
+     - 225 s
+   * - char with the shape and delay matching, ``-j 2`` on 2 cores (CI run of f87caf0)
+     - 5100, 1056
+     - 460 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of f87caf0)
+     -
+     - 601 s
 
-An arc's transients include its pilot runs. The total also counts one capacitance run per input
-pin. The leakage decks are operating points and are not counted.
+An arc's transients include its pilot runs. The total also counts the FO4, pin and plain
+capacitor runs, 55 a pin and 3 a cell. The leakage decks are operating points and are not
+counted. Each shaped edge lasts 4.7 slews against 1.7 for a ramp, so a row deck runs longer. The
+wall time of f87caf0 was taken while other work ran on the machine's other cores.
 
 Not built yet
 -------------
 
 Energy tables, the other five cells, the corner grid with its slew index stretching and the
-``slow_0.6_-55`` edge corner. Each stands in ``signoff/pending``.
+``slow_0.6_-55`` edge corner with its own configuration and shape. Each stands in
+``signoff/pending``.

@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This is the project's own table of the design review of the architecture. It follows that review's
-findings 1 to 14 and the second review's four cases (issue 3), which the design review numbers 15
-to 18. For each finding we give the case that fails, our severity, the fix that the architecture now
+findings 1 to 14, the second review's four cases (issue 3), which the design review numbers 15
+to 18, and the review of the changes after the first landing, findings 19 to 27. For each finding we give the case that fails, our severity, the fix that the architecture now
 carries, and what covers it today.
 
 - **Severity.** High means a headline result would be wrong or could not be made, or CI could not
@@ -13,7 +13,9 @@ carries, and what covers it today.
   yet" names the architecture section that will build the part and its row in the pending list.
 - **Figures.** Those of findings 3, 15 and 16 come from our own ngspice runs and those of 17 and
   18 from our own calculation, all in the report "Second review: the shortest run for each case".
-  The other cases are told without the design review's probe figures, which we have not run again.
+  Those of findings 19 and 23 to 27 come from our own runs named in the row (reports
+  ``driver_waveform.md`` and ``chain_stages.md``, and ``doc/char.rst``). The other cases are told
+  without the design review's probe figures, which we have not run again.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +193,91 @@ carries, and what covers it today.
      - Built in part. Corners carry supplies per family. ``tests/test_corners.py`` covers the
        supplies per family at ``typ_0.6_25`` against a hand table. The hv cells and pads are not built
        yet (architecture sections 2 and 14, pending rows ``plan:hv_cells`` and ``plan:io_pads``).
+   * - 19
+     - Capacitance at the FO4 slew fails signoff's factor of 1.35
+     - Near threshold the driven output hardly moves inside the edge, so the delay-matched value
+       lies far under signoff's whole-run charge. At typ_nom_25 they already part by 1.40 (inv_1
+       A 2.20 against 3.09 fF, clean clone of b441e48).
+     - high
+     - The definition declared in ``[models] differs`` of every configuration. The project's own
+       check stands in.
+     - Built at the shipped corners. ``signoff/egcarry.toml`` declares it, and ``signoff run``
+       noted capacitance as not compared. ``tests/test_built.py`` holds the chain's stage-1 fanout
+       within 5 % of the matched capacitor (-0.6 % both edges at typ_nom_25). The edge
+       configuration is not built yet (pending row ``plan:corner_grid``).
+   * - 20
+     - ``make test`` runs before the built files exist
+     - On a clean clone the chain test finds no build/extracted and no library, and CI stops.
+     - medium
+     - Tests that need built files carry a mark and run after the CI sample, from a target that
+       depends on ``char``. A missing file fails them with the command that makes it.
+     - Built. The pytest mark ``built``. ``make test`` runs the rest, ``make test-built`` depends
+       on ``char``, and ``.ci/run`` runs the marked tests after char. ``tests/test_chain.py``
+       covers the messages for a missing netlist and a missing library.
+   * - 21
+     - The energy estimate loses the Miller charge
+     - The written capacitance leaves out the charge that a pin takes over the whole event, so
+       1/2 C V^2 falls short of what the supply gives.
+     - medium
+     - The pin's settled charge is kept, and the rest is booked as the pin's input
+       ``internal_power``.
+     - Built in part. The char record keeps ``settled_capacitance`` per edge (inv_1 A at
+       typ_nom_25: 3.09 fF settled, 2.20 fF written). The booking comes with the energy tables
+       (issue 6, pending row ``plan:energy_tables``).
+   * - 22
+     - The per-corner library is never read by signoff and can drop a cell
+     - Two cells finishing together each rebuild the file from a listing that lacks the other.
+     - medium
+     - Written once at the end of each command under the build lock, read under its own
+       configuration.
+     - Not built yet (issue 14, pending row ``plan:adders``). The build lock it needs exists
+       (``egcarry/files.py``, ``tests/test_cli.py``).
+   * - 23
+     - Separate rise and fall shapes cannot pass signoff's ``arcs``
+     - signoff mirrors one shape for a falling input. The real falling edge moves inv_1's
+       cell_rise by -7.4 to -8.5 % and rise_transition by -8.1 to -10.5 % at typ_nom_25.
+     - high
+     - char applies exactly the declared shape and its mirror. The per-edge difference is a
+       measured limitation.
+     - Built. ``egcarry/waveform.py``. ``tests/test_waveform.py`` holds a falling input to 1 minus
+       the shape. ``signoff run`` passed ``arcs`` 92 of 92 on the libraries of b441e48. The
+       figures are in ``reports/driver_waveform.md`` (commit 0894f12) and ``doc/char.rst``.
+   * - 24
+     - One shape for every corner puts the edge corner's stages off by about a fifth
+     - At slow_0.6_-55, 0.85 ns and 10 fF, the typ_nom_25 shape moves inv_1's delay by +21.8 to
+       +23.6 % against the corner's own, and a shape taken unloaded by +17.4 to +20.7 %.
+     - high
+     - One shape a configuration, taken with a loaded fanout. The spread within a configuration
+       and the sensitivity to the driver's load are measured.
+     - Built in part. Both shapes are committed, and the spread (at most 1.5 % within the shipped
+       configuration) and the sensitivity are in ``reports/driver_waveform.md`` (commit 0894f12).
+       The edge configuration that declares the slow_0.6_-55 shape is not built yet (pending row
+       ``plan:corner_grid``).
+   * - 25
+     - A shaped edge in a charge-window capacitance counts the whole Miller charge
+     - The value depends on where the window is cut. With the shaped edge the window gave inv_1 A
+       3.09 fF at typ_nom_25, and the chain's stage-1 fanout was 42 % over the matched capacitor.
+     - high
+     - Pin capacitance by delay matching.
+     - Built. ``egcarry/char/capacitance.py``. ``tests/test_capacitance.py`` covers the edges
+       not swapped, the output load, the bracket and the FO4 count, ``tests/test_chain.py`` the
+       bisection on a made-up curve, and ``tests/test_independent.py`` a second deck. The chain's
+       stage-1 fanout is -0.6 % off (``reports/chain_stages.md``, run at b441e48).
+   * - 26
+     - The path deck, the chain deck and the energy reference drove straight ramps
+     - A deck driven by a ramp times an edge unlike the one the libraries were made with, so its
+       first stage's error is the edge's and not the model's.
+     - medium
+     - One function builds the shaped PWL for every deck that drives a primary input.
+     - Built in part. ``egcarry.waveform.pwl`` drives the char decks and the chain deck, and
+       ``tests/test_chain.py`` holds the chain deck's source to char's. The path deck and the
+       energy reference are not built yet (pending rows ``plan:adders``, ``plan:energy``).
+   * - 27
+     - A shape normalised to 20-80 % breaks the pads' 10-90 % libraries
+     - A real edge's 10-90 % span is 1.85 times its 20-80 % span at typ_nom_25, against 1.33 for a
+       ramp, so a pad edge stretched on 20-80 % would be off the slew signoff simulates.
+     - medium
+     - The stretch uses the library's own slew thresholds.
+     - Built. ``egcarry.waveform.stretch`` reads the header's thresholds, and
+       ``tests/test_waveform.py`` checks it against a hand calculation for a 20-80 % and a
+       10-90 % header. The pads are not built yet (pending row ``plan:io_pads``).

@@ -12,7 +12,7 @@ from . import waveform as waveforms
 from .bisect import BisectError, bisect
 from .char.setup import subckt_ports
 from .spice.measure import check_echo, records
-from .spice.run import PLACEHOLDER, RunError, Runner
+from .spice.run import RunError, Runner, render
 
 CASE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "chain"
 
@@ -124,16 +124,6 @@ def pwl_text(points):
 
 
 # DECKS
-def fill(path, **values):
-    """Fill a template's {{name}} fields. Every field must be given and every value used."""
-    text = Path(path).read_text()
-    names = set(PLACEHOLDER.findall(text))
-    missing, unused = names - set(values), set(values) - names
-    if missing or unused:
-        raise ChainError(f"deck template {path}: missing {sorted(missing)}, unused {sorted(unused)}")
-    return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
-
-
 def levels(header, vdd):
     """The shipped header's thresholds as the deck's voltages."""
     t = header.thresholds
@@ -203,13 +193,13 @@ def setting(kit, corner, view="extracted", build="build", waveform=None, configu
 
 
 def chain_deck(s, case=CASE):
-    return fill(Path(case) / "chain.sp", **s.common(), inv_1=s.netlists["sg13g2_inv_1"],
+    return render(Path(case) / "chain.sp", **s.common(), inv_1=s.netlists["sg13g2_inv_1"],
                 nand2_2=s.netlists["sg13g2_nand2_2"], load=f"{s.load * 1e-12:.6g}",
                 load_ff=f"{s.load * 1e3:g}")
 
 
 def stage1_deck(s, capacitor, case=CASE):
-    return fill(Path(case) / "stage1.sp", **s.common(), inv_1=s.netlists["sg13g2_inv_1"],
+    return render(Path(case) / "stage1.sp", **s.common(), inv_1=s.netlists["sg13g2_inv_1"],
                 load=f"{capacitor * 1e-12:.9g}")
 
 

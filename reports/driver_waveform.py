@@ -12,7 +12,7 @@ from egcarry.char.setup import subckt_ports
 from egcarry.corners import CornerError, corner
 from egcarry.kit import Kit, KitError
 from egcarry.spice.measure import check_echo, records
-from egcarry.spice.run import PLACEHOLDER, RunError, Runner, render
+from egcarry.spice.run import RunError, Runner, fill as fill_template, render
 from egcarry.waveform import Shape, WaveformError, check, duration, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -341,11 +341,7 @@ def shapes_of(result):
 
 # THE INVERTER UNDER TEST
 def fill(template, **values):
-    names = set(PLACEHOLDER.findall(template))
-    if names != set(values):
-        raise StudyError(f"study deck: missing {sorted(names - set(values))}, "
-                         f"unused {sorted(set(values) - names)}")
-    return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), template)
+    return fill_template(template, "study deck", **values)
 
 
 def inverter(runner, place, rise_shape, fall_shape, slew, load, label):

@@ -12,7 +12,7 @@ from egcarry.char.setup import Setup
 
 from egcarry.corners import corner
 from egcarry.kit import KitError
-from egcarry.spice.run import Result, RunError, Runner
+from egcarry.spice.run import Result, RunError, Runner, render
 from egcarry.waveform import Shape, read
 
 CASE = Path(__file__).parent / "cases" / "chain"
@@ -166,11 +166,11 @@ def test_chain_deck_filled(schematic):
 def test_template_fields_checked(tmp_path):
     template = tmp_path / "t.sp"
     template.write_text("* {{a}} {{b}}\n")
-    assert chain.fill(template, a=1, b=2) == "* 1 2\n"
-    with pytest.raises(chain.ChainError, match="missing"):
-        chain.fill(template, a=1)
-    with pytest.raises(chain.ChainError, match="unused"):
-        chain.fill(template, a=1, b=2, c=3)
+    assert render(template, a=1, b=2) == "* 1 2\n"
+    with pytest.raises(RunError, match="missing"):
+        render(template, a=1)
+    with pytest.raises(RunError, match="unused"):
+        render(template, a=1, b=2, c=3)
 
 
 def verilog_instances():

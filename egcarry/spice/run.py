@@ -34,15 +34,19 @@ def usable_cores():
     return len(os.sched_getaffinity(0))
 
 
-def render(template, **values):
-    """Fill a deck template's {{name}} fields; every field must be given and every value used."""
-    text = (DECKS / template).read_text()
+def fill(text, name, **values):
+    """Fill a template's {{name}} fields; every field must be given and every value used."""
     names = set(PLACEHOLDER.findall(text))
     missing = names - set(values)
     unused = set(values) - names
     if missing or unused:
-        raise RunError(f"deck template {template}: missing {sorted(missing)}, unused {sorted(unused)}")
+        raise RunError(f"deck template {name}: missing {sorted(missing)}, unused {sorted(unused)}")
     return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def render(template, **values):
+    """A template of egcarry/spice/decks by name, or any template by its path, filled."""
+    return fill((DECKS / template).read_text(), template, **values)
 
 
 @dataclass

@@ -13,11 +13,12 @@ On a fresh machine, from the repository's root:
 
 ```
 make char     # Python environment, signoff extract, egcarry char at the three shipped corners
-make test     # Python environment, then pytest
+make test     # Python environment, then pytest of the fast suite, which needs no built file
 ```
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make signoff` runs
-the sign-off on what `make char` built. `.ci/run` does all three and checks the pending list.
+the sign-off on what `make char` built. `make test-built` runs char and then the tests that read
+its files (the chain case). `.ci/run` does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use).
 
 ## Tools the project needs
@@ -44,7 +45,16 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
   headers per cell family (core, pads, thick-oxide), scaled by the supply factor.
 - Arcs and side states come from the Liberty function in `egcarry/cells.py`. A pin with several
   sensitising states gets a `when` arc per state with its `sdf_cond`.
-- Each slew row is one ngspice run that sweeps the loads in a `.control` loop. The grid starts
+- Every input is driven by the driver shape that the signoff configuration declares in
+  `[models] waveform`, stretched to the slew and mirrored for a falling input, as signoff does.
+  `--waveform CONFIG` names the configuration (default `signoff/egcarry.toml`, whose shape is
+  `signoff/waveform_typ_nom_25.toml`, made by `reports/driver_waveform.py`). A corner that the
+  configuration does not judge is refused.
+- Pin capacitance is the plain capacitor that gives an sg13g2_inv_1 driver at the corner's FO4
+  slew the same delay as the pin, found by a count-limited bisection. signoff counts charge
+  instead, so the configuration declares it in `[models] differs`, and the chain case
+  (`tests/cases/chain/`, `make test-built`) checks it.
+- Each slew row is one ngspice run with a block a load in `.control`. The grid starts
   from the kit's index plus two loads in the first load interval and gains midpoints where a
   direct run and bilinear interpolation differ by more than 3 % or 1.5 ps, up to 20 points an
   axis.
@@ -65,14 +75,16 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
   is in `doc/char.rst`).
 
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
-in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in `build/run/workerN/` runs by
-hand with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set and `PDK=ihp-sg13g2`.
+in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in
+`build/run/workerN/` runs on its own with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set
+and `PDK=ihp-sg13g2`.
 
 ## Layout
 
 ```
 egcarry/        package: cli, kit, corners, cells, spice/ (decks, runner, parsing),
-                char/ (timing, capacitance, leakage, refinement), liberty/ (writer, interpolation)
+                char/ (timing, capacitance, leakage, refinement), liberty/ (writer, interpolation),
+                waveform (the driver shape), bisect, chain (the six-stage chain case)
 signoff/        egcarry.toml, the locked egcarry.limits.toml, pending
 tests/          pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate test bugs)
 doc/            engineering notes and the design review table
