@@ -13,6 +13,7 @@ from egcarry import chain, waveform
 from egcarry.corners import CornerError, corner
 from egcarry.kit import Kit, KitError
 from egcarry.spice.run import RunError
+from egcarry.runs import IdentityError, commit_of, percent, table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "reports/chain_stages.py"
@@ -27,16 +28,6 @@ class ReportError(Exception):
     pass
 
 
-def percent(value):
-    return f"{100 * value:+.1f} %"
-
-
-def table(head, rows):
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    lines += ["| " + " | ".join(str(x) for x in row) + " |" for row in rows]
-    return lines
-
-
 def what(row):
     return "in to out" if row.stage == 0 else f"{row.cell} {row.pin}"
 
@@ -45,21 +36,6 @@ def cells(line):
     if not (line.startswith("|") and line.endswith("|")):
         raise ReportError(f"not a table row: '{line}'")
     return [cell.strip() for cell in line[1:-1].split("|")]
-
-
-# RUN IDENTITY
-def git(folder, *words):
-    done = subprocess.run(["git", "-C", str(folder), *words], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ReportError(f"git {' '.join(words)} in {folder} failed: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
-def commit_of(folder):
-    commit = git(folder, "rev-parse", "--short", "HEAD")
-    if git(folder, "status", "--porcelain"):
-        return commit + " (with uncommitted changes in the working tree)"
-    return commit + " (no uncommitted changes)"
 
 
 def shown(path, name):
@@ -308,7 +284,7 @@ def main(argv=None):
         labels, errors, stage1, sections = read_report(output)
         kit, at, result, check = run(args)
         text, new_errors, new_stage1 = section(args, args.label, kit, at, result, check)
-    except (ReportError, chain.ChainError, KitError, CornerError, RunError, OSError) as error:
+    except (ReportError, IdentityError, chain.ChainError, KitError, CornerError, RunError, OSError) as error:
         print(f"chain_stages: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,5 @@
 import argparse
-import datetime
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +11,7 @@ from egcarry.corners import CornerError, corner
 from egcarry.kit import Kit, KitError
 from egcarry.spice.measure import check_echo, records
 from egcarry.spice.run import RunError, Runner, fill as fill_template, render
+from egcarry.runs import IdentityError, identity, percent, table
 from egcarry.waveform import Shape, WaveformError, check, duration, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,21 +110,6 @@ DRIVER_FIELDS = ("slew0_fall", "slew1_rise", "slew0_rise", "slew1_fall", "temper
 
 class StudyError(Exception):
     pass
-
-
-# RUN IDENTITY
-def identity(argv):
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise StudyError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain"):
-        commit += " (with uncommitted changes in the working tree)"
-    command = " ".join(["python", SCRIPT, *argv])
-    return command, commit, datetime.date.today().isoformat()
 
 
 # CORNER SET-UP
@@ -394,16 +378,6 @@ def inverter(runner, place, rise_shape, fall_shape, slew, load, label):
 
 
 # REPORT
-def percent(value):
-    return f"{100 * value:+.1f} %"
-
-
-def table(head, rows):
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    lines += ["| " + " | ".join(str(x) for x in row) + " |" for row in rows]
-    return lines
-
-
 def write_shape(path, result, command, commit, date):
     place = result["place"]
     points = result["shape"].points
@@ -436,7 +410,7 @@ def main(argv=None):
     os.chdir(ROOT)
 
     try:
-        command, commit, date = identity(argv)
+        command, commit, date = identity(ROOT, SCRIPT, argv)
         kit = Kit()
         names = sorted({*COMMITTED, *SPREAD_CORNERS, *LOAD_CORNERS, EDGE_CORNER})
         places = {name: Place(kit, name, args.build) for name in names}
@@ -445,7 +419,7 @@ def main(argv=None):
             lines = study(runner, kit, places, command, commit, date)
         finally:
             runner.close()
-    except (StudyError, KitError, CornerError, RunError, WaveformError, OSError, KeyError) as error:
+    except (StudyError, IdentityError, KitError, CornerError, RunError, WaveformError, OSError, KeyError) as error:
         print(f"driver_waveform: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text("\n".join(lines) + "\n")

@@ -1,8 +1,5 @@
 import argparse
-import datetime
-import json
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +12,7 @@ from egcarry.char.timing import ArcRun
 from egcarry.corners import CornerError, corner
 from egcarry.kit import Kit, KitError
 from egcarry.spice.run import RunError, Runner
+from egcarry.runs import IdentityError, identity, percent, table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "reports/second_review_cases.py"
@@ -55,31 +53,6 @@ CASE4_CORNERS = ("typ_nom_25", "typ_0.6_25")
 
 class CaseError(Exception):
     pass
-
-
-def percent(value):
-    return f"{100 * value:+.1f} %"
-
-
-def table(head, rows):
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    lines += ["| " + " | ".join(str(x) for x in row) + " |" for row in rows]
-    return lines
-
-
-# RUN IDENTITY
-def identity(argv):
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise CaseError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain"):
-        commit += " (with uncommitted changes in the working tree)"
-    command = " ".join(["python", SCRIPT, *argv])
-    return command, commit, datetime.date.today().isoformat()
 
 
 # CASE 1
@@ -307,12 +280,12 @@ def main(argv=None):
     os.chdir(ROOT)
 
     try:
-        command, commit, date = identity(argv)
+        command, commit, date = identity(ROOT, SCRIPT, argv)
         one, first = case1(args.build, args.jobs)
         two, second = case2(args.build, args.view, args.jobs)
         three, third = case3()
         four, _ = case4()
-    except (CaseError, KitError, CornerError, RunError, OSError, KeyError) as error:
+    except (CaseError, IdentityError, KitError, CornerError, RunError, OSError, KeyError) as error:
         print(f"second_review_cases: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 

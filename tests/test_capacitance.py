@@ -78,7 +78,8 @@ def measure(tmp_path, header, pin, settled, **options):
     setup = setup_of(runner, header)
     record = capacitance.Record()
     slews = capacitance.fo4(setup, record)
-    values, record = capacitance.measure(setup, arcs("sg13g2_inv_1")[0], slews)
+    record = capacitance.Record()
+    values = capacitance.measure(setup, arcs("sg13g2_inv_1")[0], slews, record)
     return values, record, runner
 
 

@@ -110,7 +110,7 @@ def test_inverter_delay(kit, setup, tmp_path):
 def test_inverter_capacitance(kit, setup, tmp_path):
     record = capacitance.Record()
     slews = capacitance.fo4(setup, record)
-    product, _ = capacitance.measure(setup, arcs(INVERTER)[0], slews)
+    product = capacitance.measure(setup, arcs(INVERTER)[0], slews, record)
     rise, fall = product["rise_capacitance"], product["fall_capacitance"]
     assert product["load"] == pytest.approx(4 * (rise + fall) / 2, rel=0.02)
 

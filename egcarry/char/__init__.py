@@ -52,13 +52,14 @@ def _pin(setup, arc, fo4_job):
     if failure:
         return None, failure, capacitance.Record()
     where = f"{setup.cell.name} at {setup.corner.name}: pin {arc.pin}"
+    record = capacitance.Record()
     try:
-        values, record = capacitance.measure(setup, arc, slews)
+        values = capacitance.measure(setup, arc, slews, record)
     except Stopped:
         raise
     except RunError as error:
-        progress(f"{where}: capacitance failed")
-        return None, str(error), getattr(error, "record", capacitance.Record())
+        progress(f"{where}: capacitance failed, {record.transients} transients")
+        return None, str(error), record
     progress(f"{where}: rise_capacitance {1e3 * values['rise_capacitance']:.3f} fF, "
              f"fall_capacitance {1e3 * values['fall_capacitance']:.3f} fF, "
              f"{record.transients} transients")

@@ -182,11 +182,10 @@ def match(setup, slews, targets, charges, record, label):
     return found
 
 
-def measure(setup, arc, slews):
+def measure(setup, arc, slews, record):
     """rise_capacitance, fall_capacitance and capacitance of the arc's pin (pF), with the settled
-    charge and every figure that made them."""
+    charge and every figure that made them. Decks and transients go to record."""
     s = setup
-    record = Record()
 
     # FIRST ESTIMATE: THE SETTLED CHARGE, OUTPUT UNLOADED
     first = pin_run(s, arc, slews, UNLOADED, record, "unloaded")
@@ -213,4 +212,4 @@ def measure(setup, arc, slews):
         "delay": final["delay"], "settled_capacitance": final["settled"],
         "passes": passes, "decks": list(record.decks),
     }
-    return values, record
+    return values
