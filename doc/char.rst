@@ -288,17 +288,18 @@ The capacitance does not enter the timing tables, so the last two columns agree.
    * - char with the straight ramp, ``-j 2`` on 2 cores (CI run of 3cda91e)
      - 5072, 603
      - 225 s
-   * - char with the shape and delay matching, ``-j 2`` on 2 cores (CI run of f87caf0)
+   * - char with the shape and delay matching, ``-j 2`` on 2 cores (CI run of 8954b19)
      - 5100, 1056
-     - 460 s
-   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of f87caf0)
+     - 395 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 8954b19)
      -
-     - 601 s
+     - 533 s
 
 An arc's transients include its pilot runs. The total also counts the FO4, pin and plain
 capacitor runs, 55 a pin and 3 a cell. The leakage decks are operating points and are not
 counted. Each shaped edge lasts 4.7 slews against 1.7 for a ramp, so a row deck runs longer. The
-wall time of f87caf0 was taken while other work ran on the machine's other cores.
+CI run of f87caf0, taken while other work ran on the machine's other cores, gave 460 s and
+601 s.
 
 Not built yet
 -------------
