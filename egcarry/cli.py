@@ -57,9 +57,9 @@ def command_char(args):
     chosen = _cells(args.cells)
     chosen_corners = corners(args.corners, kit)
     shape = waveform.read(args.waveform)
-    judged = [k.name for k in chosen_corners if k.name not in shape.corners]
-    if judged:
-        raise WaveformError(f"{args.waveform} judges no corner {', '.join(judged)} (its corners: "
+    unjudged = [k.name for k in chosen_corners if k.name not in shape.corners]
+    if unjudged:
+        raise WaveformError(f"{args.waveform} judges no corner {', '.join(unjudged)} (its corners: "
                             f"{', '.join(shape.corners) or 'none'}): give --waveform the "
                             f"configuration that holds it, whose input edge char must drive")
     for c in chosen:
@@ -180,10 +180,7 @@ def main(argv=None):
     signal.signal(signal.SIGTERM, _terminate)
     try:
         return args.run(args)
-    except KeyboardInterrupt:
-        print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
-        return STOPPED
-    except Stopped:
+    except (KeyboardInterrupt, Stopped):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,

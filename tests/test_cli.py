@@ -303,3 +303,31 @@ def test_progress_per_arc(tmp_path, header, capsys):
                          f"{len(summary['index_2'])} points, {summary['passes']} passes, "
                          f"{summary['transients']} transients")
     assert len(lines) == summary["passes"] + 1
+
+
+# THE CONFIGURATION'S INPUT EDGE
+# char drives the shape of the configuration that judges the corner, and refuses any other.
+def test_corner_not_judged(kit, tmp_path, capsys):
+    code = cli.main(["--build", str(tmp_path), "char", "--cells", "sg13g2_inv_1",
+                     "--corners", "typ_nom_25,slow_0.6_-55", "--view", "schematic"])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "signoff/egcarry.toml judges no corner slow_0.6_-55 (its corners: typ_nom_25, " in error
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "cannot be read"),
+    ("kind = 'models'\n", "no [models] waveform"),
+    ("[models]\nwaveform = [[0, 0], [1, 0.5], [0.5, 1]]\n", "time does not rise"),
+])
+def test_bad_configuration(kit, tmp_path, capsys, text, says):
+    configuration = tmp_path / "configuration.toml"
+    if text is not None:
+        configuration.write_text(text)
+    build = tmp_path / "build"
+    code = cli.main(["--build", str(build), "char", "--cells", "sg13g2_inv_1", "--corners",
+                     "typ_nom_25", "--view", "schematic", "--waveform", str(configuration)])
+    assert code == 1
+    assert says in capsys.readouterr().err
+    assert not build.exists()

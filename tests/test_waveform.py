@@ -247,3 +247,29 @@ def test_committed_shape(header, monkeypatch):
     shares = [s for _, s in shape.points]
     stretched = stretch(shape, 1.0, "rise", header)
     assert close(stretched[shares.index(0.8)] - stretched[shares.index(0.2)], 1e-9)
+
+
+# CORNERS OF THE CONFIGURATION
+# Gathered from the configuration and every file it includes, in order.
+def test_read_corners(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, "wave.toml", GOOD)
+    write(tmp_path, "limits.toml", '[[corner]]\nname = "typ_nom_25"\n[[corner]]\nname = "slow_nom_125"\n')
+    write(tmp_path, "top.toml", 'include = ["limits.toml", "wave.toml"]\n[[corner]]\nname = "fast_nom_-40"\n')
+    shape = read("top.toml")
+    assert shape.corners == ("fast_nom_-40", "typ_nom_25", "slow_nom_125")
+    assert shape.configuration == "top.toml"
+
+
+def test_corner_without_name(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, "top.toml", GOOD + '[[corner]]\nvdd = 1.2\n')
+    with pytest.raises(WaveformError, match="without a name"):
+        read("top.toml")
+
+
+def test_committed_configuration(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    shape = read("signoff/egcarry.toml")
+    assert shape.source == "signoff/waveform_typ_nom_25.toml"
+    assert shape.corners == ("typ_nom_25", "slow_nom_125", "fast_nom_-40")

@@ -17,9 +17,10 @@ FO4_TRIES = 8             # runs to bring the input slew within FO4_MATCH of the
 FO4_MATCH = 0.01
 
 # BISECTION
-# The bracket runs from a quarter to twice the pin's settled charge over the swing, which always
-# holds more than the delay-matched value. The two ends and 11 halvings bring it under a
-# thousandth of that charge; the limit leaves two evaluations spare.
+# The bracket runs from a quarter to twice the pin's settled charge over the swing, which holds
+# the driven gate's Miller charge and so lies above the delay-matched value (1.40 times it for
+# inv_1 A at typ_nom_25). A match outside the bracket fails the pin. The two ends and 11 halvings
+# bring the bracket under a thousandth of that charge, and the limit leaves two evaluations spare.
 LOW, HIGH = 0.25, 2.0
 TOLERANCE = 1e-3
 STEPS = 15
