@@ -143,9 +143,10 @@ class Arc:
     cell: str
     pin: str
     output: str
-    state: tuple          # ((pin, value), ...) of the `when`; empty for a pin with one state
+    state: tuple          # ((pin, value), ...) of the `when`; empty for an unconditional arc
     sense: str            # positive_unate or negative_unate
-    bias: tuple           # ((pin, value), ...) that sensitise the arc, also for a single state
+    bias: tuple           # ((pin, value), ...) that sensitise the arc, also for an unconditional one
+    free: tuple = ()      # other inputs that the state leaves free (mux2 A1 under A0 when !S)
 
     @property
     def when(self):
@@ -159,13 +160,13 @@ class Arc:
     def key(self):
         return f"{self.pin}->{self.output}" + (f" when {self.when}" if self.state else "")
 
-    def side_values(self, inputs):
-        """DC value of every other input: the sensitising values, 0 where the state is free."""
-        values = dict(self.bias)
-        for pin in inputs:
-            if pin != self.pin and pin not in values:
-                values[pin] = 0
-        return values
+    def side_states(self):
+        """DC values of every other input, one dict for each assignment of the free inputs. The
+        arc's tables are the slowest of these, as signoff times the slowest state its when allows."""
+        states = []
+        for values in itertools.product((0, 1), repeat=len(self.free)):
+            states.append({**dict(self.bias), **dict(zip(self.free, values))})
+        return states
 
 
 def _behaviour(tree, pin, assignment):
@@ -211,10 +212,13 @@ def arcs(cell_or_name):
                 break
         if not found:
             raise CellError(f"{c.name}: output does not depend on {pin}")
-        single = len(found) == 1
+        # Unconditional only where one state fixes every other input. A state that leaves an
+        # input free (mux2 A0 under !S) keeps its when, so that a tied select disables it in STA.
+        free = tuple(p for p in others if p not in dict(found[0][0]))
+        unconditional = len(found) == 1 and not free
         for state, sense, fixed in found:
-            result.append(Arc(c.name, pin, c.output, () if single else state, sense,
-                              tuple(sorted(fixed.items()))))
+            result.append(Arc(c.name, pin, c.output, () if unconditional else state, sense,
+                              tuple(sorted(fixed.items())), free))
     return result
 
 

@@ -7,7 +7,8 @@ from egcarry.cells import CELLS, Cell, CellError, arcs, cell, leakage_states
 NEGATIVE, POSITIVE = "negative_unate", "positive_unate"
 
 # EXPECTED ARCS
-# (pin, when, timing_sense, sdf_cond). A pin with one sensitising state has no when.
+# (pin, when, timing_sense, sdf_cond), written out by hand from each cell's function. A pin has no
+# when only where one state fixes every other input.
 EXPECTED = {
     "sg13g2_inv_1": [
         ("A", "", NEGATIVE, ""),
@@ -37,8 +38,8 @@ EXPECTED = {
         ("B", "A", NEGATIVE, "A == 1'b1"),
     ],
     "sg13g2_mux2_1": [
-        ("A0", "", POSITIVE, ""),
-        ("A1", "", POSITIVE, ""),
+        ("A0", "!S", POSITIVE, "S == 1'b0"),
+        ("A1", "S", POSITIVE, "S == 1'b1"),
         ("S", "!A0&A1", POSITIVE, "A0 == 1'b0 && A1 == 1'b1"),
         ("S", "A0&!A1", NEGATIVE, "A0 == 1'b1 && A1 == 1'b0"),
     ],
@@ -47,16 +48,19 @@ EXPECTED = {
     ],
 }
 
-# Side inputs that the deck of each single-state arc sets.
+# Side inputs that the decks of each arc set, a dict per deck, written out by hand. The mux2 data
+# arcs leave the other data input free, so their tables are the slower of two decks.
 SIDES = {
-    ("sg13g2_nand2_2", "A"): {"B": 1},
-    ("sg13g2_nand2_2", "B"): {"A": 1},
-    ("sg13g2_a21oi_1", "A1"): {"A2": 1, "B1": 0},
-    ("sg13g2_a21oi_1", "A2"): {"A1": 1, "B1": 0},
-    ("sg13g2_o21ai_1", "A1"): {"A2": 0, "B1": 1},
-    ("sg13g2_o21ai_1", "A2"): {"A1": 0, "B1": 1},
-    ("sg13g2_mux2_1", "A0"): {"A1": 0, "S": 0},
-    ("sg13g2_mux2_1", "A1"): {"A0": 0, "S": 1},
+    ("sg13g2_inv_1", "A"): [{}],
+    ("sg13g2_nand2_2", "A"): [{"B": 1}],
+    ("sg13g2_nand2_2", "B"): [{"A": 1}],
+    ("sg13g2_a21oi_1", "A1"): [{"A2": 1, "B1": 0}],
+    ("sg13g2_a21oi_1", "A2"): [{"A1": 1, "B1": 0}],
+    ("sg13g2_o21ai_1", "A1"): [{"A2": 0, "B1": 1}],
+    ("sg13g2_o21ai_1", "A2"): [{"A1": 0, "B1": 1}],
+    ("sg13g2_mux2_1", "A0"): [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}],
+    ("sg13g2_mux2_1", "A1"): [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}],
+    ("sg13g2_buf_8", "A"): [{}],
 }
 
 # The functions in Python, written out from each cell's truth table.
@@ -92,21 +96,40 @@ def test_arcs_any_input_order(name):
         assert listed(arcs(permuted)) == sorted(EXPECTED[name]), order
 
 
-# SIDE VALUES
+# SIDE STATES
 @pytest.mark.parametrize("name", sorted(EXPECTED))
-def test_side_values_sensitise(name):
+def test_side_states_sensitise(name):
     c = CELLS[name]
     logic = LOGIC[name]
     for arc in arcs(name):
-        side = arc.side_values(c.inputs)
-        assert sorted(side) == sorted(p for p in c.inputs if p != arc.pin)
-        low, high = logic({**side, arc.pin: 0}), logic({**side, arc.pin: 1})
-        assert low != high, arc.key
-        assert arc.sense == (POSITIVE if high else NEGATIVE), arc.key
-        for pin, value in arc.state:
-            assert side[pin] == value, arc.key
-        if not arc.state and (name, arc.pin) in SIDES:
-            assert side == SIDES[(name, arc.pin)], arc.key
+        sides = arc.side_states()
+        for side in sides:
+            assert sorted(side) == sorted(p for p in c.inputs if p != arc.pin)
+            low, high = logic({**side, arc.pin: 0}), logic({**side, arc.pin: 1})
+            assert low != high, arc.key
+            assert arc.sense == (POSITIVE if high else NEGATIVE), arc.key
+            for pin, value in arc.state:
+                assert side[pin] == value, arc.key
+        if (name, arc.pin) in SIDES:
+            assert sides == SIDES[(name, arc.pin)], arc.key
+        else:
+            assert sides == [dict(arc.state)], arc.key
+
+
+# Every state in which the output follows the input is one arc's side state, once.
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_side_states_cover_every_sensitising_state(name):
+    c = CELLS[name]
+    logic = LOGIC[name]
+    for pin in c.inputs:
+        others = [p for p in c.inputs if p != pin]
+        wanted = []
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            if logic({**side, pin: 0}) != logic({**side, pin: 1}):
+                wanted.append(side)
+        held = [side for arc in arcs(name) if arc.pin == pin for side in arc.side_states()]
+        assert sorted(map(sorted, map(dict.items, held))) == sorted(map(sorted, map(dict.items, wanted)))
 
 
 # BAD CELLS

@@ -59,17 +59,21 @@ def run_case(kit, folder, case, **values):
     assert done.returncode == 0, output
     assert not re.search(r"^Error|failed", output, re.M), output
     return {name: float(value)
-            for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s+(?:targ|from)=", output, re.M)}
+            for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)(?:\s|$)", output, re.M)}
+
+
+def make_setup(kit, tmp_path, name):
+    k = corner("typ_nom_25", kit)
+    runner = Runner(kit, jobs=1, build=tmp_path)
+    shape = waveform.read(ROOT / "signoff" / "egcarry.toml")
+    return char.setup_for(kit, k, "schematic", cell(name), runner, shape, build=tmp_path)
 
 
 @pytest.fixture
 def setup(kit, tmp_path):
-    k = corner("typ_nom_25", kit)
-    runner = Runner(kit, jobs=1, build=tmp_path)
-    shape = waveform.read(ROOT / "signoff" / "egcarry.toml")
-    s = char.setup_for(kit, k, "schematic", cell(INVERTER), runner, shape, build=tmp_path)
+    s = make_setup(kit, tmp_path, INVERTER)
     yield s
-    runner.close()
+    s.runner.close()
 
 
 def test_setup(kit, setup):
@@ -123,3 +127,46 @@ def test_inverter_capacitance(kit, setup, tmp_path):
     assert second["plain_fall"] == pytest.approx(second["pin_fall"], rel=0.01)
     assert product["delay"]["rise"] == pytest.approx(second["pin_rise"] * 1e9, rel=0.01)
     assert product["delay"]["fall"] == pytest.approx(second["pin_fall"] * 1e9, rel=0.01)
+
+
+# XOR2 SENSES AGAINST THE SECOND DECK
+# typ_nom_25, schematic view, both from the runs of this test. With B low, A rising raises X
+# (when !B, positive_unate); with B high it lowers X (when B, negative_unate). The second deck holds
+# B and reads the output level around each edge, so a swapped sense or state is caught by the
+# levels, and the delay after A rises must be the table of the edge that the sense gives.
+XOR = "sg13g2_xor2_1"
+
+
+@pytest.fixture
+def xor_setup(kit, tmp_path):
+    s = make_setup(kit, tmp_path, XOR)
+    yield s
+    s.runner.close()
+
+
+@pytest.mark.parametrize("b, when, sense, edge_after_rise, edge_after_fall", [
+    (0, "!B", "positive_unate", "rise", "fall"),
+    (1, "B", "negative_unate", "fall", "rise"),
+])
+def test_xor2_sense(kit, xor_setup, tmp_path, b, when, sense, edge_after_rise, edge_after_fall):
+    arc = next(a for a in arcs(XOR) if a.pin == "A" and a.when == when)
+    assert arc.sense == sense
+    slews, loads = kit.template("typ", XOR)
+    run = ArcRun(xor_setup, arc)
+    run.pilot(list(slews), list(loads))
+    run.ensure([(SLEW, LOAD)])
+    product = run.points[(SLEW, LOAD)]
+
+    second = run_case(kit, tmp_path / "second", "xor2_delay.sp",
+                      netlist=kit.netlist("schematic", XOR), input=second_input(SLEW), b=b,
+                      load=LOAD * 1e-12)
+    high = {"rise": 1.2, "fall": 0.0}
+    assert second["level_before"] == pytest.approx(1.2 * b, abs=0.02)
+    assert second["level_after_rise"] == pytest.approx(high[edge_after_rise], abs=0.02)
+    assert second["level_after_fall"] == pytest.approx(high[edge_after_fall], abs=0.02)
+
+    # The two output edges differ by more than 10 %, so a swap or a factor of 2 misses 1 %.
+    after_rise, after_fall = second["delay_after_rise"] * 1e9, second["delay_after_fall"] * 1e9
+    assert abs(after_rise - after_fall) > 0.1 * min(after_rise, after_fall)
+    assert product[f"cell_{edge_after_rise}"] == pytest.approx(after_rise, rel=0.01)
+    assert product[f"cell_{edge_after_fall}"] == pytest.approx(after_fall, rel=0.01)

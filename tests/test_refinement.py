@@ -1,5 +1,6 @@
 import math
 import re
+from collections import defaultdict
 from concurrent.futures import Future
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,7 +10,8 @@ import pytest
 
 from egcarry.cells import CELLS, arcs
 from egcarry.char.setup import Setup
-from egcarry.char.timing import ArcFailure, ArcRun, additions, check_points, miss, start_grid
+from egcarry.char.timing import (COARSE, STEPS_PER_SLEW, TABLES, ArcFailure, ArcRun, additions,
+                                 check_points, miss, slowest, start_grid, too_coarse)
 from egcarry.corners import Corner
 from egcarry.liberty.interp import bilinear
 from egcarry.spice.run import Result, RunError
@@ -80,7 +82,7 @@ def test_additions(missed, new_slews, new_loads):
 
 
 # A FAKE RUNNER
-# It reads the slew from the deck's title line, the loads from its 'alter cload' lines,
+# It reads each point's slew from its comment and its load from its 'alter cload' line,
 # the output edges from its delay measurements and the temperature and supply from its .temp and
 # VVDD lines, and prints the deck's 'egc' line from an analytic model in ns and pF.
 class FakeRunner:
@@ -90,15 +92,14 @@ class FakeRunner:
         self.names = []
 
     def submit(self, name, text):
-        slew = float(re.search(r"input slew (\S+) ns", text.splitlines()[0]).group(1))
-        farads = re.findall(r"^alter cload (\S+)$", text, re.M)
+        points = re.findall(r"^\* POINT \d+: input slew (\S+) ns\nalter cload (\S+)$", text, re.M)
         temper = float(re.search(r"^\.temp (\S+)$", text, re.M).group(1))
         vdd = float(re.search(r"^VVDD VDD 0 (\S+)$", text, re.M).group(1))
         first = re.search(r"^\s*meas tran delay1 .* (rise|fall)=1$", text, re.M).group(1)
         second = re.search(r"^\s*meas tran delay2 .* (rise|fall)=1$", text, re.M).group(1)
         lines = []
-        for point, farad in enumerate(farads):
-            load = float(farad) * 1e12
+        for point, (slew, farad) in enumerate(points):
+            slew, load = float(slew), float(farad) * 1e12
             delay1, slew1 = self.model(first, slew, load)
             delay2, slew2 = self.model(second, slew, load)
             settle1 = 0.0 if first == "fall" else vdd
@@ -339,9 +340,10 @@ class UnsettledRunner(FakeRunner):
     def submit(self, name, text):
         result = super().submit(name, text).result()
         lines = []
-        for line in result.text.splitlines():
+        slews = re.findall(r"^\* POINT \d+: input slew (\S+) ns$", text, re.M)
+        for slew, line in zip(slews, result.text.splitlines()):
             load = float(re.search(r"load=(\S+)", line).group(1)) * 1e12
-            key = (text.splitlines()[0], load)
+            key = (slew, load)
             if load == max(AXIS_LOADS) and "pilot" not in name:
                 self.seen[key] = self.seen.get(key, 0) + 1
                 if self.seen[key] <= self.tries:
@@ -364,3 +366,132 @@ def test_never_settles(tmp_path, header):
     run.setup.runner = UnsettledRunner(smooth, tmp_path, tries=99)
     with pytest.raises(RunError, match="does not settle"):
         run.characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
+# SLOWEST SIDE STATE
+# Each table takes its own largest value, whichever state comes first.
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_per_table(order):
+    first = dict(cell_rise=0.30, rise_transition=0.10, cell_fall=0.20, fall_transition=0.12)
+    second = dict(cell_rise=0.25, rise_transition=0.11, cell_fall=0.22, fall_transition=0.12)
+    by_state = [(first, second)[k] for k in order]
+    values, states = slowest(by_state)
+    assert values == dict(cell_rise=0.30, rise_transition=0.11, cell_fall=0.22, fall_transition=0.12)
+    assert by_state[states["cell_rise"]] is first
+    assert by_state[states["rise_transition"]] is second
+    assert by_state[states["cell_fall"]] is second
+
+
+def test_slowest_of_garbled_point():
+    with pytest.raises(KeyError):
+        slowest([dict(cell_rise=0.3)])
+
+
+# A fake runner for the mux2 data arcs: the model reads the side inputs that the deck drives.
+class SidedRunner(FakeRunner):
+    def __init__(self, model, folder):
+        super().__init__(None, folder)
+        self.sided = model
+        self.sides = []
+
+    def submit(self, name, text):
+        sides = {pin: float(value) > 0 for pin, value in re.findall(r"^VSIDE_(\w+) \w+ 0 (\S+)$", text, re.M)}
+        self.sides.append(sides)
+        self.model = lambda edge, slew, load: self.sided(sides, edge, slew, load)
+        return super().submit(name, text)
+
+
+def mux_run(model, tmp_path, header, pin):
+    mux = CELLS["sg13g2_mux2_1"]
+    setup = Setup(
+        kit=SimpleNamespace(model_section=lambda process: "mos_tt"),
+        corner=Corner(name="typ_nom_25", process="typ", factor="nom", temp=25,
+                      supplies={"core": {"VDD": 1.2}}),
+        view="schematic", cell=mux, netlist=Path("sg13g2_stdcell.spice"),
+        ports=("X", "A0", "A1", "S", "VDD", "VSS"), header=header,
+        runner=SidedRunner(model, tmp_path),
+        shape=Shape(points=((0.0, 0.0), (0.5, 0.2), (1.5, 0.8), (3.0, 1.0)), source="test"))
+    return ArcRun(setup, next(a for a in arcs(mux) if a.pin == pin))
+
+
+# The free data input slows the rise when high and the fall when low, by 10 %; each table is the
+# slower deck's.
+@pytest.mark.parametrize("pin, free", [("A0", "A1"), ("A1", "A0")])
+def test_free_input_takes_slower_state(tmp_path, header, pin, free):
+    def model(sides, edge, slew, load):
+        slower = (edge == "rise") == sides[free]
+        scale = 1.1 if slower else 1.0
+        return scale * (0.02 + 0.1 * slew + load), scale * output_slew(slew, load)
+
+    run = mux_run(model, tmp_path, header, pin)
+    assert run.arc.when == ("!S" if pin == "A0" else "S")
+    slews, loads, _ = run.characterise(AXIS_SLEWS, AXIS_LOADS)
+    assert {tuple(sorted(s.items())) for s in run.setup.runner.sides} == {
+        tuple(sorted({**{"S": pin == "A1"}, free: value}.items())) for value in (False, True)}
+    for s in slews:
+        for l in loads:
+            point = run.points[(s, l)]
+            assert point["cell_rise"] == pytest.approx(1.1 * (0.02 + 0.1 * s + l), rel=1e-9)
+            assert point["cell_fall"] == pytest.approx(1.1 * (0.02 + 0.1 * s + l), rel=1e-9)
+            assert point["rise_transition"] == pytest.approx(1.1 * output_slew(s, l), rel=1e-9)
+            assert run.sides[point["slowest_side"]["cell_rise"]][free] == 1
+            assert run.sides[point["slowest_side"]["cell_fall"]][free] == 0
+            assert point["sides"][1 - point["slowest_side"]["cell_fall"]]["cell_fall"] == \
+                pytest.approx(0.02 + 0.1 * s + l, rel=1e-9)
+    summary = run.summary(slews, loads, 1)
+    assert summary["side_states"] == run.sides
+    assert len(summary["side_states"]) == 2
+
+
+# TIME STEP
+# A point runs again with a shorter step when its output slew is under COARSE of the slew that
+# set its step.
+@pytest.mark.parametrize("share, coarse", [(COARSE * 0.999, True), (COARSE * 1.001, False)])
+def test_too_coarse(share, coarse):
+    step = 1e-12
+    assert too_coarse(share * STEPS_PER_SLEW * step, step) is coarse
+
+
+class SteppedRunner(FakeRunner):
+    def __init__(self, model, folder):
+        super().__init__(model, folder)
+        self.steps = defaultdict(list)
+
+    def submit(self, name, text):
+        found = re.findall(r"^\* POINT \d+: input slew (\S+) ns\nalter cload (\S+)$.*?^tran (\S+) ",
+                           text, re.M | re.S)
+        for slew, farad, step in found:
+            if "pilot" in name:
+                continue
+            self.steps[(float(slew), round(float(farad) * 1e12, 6))].append(float(step))
+        return super().submit(name, text)
+
+
+def stepped_run(output, tmp_path, header):
+    def model(edge, slew, load):
+        return 0.02 + 0.1 * slew + load, output(slew, load)
+    run = arc_run(model, tmp_path, header)
+    run.setup.runner = SteppedRunner(model, tmp_path)
+    slews, loads, _ = run.characterise(AXIS_SLEWS, AXIS_LOADS)
+    return run, slews, loads
+
+
+# The output slew bends up with the input slew, so the pilot's corners overestimate it in the
+# middle of the axis. Those points run again, and every kept point had a step that resolves it.
+def test_coarse_step_runs_again(tmp_path, header):
+    def output(slew, load):
+        return 0.005 + 0.3 * slew ** 2 + 6 * load
+    run, slews, loads = stepped_run(output, tmp_path, header)
+    again = [point for point, steps in run.setup.runner.steps.items() if len(steps) > 1]
+    assert (1.6, 0.001) in again
+    for (slew, load), steps in run.setup.runner.steps.items():
+        if (slew, load) in run.points:
+            assert not too_coarse(output(slew, load) * 1e-9, steps[-1])
+
+
+# An output slew that bends down stays above the corners' estimate, and no point runs twice.
+def test_fine_step_runs_once(tmp_path, header):
+    def output(slew, load):
+        return 0.01 + 0.2 * math.sqrt(slew) + 6 * load
+    run, _, _ = stepped_run(output, tmp_path, header)
+    assert all(len(steps) == 1 for steps in run.setup.runner.steps.values())

@@ -131,7 +131,7 @@ def pin_run(setup, arc, slews, load, record, label):
     text = render("capacitance.sp", **fields, includes=_includes(s),
                   pin=arc.pin, output=arc.output, load=f"{load:.6g}",
                   load_farad=f"{load * 1e-12:.6g}",
-                  side_sources=s.sources(arc.side_values(s.cell.inputs)), start=START,
+                  side_sources=s.sources(arc.side_states()[0]), start=START,
                   **_window(s, slews), **_levels(s))
     row, result = record.run(s, name, text, ("load", "delay_fall", "charge_fall", "settle_fall",
                                              "delay_rise", "charge_rise", "settle_rise", "temper", "vdd"))
@@ -211,6 +211,6 @@ def measure(setup, arc, slews, record):
         "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
         "definition": "delay matching", "fo4_slew": dict(slews), "load": final["load"],
         "delay": final["delay"], "settled_capacitance": final["settled"],
-        "passes": passes, "decks": list(record.decks),
+        "passes": passes, "decks": list(record.decks), "side_state": arc.side_states()[0],
     }
     return values

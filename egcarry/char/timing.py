@@ -1,7 +1,5 @@
 from collections import defaultdict
 
-import numpy as np
-
 from ..liberty.interp import bilinear
 from ..spice.measure import check_echo, records
 from ..spice.run import RunError, progress, render
@@ -18,7 +16,12 @@ PILOT_WINDOW = 10e-9      # s after the input edge, first try
 PILOT_TRIES = 4           # each four times longer
 SETTLE_TRIES = 3          # a point whose output has not settled runs again with twice the window
 SETTLED = 0.02            # of the supply, at the end of each half
-STEPS_PER_SLEW = 10       # time step: the faster of input ramp and expected output slew over this
+STEPS_PER_SLEW = 15       # longest time step: the expected output slew over this
+COARSE = 0.75             # a point whose output slew is under this share of the expected one runs again
+POINTS_PER_DECK = 24      # one ngspice start serves this many points, a third of a second saved each
+
+# The longest step follows the output edge only. The input's PWL corners are breakpoints, at which
+# ngspice cuts its step, so the input edge needs no step of its own (reports/time_step.md).
 
 FIELDS = ("point", "load", "delay1", "slew1", "settle1", "delay2", "slew2", "settle2",
           "temper", "vdd")
@@ -75,19 +78,36 @@ def additions(missed, slews, loads):
     return new_slews, new_loads
 
 
+def slowest(by_state):
+    """Each table's largest value over the side states of one point, with the state's index."""
+    values, states = {}, {}
+    for name in TABLES:
+        index = max(range(len(by_state)), key=lambda k: by_state[k][name])
+        values[name] = by_state[index][name]
+        states[name] = index
+    return values, states
+
+
+def too_coarse(output_slew, step, steps_per_slew=STEPS_PER_SLEW):
+    """The step was longer than COARSE of the output slew over steps_per_slew."""
+    return output_slew < COARSE * steps_per_slew * step
+
+
 def miss(direct, interpolated):
     error = abs(interpolated - direct)
     return error > max(RELATIVE * abs(direct), ABSOLUTE), error
 
 
 class ArcRun:
-    def __init__(self, setup, arc):
+    def __init__(self, setup, arc, steps_per_slew=STEPS_PER_SLEW):
         self.setup = setup
+        self.steps_per_slew = steps_per_slew    # reports/time_step.py sets a finer one
         self.arc = arc
+        self.sides = arc.side_states()
         self.points = {}          # (slew, load) -> dict of the four tables' values, ns
         self.decks = {}           # deck name -> text
         self.transients = 0
-        self.rows = 0
+        self.runs = 0
         self.estimate = None
         negative = arc.sense == "negative_unate"
         self.edge1 = "fall" if negative else "rise"
@@ -102,29 +122,31 @@ class ArcRun:
         return (s.level("output_threshold_pct_fall"), s.level("slew_upper_threshold_pct_fall"),
                 s.level("slew_lower_threshold_pct_fall"))
 
-    def deck(self, name, slew, loads, highs, steps):
+    def deck(self, name, points, highs, steps, side=0):
+        """One deck for (slew, load) points, each with its own input, load, window and step."""
         s = self.setup
         mid1, from1, to1 = self._levels(self.edge1)
         mid2, from2, to2 = self._levels(self.edge2)
         blocks = []
         first_input = None
-        for point, (load, high, step) in enumerate(zip(loads, highs, steps)):
+        for point, ((slew, load), high, step) in enumerate(zip(points, highs, steps)):
             text, first_end, fall_end = s.pulse(slew, START, high)
             first_input = first_input or text
             stop = fall_end + high
             blocks.append(render(
-                "timing_point.sp", point=point, load=f"{load * 1e-12:.6g}", input=text,
-                step=f"{step:.6g}", stop=f"{stop:.6g}", first_end=f"{first_end:.6g}",
+                "timing_point.sp", point=point, slew=f"{slew:g}", load=f"{load * 1e-12:.6g}",
+                input=text, step=f"{step:.6g}", stop=f"{stop:.6g}", first_end=f"{first_end:.6g}",
                 last=f"{stop - high / 100:.6g}", pin=self.arc.pin, output=self.arc.output,
                 input_rise=s.level("input_threshold_pct_rise"),
                 input_fall=s.level("input_threshold_pct_fall"),
                 edge1=self.edge1, output_mid1=mid1, slew_from1=from1, slew_to1=to1,
                 edge2=self.edge2, output_mid2=mid2, slew_from2=from2, slew_to2=to2,
             ))
+        slews = sorted({slew for slew, _ in points})
         text = render(
-            "timing_row.sp", **s.common(self.arc.key),
-            slew=slew, pin=self.arc.pin, output=self.arc.output,
-            side_sources=s.sources(self.arc.side_values(s.cell.inputs)),
+            "timing_row.sp", **s.common(self.arc.key), count=len(points),
+            slews=" ".join(f"{slew:g}" for slew in slews), pin=self.arc.pin, output=self.arc.output,
+            side_sources=s.sources(self.sides[side]),
             shape=s.shape.source, first_input=first_input, points="\n".join(blocks),
         )
         self.decks[name] = text
@@ -136,17 +158,17 @@ class ArcRun:
         second = row["settle2"] < SETTLED * vdd if self.edge2 == "fall" else row["settle2"] > (1 - SETTLED) * vdd
         return first and second
 
-    def _collect(self, future, slew, loads):
+    def _collect(self, future, points):
         result = future.result()
         rows = records(result, FIELDS)
-        if len(rows) != len(loads):
-            raise RunError(f"{len(rows)} points printed for {len(loads)} loads: "
+        if len(rows) != len(points):
+            raise RunError(f"{len(rows)} points printed for {len(points)} in the deck: "
                            f"deck {result.deck}, log {result.log}")
         self.transients += len(rows)
-        self.rows += 1
+        self.runs += 1
         # Match each printed point to its load. ngspice echoes 6 digits, and loads on the grid lie
         # at least 1e-3 apart relative, so 1e-4 tells them apart.
-        for index, (row, load) in enumerate(zip(rows, loads)):
+        for index, (row, (_, load)) in enumerate(zip(rows, points)):
             check_echo(row, self.setup.corner, self.setup.vdd, result)
             if int(row["point"]) != index or abs(row["load"] * 1e12 - load) > 1e-4 * load:
                 raise RunError(f"point {index} echoes point {row['point']:g}, load {row['load']:g} F "
@@ -155,64 +177,93 @@ class ArcRun:
 
     # PILOT: the window and time step of every later point
     def pilot(self, slews, loads):
-        slew = slews[0]
-        pair = [loads[0], loads[-1]]
+        """The fastest and the slowest input at the smallest and largest load, in one deck."""
+        corner_slews = [slews[0], slews[-1]]
+        corner_loads = [loads[0], loads[-1]]
+        points = [(s, l) for s in corner_slews for l in corner_loads]
         high = PILOT_WINDOW
         for attempt in range(PILOT_TRIES):
             name = self.setup.deck_name(self.arc.key, "pilot", str(attempt))
-            text = self.deck(name, slew, pair, [high] * 2, [high / 500] * 2)
-            rows, result = self._collect(self.setup.runner.submit(name, text), slew, pair)
+            text = self.deck(name, points, [high] * 4, [high / 500] * 4)
+            rows, result = self._collect(self.setup.runner.submit(name, text), points)
             if all(self._settled(r) for r in rows):
                 break
             high *= 4
         else:
             raise RunError(f"output of {self.arc.key} does not settle within {high:g} s: "
                            f"deck {result.deck}, log {result.log}")
-        span = [max(r["delay1"] + r["slew1"], r["delay2"] + r["slew2"]) for r in rows]
-        fastest = [min(r["slew1"], r["slew2"]) for r in rows]
-        self.estimate = (pair, span, fastest)
+        span = [[max(r["delay1"] + r["slew1"], r["delay2"] + r["slew2"]) for r in rows[k:k + 2]]
+                for k in (0, 2)]
+        fastest = [[min(r["slew1"], r["slew2"]) for r in rows[k:k + 2]] for k in (0, 2)]
+        self.estimate = (corner_slews, corner_loads, span, fastest)
 
-    def _window(self, slew, load):
-        pair, span, fastest = self.estimate
+    def expected(self, slew, load):
+        """Output span (delay and slew, s) and fastest output slew (s) from the pilot's corners."""
+        corner_slews, corner_loads, span, fastest = self.estimate
+        slew = min(max(slew, corner_slews[0]), corner_slews[1])
+        load = min(max(load, corner_loads[0]), corner_loads[1])
+        return (bilinear(corner_slews, corner_loads, span, slew, load),
+                bilinear(corner_slews, corner_loads, fastest, slew, load))
+
+    def _window(self, slew, load, output_slew=None):
+        expected_span, expected_slew = self.expected(slew, load)
         ramp = max(self.setup.ramp(slew, "rise"), self.setup.ramp(slew, "fall"))
-        expected_span = max(float(np.interp(load, pair, span)), span[0])
-        expected_slew = max(float(np.interp(load, pair, fastest)), min(fastest))
         high = 3 * expected_span + 0.5 * ramp + 20e-12
-        step = max(min(ramp, expected_slew) / STEPS_PER_SLEW, 1e-14)
+        step = max((output_slew or expected_slew) / self.steps_per_slew, 1e-14)
         return high, step
 
     # POINTS
     def ensure(self, pairs):
-        """Simulate every (slew, load) not yet known, one deck a slew row, all rows at once."""
-        wanted = defaultdict(list)
-        for slew, load in pairs:
-            if (slew, load) not in self.points:
-                wanted[slew].append(load)
+        """Simulate every (slew, load) not yet known, POINTS_PER_DECK points a deck for each side
+        state, all decks at once. A point takes each table's slowest side state."""
+        wanted = sorted({pair for pair in pairs if pair not in self.points})
         widen = {}
+        measured = {}             # output slew of a point run with too long a step
         for attempt in range(SETTLE_TRIES):
             jobs = []
-            for slew, loads in sorted(wanted.items()):
-                loads = sorted(set(loads))
-                windows = [self._window(slew, l) for l in loads]
-                highs = [h * widen.get((slew, l), 1) for (h, _), l in zip(windows, loads)]
-                steps = [t for _, t in windows]
-                name = self.setup.deck_name(self.arc.key, f"s{slew:g}", f"n{len(self.decks)}")
-                text = self.deck(name, slew, loads, highs, steps)
-                jobs.append((slew, loads, self.setup.runner.submit(name, text)))
-            unsettled = defaultdict(list)
-            for slew, loads, future in jobs:
-                rows, result = self._collect(future, slew, loads)
-                for load, row in zip(loads, rows):
+            for first in range(0, len(wanted), POINTS_PER_DECK):
+                points = wanted[first:first + POINTS_PER_DECK]
+                windows = [self._window(s, l, measured.get((s, l))) for s, l in points]
+                highs = [h * widen.get(point, 1) for (h, _), point in zip(windows, points)]
+                steps = [step for _, step in windows]
+                for side in range(len(self.sides)):
+                    parts = [self.arc.key, f"s{points[0][0]:g}"] + ([f"side{side}"] if len(self.sides) > 1 else [])
+                    name = self.setup.deck_name(*parts, f"n{len(self.decks)}")
+                    text = self.deck(name, points, highs, steps, side)
+                    jobs.append((points, steps, side, self.setup.runner.submit(name, text)))
+            found = defaultdict(dict)
+            again = set()
+            late = set()
+            for points, steps, side, future in jobs:
+                rows, result = self._collect(future, points)
+                for point, step, row in zip(points, steps, rows):
                     if not self._settled(row):
-                        unsettled[slew].append(load)
-                        widen[(slew, load)] = widen.get((slew, load), 1) * 2
+                        again.add(point)
+                        late.add(point)
                         continue
-                    self.points[(slew, load)] = self._tables(row, result.deck.name)
-            if not unsettled:
+                    output_slew = min(row["slew1"], row["slew2"])
+                    if too_coarse(output_slew, step, self.steps_per_slew):
+                        again.add(point)
+                        measured[point] = min(output_slew, measured.get(point, output_slew))
+                        continue
+                    found[point][side] = self._tables(row, result.deck.name)
+            for point in late:
+                widen[point] = widen.get(point, 1) * 2
+            for point, by_side in found.items():
+                if point in again:
+                    continue
+                by_state = [by_side[side] for side in range(len(self.sides))]
+                values, states = slowest(by_state)
+                values["deck"] = by_state[0]["deck"]
+                if len(self.sides) > 1:
+                    values["slowest_side"] = states
+                    values["sides"] = [{name: v[name] for name in TABLES} for v in by_state]
+                self.points[point] = values
+            if not again:
                 return
-            wanted = unsettled
-        raise RunError(f"{self.arc.key}: output does not settle at "
-                       + ", ".join(f"slew {s:g} load {l:g}" for s, ls in wanted.items() for l in ls))
+            wanted = sorted(again)
+        raise RunError(f"{self.arc.key}: output does not settle, or needs a shorter step, at "
+                       + ", ".join(f"slew {s:g} load {l:g}" for s, l in wanted))
 
     def _tables(self, row, deck):
         delay1, slew1 = row["delay1"] * 1e9, row["slew1"] * 1e9 / self.setup.header.slew_derate
@@ -283,9 +334,9 @@ class ArcRun:
         arc = self.arc
         return {
             "pin": arc.pin, "output": arc.output, "when": arc.when, "sdf_cond": arc.sdf_cond,
-            "timing_sense": arc.sense, "side_values": arc.side_values(self.setup.cell.inputs),
+            "timing_sense": arc.sense, "side_states": self.sides,
             "index_1": slews, "index_2": loads,
             "tables": {name: self.table(name, slews, loads) for name in TABLES},
-            "passes": passes, "transients": self.transients, "rows": self.rows,
+            "passes": passes, "transients": self.transients, "runs": self.runs,
             "points": [dict(slew=s, load=l, **v) for (s, l), v in sorted(self.points.items())],
         }

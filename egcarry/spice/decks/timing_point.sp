@@ -1,4 +1,4 @@
-* POINT {{point}}
+* POINT {{point}}: input slew {{slew}} ns
 alter cload {{load}}
 alter @vin[pwl] = [ {{input}} ]
 tran {{step}} {{stop}} 0 {{step}}

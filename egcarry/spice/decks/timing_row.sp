@@ -1,4 +1,4 @@
-* egcarry timing row: {{cell}} {{arc}}, input slew {{slew}} ns, corner {{corner}} ({{vdd}} V, {{temp}} C), {{view}} view
+* egcarry timing points: {{cell}} {{arc}}, {{count}} points at input slews {{slews}} ns, corner {{corner}} ({{vdd}} V, {{temp}} C), {{view}} view
 * Run with 'ngspice -b' beside the kit's .spiceinit, with PDK_ROOT set and PDK=ihp-sg13g2.
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
@@ -11,7 +11,7 @@ VVSS VSS 0 0
 
 * INPUT EDGE, CELL AND LOAD
 * The input is the configuration's driver shape ({{shape}}), rising then its mirror falling.
-* Each point below sets its own load and hold time.
+* Each point below sets its own input slew, load and hold time.
 VIN {{pin}} 0 PWL({{first_input}})
 XDUT {{ports}} {{cell}}
 CLOAD {{output}} 0 1e-15
