@@ -3,8 +3,9 @@ char: NLDM Liberty from our own ngspice runs
 
 ``egcarry char`` characterises one cell at one corner into one library,
 ``build/lib/CORNER/CELL.lib``, with every measurement and the deck that made it in
-``build/char/CORNER/CELL.json``. Today it covers sg13g2_inv_1 and sg13g2_nand2_2 at the kit's three
-shipped corners in the extracted view. This note gives the method and the figures of the runs
+``build/char/CORNER/CELL.json``. Today it covers sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1,
+sg13g2_o21ai_1, sg13g2_xor2_1 and sg13g2_mux2_1 at the kit's three shipped corners in the extracted
+view. This note gives the method and the figures of the runs
 that made them.
 
 Design
@@ -15,11 +16,18 @@ Design
   a core and an I/O supply, and the thick-oxide cells take the I/O nominal.
 - **Arcs.** From the Liberty function of the cell table. For each input we take the smallest set
   of other inputs whose every value either blocks the input or passes it with one sense. Each
-  passing value is a side state. A pin with one state gets an unconditional arc. A pin with
-  several gets a ``when`` arc per state with its ``sdf_cond``.
-- **Decks.** Templates in ``egcarry/spice/decks/``. A timing row (``timing_row.sp``) holds one
-  block a load (``timing_point.sp``), each with its own load, hold time and input, both output
-  edges from one transient. Pin capacitance takes three decks (``fo4.sp``, ``capacitance.sp``,
+  passing value is a side state, and its sense follows from the function. A pin whose one state
+  fixes every other input gets an unconditional arc (inv_1, nand2_2, a21oi A1 and A2, o21ai A1
+  and A2). Every other pin gets a ``when`` arc per state with its ``sdf_cond`` and no
+  unconditional arc, so that a tied input disables the states it rules out in OpenSTA (design
+  review, finding 2).
+- **Free inputs.** The mux2 data pins have one state, the select, which leaves the other data
+  input free. signoff times the slowest state that a ``when`` allows, so we run both values of
+  the free input and each table keeps the slower at each point. The record keeps both.
+- **Decks.** Templates in ``egcarry/spice/decks/``. A timing deck (``timing_row.sp``) holds up to
+  24 blocks (``timing_point.sp``), each with its own input slew, load, hold time and time step,
+  both output edges from one transient. One ngspice start costs about 0.3 s, so a refinement
+  pass that adds a few points to many slew rows packs them into few decks. Pin capacitance takes three decks (``fo4.sp``, ``capacitance.sp``,
   ``capacitor.sp``, below). The leakage deck takes one operating point per input state and counts
   the power of every source. Each deck echoes ``temper`` and ``v(VDD)``.
 - **Input edge.** Every deck that drives an input takes the driver shape that the signoff
@@ -29,11 +37,14 @@ Design
   signoff does. ``char`` refuses a corner that the configuration does not judge.
 - **Thresholds.** Delays run from 50 % to 50 % and slews from 20 % to 80 %, as read from the
   shipped header.
-- **Window and step.** A pilot run at the smallest slew and the two end loads sets each point's
-  hold time after the input edge (three times the expected delay plus slew, plus half a straight
-  ramp of the same slew) and its time step (a tenth of the faster of that ramp and the expected
-  output slew). A point whose output has not settled within 2 % of the rail runs again with twice
-  the hold time, up to three times.
+- **Window and step.** A pilot deck at the smallest and largest slew and the two end loads gives
+  the expected delay plus slew, and the faster output slew, anywhere on the grid by bilinear
+  interpolation. A point holds its input for three times the expected delay plus slew, plus half
+  a straight ramp of the same slew. Its longest time step is the expected output slew over 15.
+  The input edge needs no step of its own, since its PWL corners are breakpoints at which
+  ngspice cuts its step. A point whose output slew comes out under 0.75 of the expected one runs
+  again with a step from its own slew. A point whose output has not settled within 2 % of the
+  rail runs again with twice the hold time. Either happens at most three times.
 
 The input edge
 --------------
@@ -98,7 +109,7 @@ delay matching (``egcarry/char/capacitance.py``).
   The input slew of each edge is set to the output slew of that edge until the two agree within
   1 %, at most 8 runs.
 - **Pin.** ``capacitance.sp`` drives the pin from an inv_1 at the FO4 slews, the other inputs at
-  the pin's first sensitising state, and gives the driver's 50 % delay for each edge. The pin
+  the first side state of the pin's first arc (mux2 S with A0 low and A1 high), and gives the driver's 50 % delay for each edge. The pin
   current passes a 0 V source, whose integral over each half is the pin's settled charge.
 - **Match.** ``capacitor.sp`` puts a plain capacitor in place of the pin. A bisection
   (``egcarry/bisect.py``) on the capacitor finds the one with the pin's delay, per edge, from a

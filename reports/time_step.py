@@ -86,13 +86,14 @@ def main(argv):
         f"char's longest step is the expected output slew over {STEPS_PER_SLEW}, and a point whose",
         "output slew comes out under 0.75 of the expected one runs again with its own. We ran the",
         "first, middle and last slew row of each sample arc's start grid at every start load with",
-        f"that step and with one {FINER} times shorter, and give the worst difference of the delays",
-        "and of the slews over both output edges. The times are the ngspice runs of those points,",
-        "pilots left out.",
+        f"that step and with one {FINER} times shorter. We give the largest relative difference of",
+        "the delays and of the slews over both output edges, with its size in ps. The transients",
+        "hold the pilot's 4 and any point run again, and the times are the ngspice runs of the",
+        "points without the pilot.",
         "",
     ]
     lines += table(["cell", "arc", "corner", "points", "transients", "s", f"s at 1/{FINER} step",
-                    "delay, worst", "slew, worst"], rows)
+                    "delay, largest", "slew, largest"], rows)
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 0

@@ -3,8 +3,9 @@
 egcarry characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA
 and Yosys read. The plan goes on to fit logical effort, find temperature-inversion voltages and
 compare a sparse-tree adder with Kogge-Stone at the edges of a mission's supply and temperature
-range. What is built today is the first step of that plan: `egcarry char` for sg13g2_inv_1 and
-sg13g2_nand2_2 at the kit's three shipped corners. Every part not built yet stands in
+range. What is built today is the first step of that plan: `egcarry char` for sg13g2_inv_1,
+sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1 and sg13g2_mux2_1 at the kit's three
+shipped corners. Every part not built yet stands in
 `signoff/pending` with its reason.
 
 ## Set-up and commands
@@ -37,14 +38,18 @@ that failed stands in `signoff/pending`, which is the case while parts of the pl
 ## char
 
 ```
-python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
+python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_xor2_1 \
     --corners typ_nom_25,slow_nom_125,fast_nom_-40 --view extracted -j 8
 ```
 
 - Corners are `PROCESS_VDD_TEMP`, as `slow_0.6_-55`. Supplies come from the kit's shipped
   headers per cell family (core, pads, thick-oxide), scaled by the supply factor.
-- Arcs and side states come from the Liberty function in `egcarry/cells.py`. A pin with several
-  sensitising states gets a `when` arc per state with its `sdf_cond`.
+- Arcs and side states come from the Liberty function in `egcarry/cells.py`. A pin gets an
+  unconditional arc only where one state fixes every other input. Otherwise each sensitising
+  state gets a `when` arc with its `sdf_cond` (a21oi and o21ai B1, xor2 A and B, mux2 S, and the
+  mux2 data pins under their select). An input that the state leaves free (the other mux2 data
+  input) is run at both values, and each table keeps the slower. Leakage has a `when` per input
+  state.
 - Every input is driven by the driver shape that the signoff configuration declares in
   `[models] waveform`, stretched to the slew and mirrored for a falling input, as signoff does.
   `--waveform CONFIG` names the configuration (default `signoff/egcarry.toml`, whose shape is
@@ -54,7 +59,8 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2 \
   slew the same delay as the pin, found by a count-limited bisection. signoff counts charge
   instead, so the configuration declares it in `[models] differs`, and the chain case
   (`tests/cases/chain/`, `make test-built`) checks it.
-- Each slew row is one ngspice run with a block a load in `.control`. The grid starts
+- One ngspice run takes up to 24 points in `.control`, a block a point with its own slew, load,
+  window and time step. The longest time step is the expected output slew over 15. The grid starts
   from the kit's index plus two loads in the first load interval and gains midpoints where a
   direct run and bilinear interpolation differ by more than 3 % or 1.5 ps, up to 20 points an
   axis.
