@@ -237,84 +237,97 @@ Job control
 Results
 -------
 
-CI run of commit f87caf0 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
+CI run of commit b71c4a1 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
 ``-j 2``), extracted view, 2026-12-22. ``signoff run signoff/egcarry.toml`` ended SIGNOFF OPEN with
-``arcs`` 92 of 92 (capacitance declared as differing) and ``reference`` 3 of 3. Its only open
-items are the pending rows of cells not built yet. The tests on built files passed, the chain's
-whole path at -4.0 % (rise) and -7.1 % (fall) against ngspice.
+``arcs`` 566 of 566 (capacitance declared as differing), ``reference`` 3 of 3 and ``logic`` 18 of
+18. Its only open items are the pending rows of sg13g2_buf_8, which is not built yet. The tests on
+built files passed: the chain's whole path, its stage rows, the stage-1 capacitance and the tied
+a21oi.
 
 .. list-table:: Kit median error of delays and slews (signoff ``reference``, bound 10 %)
    :header-rows: 1
 
    * - corner
-     - straight ramp (CI run of 3cda91e)
-     - driver shape (clean clone of c14cb9f)
-     - driver shape and delay-matched capacitance (CI run of f87caf0)
+     - inv_1 and nand2_2 (CI run of f87caf0)
+     - six cells (CI run of b71c4a1)
      - furthest cell in the last run
    * - typ_nom_25
-     - 6.38 %
-     - 4.93 %
      - 4.93 %, 1632 entries
-     - sg13g2_inv_1, 6.47 %
+     - 3.07 %, 8836 entries
+     - sg13g2_inv_1, 6.46 %
    * - slow_nom_125
-     - 4.98 %
-     - 5.28 %
      - 5.28 %, 1768 entries
+     - 3.33 %, 8656 entries
      - sg13g2_inv_1, 6.93 %
    * - fast_nom_-40
-     - 6.65 %
-     - 3.69 %
      - 3.69 %, 1584 entries
-     - sg13g2_inv_1, 4.59 %
+     - 2.69 %, 8976 entries
+     - sg13g2_inv_1, 4.61 %
 
-The capacitance does not enter the timing tables, so the last two columns agree.
+The median falls as the four new cells come in, since their tables sit closer to the kit's than
+inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6.47, 6.93 and
+4.59 % in the CI run of f87caf0).
 
-.. list-table:: Points per axis (slews x loads), refinement passes and transients per arc (CI run
-   of f87caf0)
+- **Index grids.** ``reports/char_grids.md`` (from the CI run of b71c4a1) gives the points per
+  axis, passes and transients of every arc at each corner. No arc reached the cap of 20. The
+  largest grid is 13 x 12 (nand2_2 A at slow_nom_125). xor2 A when ``!B`` and mux2 S when
+  ``A0&!A1`` needed no point past the start grid at any corner.
+- **Time step.** ``reports/time_step.md`` (run at b71c4a1) holds the step against one four times
+  shorter on an arc of inv_1, nand2_2, xor2 and mux2 at each corner, at most 0.30 % in delay and
+  0.36 % in slew.
+
+.. list-table:: Pin capacitance, rise / fall in fF, extracted view (CI run of b71c4a1)
    :header-rows: 1
 
-   * - arc
+   * - pin
      - typ_nom_25
      - slow_nom_125
      - fast_nom_-40
-   * - sg13g2_inv_1 A to Y
-     - 13 x 11, 3, 527
-     - 13 x 11, 3, 527
-     - 12 x 11, 3, 485
-   * - sg13g2_nand2_2 A to Y
-     - 12 x 12, 4, 531
-     - 13 x 12, 4, 577
-     - 11 x 13, 4, 527
-   * - sg13g2_nand2_2 B to Y
-     - 11 x 11, 3, 443
-     - 13 x 11, 3, 527
-     - 11 x 11, 3, 443
+   * - sg13g2_a21oi_1 A1, A2, B1
+     - 2.245 / 2.241, 2.224 / 2.270, 2.214 / 2.241
+     - 2.171 / 2.158, 2.144 / 2.182, 2.139 / 2.158
+     - 2.320 / 2.333, 2.315 / 2.367, 2.297 / 2.327
+   * - sg13g2_o21ai_1 A1, A2, B1
+     - 2.626 / 2.557, 2.638 / 2.614, 2.630 / 2.577
+     - 2.522 / 2.450, 2.540 / 2.518, 2.531 / 2.474
+     - 2.743 / 2.683, 2.750 / 2.718, 2.731 / 2.689
+   * - sg13g2_xor2_1 A, B
+     - 4.108 / 4.184, 3.992 / 3.707
+     - 3.959 / 4.002, 3.854 / 3.585
+     - 4.277 / 4.397, 4.157 / 3.849
+   * - sg13g2_mux2_1 A0, A1, S
+     - 2.180 / 2.218, 2.689 / 2.730, 3.622 / 3.716
+     - 2.120 / 2.148, 2.633 / 2.662, 3.488 / 3.560
+     - 2.244 / 2.285, 2.753 / 2.795, 3.786 / 3.893
 
-.. list-table:: Cost of the CI sample (2 cells, 3 corners)
+.. list-table:: Cost of the CI sample
    :header-rows: 1
 
    * - run
      - transients, ngspice runs
      - wall time
-   * - char with the straight ramp, ``-j 2`` on 2 cores (CI run of 3cda91e)
+   * - char of 2 cells with the straight ramp, ``-j 2`` on 2 cores (CI run of 3cda91e)
      - 5072, 603
      - 225 s
-   * - char with the shape and delay matching, ``-j 2`` on 2 cores (CI run of 8954b19)
+   * - char of 2 cells with the shape and delay matching, ``-j 2`` on 2 cores (CI run of 8954b19)
      - 5100, 1056
      - 395 s
-   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 8954b19)
+   * - char of 6 cells, output-edge step and decks of mixed slews, ``-j 2`` on 2 cores (CI run of
+       b71c4a1)
+     - 28271, 3616
+     - 1614 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of b71c4a1)
      -
-     - 533 s
+     - 1769 s
 
-An arc's transients include its pilot runs. The total also counts the FO4, pin and plain
-capacitor runs, 55 a pin and 3 a cell. The leakage decks are operating points and are not
-counted. Each shaped edge lasts 4.7 slews against 1.7 for a ramp, so a row deck runs longer. The
-CI run of f87caf0, taken while other work ran on the machine's other cores, gave 460 s and
-601 s.
+An arc's transients include its pilot runs, and a mux2 data arc's both values of the free
+input. The total also counts the FO4, pin and plain capacitor runs, 55 a pin and 3 a cell. Of the
+3616 ngspice runs, 2184 are plain capacitor runs of the bisection, one ngspice start a step. The
+leakage decks are operating points and are not counted.
 
 Not built yet
 -------------
 
-Energy tables, the other five cells, the corner grid with its slew index stretching and the
+Energy tables, sg13g2_buf_8, the corner grid with its slew index stretching and the
 ``slow_0.6_-55`` edge corner with its own configuration and shape. Each stands in
 ``signoff/pending``.

@@ -3,8 +3,10 @@ Design review table
 
 This is the project's own table of the design review of the architecture. It follows that review's
 findings 1 to 14, the second review's four cases (issue 3), which the design review numbers 15
-to 18, and the review of the changes after the first landing, findings 19 to 27. For each finding we give the case that fails, our severity, the fix that the architecture now
-carries, and what covers it today.
+to 18, the review of the changes after the first landing, findings 19 to 27, and two findings of
+our own from building the multi-state cells (issue 5), 28 and 29. For each finding we give the
+case that fails, our severity, the fix that the architecture now carries (for 28 and 29, that
+the code carries), and what covers it today.
 
 - **Severity.** High means a headline result would be wrong or could not be made, or CI could not
   pass. Medium means a wrong figure that stays bounded or a check that could not work. Low means a
@@ -42,11 +44,14 @@ carries, and what covers it today.
        state (A1 high, A2 low), which the tie rules out, while the path deck keeps the tie.
      - high
      - A ``when`` arc with its ``sdf_cond`` for every state and no unconditional arc.
-     - Built in part. The arcs come one per state from the cell table's function, and the writer
-       gives each its ``when`` and ``sdf_cond``. ``tests/test_cells.py`` covers the arc and state
-       enumeration for the seven cells. No multi-state cell is written yet (pending rows
-       ``egcarry:liberty:sg13g2_a21oi_1/CORNER/present``). The STA against path deck test on one
-       tied a21oi is not built yet (architecture section 8, pending row ``plan:adders``).
+     - Built for the libraries. The arcs come one per state from the cell table's function, and
+       the writer gives each its ``when`` and ``sdf_cond``. ``tests/test_cells.py`` holds the
+       enumeration of the seven cells to a fixed list in every input order.
+       ``tests/test_built.py`` runs OpenSTA on ``tests/cases/tied/nor2.v`` with the typ_nom_25
+       library. The B1 arrival equals the written table of the reachable state (A1 low, A2 high),
+       not the slowest state's. ``signoff run`` passed ``arcs`` on a21oi, o21ai, xor2 and mux2 at
+       the three corners. The STA against path deck side is not built yet (architecture section
+       8, pending row ``plan:adders``).
    * - 3
      - Effort rows have no side state
      - The three B1 states of a21oi differ in rise delay (153 to 199 ps at ``typ_nom_25``, extracted
@@ -78,11 +83,12 @@ carries, and what covers it today.
      - high
      - One deck a slew row that sweeps the loads in a ``.control`` loop. A smaller CI sample, a
        budget in counts, and the sample measured with ``-j 2`` in each issue.
-     - Built in part. The timing deck sweeps one slew row in a ``.control`` loop, and ``egcarry
-       char`` prints its transient count and wall time. CI runs the sample of the two built cells
-       at the three shipped corners. The other five cells and ``slow_0.6_-55`` are not built yet
-       (architecture sections 5 and 13, pending rows
-       ``egcarry:liberty:CELL/CORNER/present`` and ``plan:corner_grid``).
+     - Built in part. A timing deck takes up to 24 points of any slews in a ``.control`` loop
+       (finding 29), and ``egcarry char`` prints its transient count and wall time. CI runs six
+       cells at the three shipped corners, char in 1614 s and the whole ``.ci/run`` in 1769 s with
+       ``-j 2`` on 2 cores (CI run of b71c4a1, ``doc/char.rst``). sg13g2_buf_8 and
+       ``slow_0.6_-55`` are not built yet (architecture sections 5 and 13, pending rows
+       ``egcarry:liberty:sg13g2_buf_8/CORNER/present`` and ``plan:corner_grid``).
    * - 7
      - Refinement cap reached and tables still miss
      - From the kit's 7x7 grid with a 3 % threshold and a cap of 12 points an axis, the first pass
@@ -92,7 +98,8 @@ carries, and what covers it today.
        midpoints, threshold the larger of 3 % and 1.5 ps, cap 20 an axis. An arc that still
        misses at the cap is a listed miss.
      - Built. ``tests/test_refinement.py`` covers the refinement limits and the cap of 20 points
-       an axis. ``signoff run`` on the built libraries passed ``arcs`` (101 of 101).
+       an axis. On the six built cells no arc reached the cap. The points each arc needed are in
+       ``reports/char_grids.md``, and ``signoff run`` passed ``arcs`` on all of them.
    * - 8
      - Energy study takes days
      - A transistor-level addition of a 32-bit Kogge-Stone takes minutes of a core at the
@@ -281,3 +288,28 @@ carries, and what covers it today.
      - Built. ``egcarry.waveform.stretch`` reads the header's thresholds, and
        ``tests/test_waveform.py`` checks it against a hand calculation for a 20-80 % and a
        10-90 % header. The pads are not built yet (pending row ``plan:io_pads``).
+   * - 28
+     - A ``when`` that leaves an input free is timed at one of its states
+     - mux2 A0 under ``!S`` leaves A1 free. signoff times the slowest state that a ``when``
+       allows, while a deck with A1 held low times one of two.
+     - medium
+     - Each value of a free input gets its own deck, and each table keeps the slower value at
+       each point. The record keeps both.
+     - Built. ``tests/test_cells.py`` lists the decks of each arc, and
+       ``tests/test_refinement.py`` holds a table to the slower state with either input slower,
+       in both orders. ``signoff run`` passed ``arcs`` on the mux2 data pins.
+   * - 29
+     - One time step for the whole transient made the CI sample of six cells too long
+     - The longest step was a tenth of the faster of the input ramp and the output slew that the
+       smallest slew row gave, held over the whole window. A slow row with a small load then ran
+       at a step set by another row's fast output edge, and a fast row with a large load at one
+       set by its short input ramp, long after the edge.
+     - high
+     - The longest step is the output slew expected at that point (from a pilot at the four
+       corners of the grid) over 15. The input edge's PWL corners are breakpoints, at which
+       ngspice cuts its step. A point whose output slew comes out under 0.75 of the expected one
+       runs again with its own. A deck takes up to 24 points of any slews, so a refinement pass
+       starts fewer ngspice runs.
+     - Built. ``tests/test_refinement.py`` covers the rerun just past the 0.75 bound on each side
+       and on a model whose slew bends up. ``reports/time_step.md`` (run at b71c4a1) holds the step
+       against one four times shorter, at most 0.30 % in delay and 0.36 % in slew.

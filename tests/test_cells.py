@@ -7,8 +7,8 @@ from egcarry.cells import CELLS, Cell, CellError, arcs, cell, leakage_states
 NEGATIVE, POSITIVE = "negative_unate", "positive_unate"
 
 # EXPECTED ARCS
-# (pin, when, timing_sense, sdf_cond), written out by hand from each cell's function. A pin has no
-# when only where one state fixes every other input.
+# (pin, when, timing_sense, sdf_cond), a fixed list read off each cell's function apart from
+# egcarry.cells. A pin has no when only where one state fixes every other input.
 EXPECTED = {
     "sg13g2_inv_1": [
         ("A", "", NEGATIVE, ""),
@@ -48,7 +48,7 @@ EXPECTED = {
     ],
 }
 
-# Side inputs that the decks of each arc set, a dict per deck, written out by hand. The mux2 data
+# Side inputs that the decks of each arc set, a dict per deck, as a fixed list. The mux2 data
 # arcs leave the other data input free, so their tables are the slower of two decks.
 SIDES = {
     ("sg13g2_inv_1", "A"): [{}],
