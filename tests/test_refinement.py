@@ -115,16 +115,19 @@ class FakeRunner:
         return future
 
 
-def arc_run(model, tmp_path, header):
-    inverter = CELLS["sg13g2_inv_1"]
-    setup = Setup(
+def fake_setup(name, ports, runner, header):
+    return Setup(
         kit=SimpleNamespace(model_section=lambda process: "mos_tt"),
         corner=Corner(name="typ_nom_25", process="typ", factor="nom", temp=25,
                       supplies={"core": {"VDD": 1.2}}),
-        view="schematic", cell=inverter, netlist=Path("sg13g2_stdcell.spice"),
-        ports=("Y", "A", "VDD", "VSS"), header=header, runner=FakeRunner(model, tmp_path),
+        view="schematic", cell=CELLS[name], netlist=Path("sg13g2_stdcell.spice"),
+        ports=ports, header=header, runner=runner,
         shape=Shape(points=((0.0, 0.0), (0.5, 0.2), (1.5, 0.8), (3.0, 1.0)), source="test"))
-    return ArcRun(setup, arcs(inverter)[0])
+
+
+def arc_run(model, tmp_path, header):
+    setup = fake_setup("sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), FakeRunner(model, tmp_path), header)
+    return ArcRun(setup, arcs("sg13g2_inv_1")[0])
 
 
 # AXES OF THE MODEL RUNS, ns and pF
@@ -402,16 +405,9 @@ class SidedRunner(FakeRunner):
 
 
 def mux_run(model, tmp_path, header, pin):
-    mux = CELLS["sg13g2_mux2_1"]
-    setup = Setup(
-        kit=SimpleNamespace(model_section=lambda process: "mos_tt"),
-        corner=Corner(name="typ_nom_25", process="typ", factor="nom", temp=25,
-                      supplies={"core": {"VDD": 1.2}}),
-        view="schematic", cell=mux, netlist=Path("sg13g2_stdcell.spice"),
-        ports=("X", "A0", "A1", "S", "VDD", "VSS"), header=header,
-        runner=SidedRunner(model, tmp_path),
-        shape=Shape(points=((0.0, 0.0), (0.5, 0.2), (1.5, 0.8), (3.0, 1.0)), source="test"))
-    return ArcRun(setup, next(a for a in arcs(mux) if a.pin == pin))
+    setup = fake_setup("sg13g2_mux2_1", ("X", "A0", "A1", "S", "VDD", "VSS"),
+                       SidedRunner(model, tmp_path), header)
+    return ArcRun(setup, next(a for a in arcs("sg13g2_mux2_1") if a.pin == pin))
 
 
 # The free data input slows the rise when high and the fall when low, by 10 %; each table is the
