@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 VENV := .venv
-CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1
+CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1,sg13g2_buf_8
 CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
 JOBS ?= $(shell nproc)
 
