@@ -3,9 +3,9 @@ char: NLDM Liberty from our own ngspice runs
 
 ``egcarry char`` characterises one cell at one corner into one library,
 ``build/lib/CORNER/CELL.lib``, with every measurement and the deck that made it in
-``build/char/CORNER/CELL.json``. Today it covers sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1,
-sg13g2_o21ai_1, sg13g2_xor2_1 and sg13g2_mux2_1 at the kit's three shipped corners in the extracted
-view. This note gives the method and the figures of the runs
+``build/char/CORNER/CELL.json``. Today it covers the seven cells of the specification
+(sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1, sg13g2_mux2_1 and
+sg13g2_buf_8) at the kit's three shipped corners in the extracted view. This note gives the method and the figures of the runs
 that made them.
 
 Design
@@ -237,38 +237,75 @@ Job control
 Results
 -------
 
-CI run of commit b71c4a1 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
-``-j 2``), extracted view, 2026-12-22. ``signoff run signoff/egcarry.toml`` ended SIGNOFF OPEN with
-``arcs`` 566 of 566 (capacitance declared as differing), ``reference`` 3 of 3 and ``logic`` 18 of
-18. Its only open items are the pending rows of sg13g2_buf_8, which is not built yet. The tests on
-built files passed: the chain's whole path, its stage rows, the stage-1 capacitance and the tied
-a21oi.
+CI run of commit 85198c1 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
+``-j 2``), extracted view, 2026-12-22. ``signoff run signoff/egcarry.toml`` ended SIGNOFF PASS with
+``liberty`` 75 of 75, ``arcs`` 599 of 599 (capacitance declared as differing), ``reference`` 3 of
+3 and ``logic`` 21 of 21, on all seven cells at the three corners. The tests on built files passed:
+the chain's whole path, its stage rows, the stage-1 capacitance and the tied a21oi. The six-cell
+CI run of b71c4a1 gave the same kit medians per cell and pin capacitances for the six cells it
+holds.
 
 .. list-table:: Kit median error of delays and slews (signoff ``reference``, bound 10 %)
    :header-rows: 1
 
    * - corner
      - inv_1 and nand2_2 (CI run of f87caf0)
-     - six cells (CI run of b71c4a1)
+     - seven cells (CI run of 85198c1)
      - furthest cell in the last run
    * - typ_nom_25
      - 4.93 %, 1632 entries
-     - 3.07 %, 8836 entries
+     - 3.15 %, 9276 entries
      - sg13g2_inv_1, 6.46 %
    * - slow_nom_125
      - 5.28 %, 1768 entries
-     - 3.33 %, 8656 entries
+     - 3.32 %, 9096 entries
      - sg13g2_inv_1, 6.93 %
    * - fast_nom_-40
      - 3.69 %, 1584 entries
-     - 2.69 %, 8976 entries
-     - sg13g2_inv_1, 4.61 %
+     - 2.80 %, 9336 entries
+     - sg13g2_buf_8, 5.88 %
 
-The median falls as the four new cells come in, since their tables sit closer to the kit's than
-inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6.47, 6.93 and
-4.59 % in the CI run of f87caf0).
+.. list-table:: Kit median error per cell, from signoff's ``reference`` tables (CI run of 85198c1)
+   :header-rows: 1
 
-- **Index grids.** ``reports/char_grids.md`` (from the CI run of b71c4a1) gives the points per
+   * - cell
+     - typ_nom_25
+     - slow_nom_125
+     - fast_nom_-40
+   * - sg13g2_inv_1
+     - 6.46 %
+     - 6.93 %
+     - 4.61 %
+   * - sg13g2_nand2_2
+     - 4.18 %
+     - 4.75 %
+     - 3.36 %
+   * - sg13g2_a21oi_1
+     - 3.38 %
+     - 3.84 %
+     - 2.89 %
+   * - sg13g2_o21ai_1
+     - 3.97 %
+     - 4.92 %
+     - 3.23 %
+   * - sg13g2_xor2_1
+     - 1.81 %
+     - 1.56 %
+     - 1.87 %
+   * - sg13g2_mux2_1
+     - 1.52 %
+     - 1.21 %
+     - 1.81 %
+   * - sg13g2_buf_8
+     - 5.00 %
+     - 3.21 %
+     - 5.88 %
+
+The median falls as the new cells come in, since most of their tables sit closer to the kit's
+than inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6.47, 6.93
+and 4.59 % in the CI run of f87caf0).
+
+- **Index grids.** ``reports/char_grids.md`` (from the CI run of 85198c1) gives the points per
   axis, passes and transients of every arc at each corner. No arc reached the cap of 20. The
   largest grid is 13 x 12 (nand2_2 A at slow_nom_125). xor2 A when ``!B`` and mux2 S when
   ``A0&!A1`` needed no point past the start grid at any corner.
@@ -276,7 +313,7 @@ inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6
   shorter on an arc of inv_1, nand2_2, xor2 and mux2 at each corner, at most 0.30 % in delay and
   0.36 % in slew.
 
-.. list-table:: Pin capacitance, rise / fall in fF, extracted view (CI run of b71c4a1)
+.. list-table:: Pin capacitance, rise / fall in fF, extracted view (CI run of 85198c1)
    :header-rows: 1
 
    * - pin
@@ -299,6 +336,10 @@ inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6
      - 2.180 / 2.218, 2.689 / 2.730, 3.622 / 3.716
      - 2.120 / 2.148, 2.633 / 2.662, 3.488 / 3.560
      - 2.244 / 2.285, 2.753 / 2.795, 3.786 / 3.893
+   * - sg13g2_buf_8 A
+     - 6.322 / 6.391
+     - 6.073 / 6.110
+     - 6.602 / 6.699
 
 .. list-table:: Cost of the CI sample
    :header-rows: 1
@@ -316,18 +357,23 @@ inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6
        b71c4a1)
      - 28271, 3616
      - 1614 s
+   * - char of 7 cells, the same method (CI run of 85198c1)
+     - 29578, 3847
+     - 1846 s
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of b71c4a1)
      -
      - 1769 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 85198c1)
+     -
+     - 1988 s
 
 An arc's transients include its pilot runs, and a mux2 data arc's both values of the free
 input. The total also counts the FO4, pin and plain capacitor runs, 55 a pin and 3 a cell. Of the
-3616 ngspice runs, 2184 are plain capacitor runs of the bisection, one ngspice start a step. The
-leakage decks are operating points and are not counted.
+3847 ngspice runs of 85198c1, 2340 are plain capacitor runs of the bisection, one ngspice start a
+step. The leakage decks are operating points and are not counted.
 
 Not built yet
 -------------
 
-Energy tables, sg13g2_buf_8, the corner grid with its slew index stretching and the
-``slow_0.6_-55`` edge corner with its own configuration and shape. Each stands in
-``signoff/pending``.
+Energy tables, the corner grid with its slew index stretching and the ``slow_0.6_-55`` edge
+corner with its own configuration and shape. Each stands in ``signoff/pending``.

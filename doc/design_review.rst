@@ -49,8 +49,8 @@ the code carries), and what covers it today.
        enumeration of the seven cells to a fixed list in every input order.
        ``tests/test_built.py`` runs OpenSTA on ``tests/cases/tied/nor2.v`` with the typ_nom_25
        library. The B1 arrival equals the written table of the reachable state (A1 low, A2 high),
-       not the slowest state's. ``signoff run`` passed ``arcs`` on a21oi, o21ai, xor2 and mux2 at
-       the three corners. The STA against path deck side is not built yet (architecture section
+       not the slowest state's. ``signoff run`` passed ``arcs`` on all seven cells at the three
+       corners (CI run of 85198c1). The STA against path deck side is not built yet (architecture section
        8, pending row ``plan:adders``).
    * - 3
      - Effort rows have no side state
@@ -84,11 +84,11 @@ the code carries), and what covers it today.
      - One deck a slew row that sweeps the loads in a ``.control`` loop. A smaller CI sample, a
        budget in counts, and the sample measured with ``-j 2`` in each issue.
      - Built in part. A timing deck takes up to 24 points of any slews in a ``.control`` loop
-       (finding 29), and ``egcarry char`` prints its transient count and wall time. CI runs six
-       cells at the three shipped corners, char in 1614 s and the whole ``.ci/run`` in 1769 s with
-       ``-j 2`` on 2 cores (CI run of b71c4a1, ``doc/char.rst``). sg13g2_buf_8 and
-       ``slow_0.6_-55`` are not built yet (architecture sections 5 and 13, pending rows
-       ``egcarry:liberty:sg13g2_buf_8/CORNER/present`` and ``plan:corner_grid``).
+       (finding 29), and ``egcarry char`` prints its transient count and wall time. CI runs the
+       seven cells at the three shipped corners, char in 1846 s and the whole ``.ci/run`` in
+       1988 s with ``-j 2`` on 2 cores (CI run of 85198c1, ``doc/char.rst``). The energy tables
+       and ``slow_0.6_-55`` are not built yet (architecture sections 5 and 13, pending rows
+       ``plan:energy_tables`` and ``plan:corner_grid``).
    * - 7
      - Refinement cap reached and tables still miss
      - From the kit's 7x7 grid with a 3 % threshold and a cap of 12 points an axis, the first pass
@@ -98,8 +98,9 @@ the code carries), and what covers it today.
        midpoints, threshold the larger of 3 % and 1.5 ps, cap 20 an axis. An arc that still
        misses at the cap is a listed miss.
      - Built. ``tests/test_refinement.py`` covers the refinement limits and the cap of 20 points
-       an axis. On the six built cells no arc reached the cap. The points each arc needed are in
-       ``reports/char_grids.md``, and ``signoff run`` passed ``arcs`` on all of them.
+       an axis. On the seven cells no arc reached the cap. The points each arc needed are in
+       ``reports/char_grids.md`` (CI run of 85198c1), and ``signoff run`` passed ``arcs`` on all of
+       them.
    * - 8
      - Energy study takes days
      - A transistor-level addition of a 32-bit Kogge-Stone takes minutes of a core at the

@@ -3,9 +3,10 @@
 egcarry characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA
 and Yosys read. The plan goes on to fit logical effort, find temperature-inversion voltages and
 compare a sparse-tree adder with Kogge-Stone at the edges of a mission's supply and temperature
-range. What is built today is the first step of that plan: `egcarry char` for sg13g2_inv_1,
-sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1 and sg13g2_mux2_1 at the kit's three
-shipped corners. Every part not built yet stands in
+range. What is built today is the first step of that plan: `egcarry char` for the seven cells of the
+specification (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1,
+sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners, timing, pin capacitance and
+leakage. Energy tables are not built yet. Every part not built yet stands in
 `signoff/pending` with its reason.
 
 ## Set-up and commands
