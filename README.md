@@ -34,7 +34,9 @@ its files (the chain case). `.ci/run` does all of these and checks the pending l
 | Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, pytest |
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
-that failed stands in `signoff/pending`, which is the case while parts of the plan are missing.
+that failed stands in `signoff/pending`. signoff judges the libraries only: the rows of
+`signoff/pending` with the project's own keys (parts of the plan not built yet, chain stages)
+stand whatever its verdict, and no release is cut while the list holds a row.
 
 ## char
 
