@@ -212,7 +212,7 @@ Nothing is filled in. Each of these leaves the cell out at that corner and makes
 with status 3, naming the deck and its log.
 
 - an ngspice error, a failed or missing ``.measure``, an output that never crosses its
-  thresholds or never settles
+  thresholds or never settles, a slew that is not positive (thresholds crossed out of order)
 - an echoed temperature or supply that differs from the corner
 - a delay or slew row that does not rise strictly along the load axis (energy rows and the slew
   axis are not held to this, design review finding 12)

@@ -324,6 +324,23 @@ class ReversedRunner(FakeRunner):
         return future
 
 
+# A slew whose thresholds were crossed out of order fails its point, whichever edge it is.
+@pytest.mark.parametrize("key", ["slew1", "slew2"])
+def test_slew_not_positive(tmp_path, header, key):
+    class GlitchRunner(FakeRunner):
+        def submit(self, name, text):
+            result = super().submit(name, text).result()
+            future = Future()
+            future.set_result(Result(result.deck, result.log,
+                                     re.sub(rf"{key}=\S+", f"{key}=-1e-12", result.text)))
+            return future
+
+    run = arc_run(smooth, tmp_path, header)
+    run.setup.runner = GlitchRunner(smooth, tmp_path)
+    with pytest.raises(RunError, match=f"{key} is -1e-12 s, not positive"):
+        run.characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
 def test_points_out_of_order(tmp_path, header):
     run = arc_run(smooth, tmp_path, header)
     run.setup.runner = ReversedRunner(smooth, tmp_path)

@@ -173,6 +173,11 @@ class ArcRun:
             if int(row["point"]) != index or abs(row["load"] * 1e12 - load) > 1e-4 * load:
                 raise RunError(f"point {index} echoes point {row['point']:g}, load {row['load']:g} F "
                                f"for {load:g} pF: deck {result.deck}, log {result.log}")
+            # A slew that is not positive crossed its thresholds out of order, as on a glitch.
+            for key in ("slew1", "slew2"):
+                if not row[key] > 0:
+                    raise RunError(f"point {index}: {key} is {row[key]:g} s, not positive: "
+                                   f"deck {result.deck}, log {result.log}")
         return rows, result
 
     # PILOT: the window and time step of every later point
@@ -209,7 +214,7 @@ class ArcRun:
         expected_span, expected_slew = self.expected(slew, load)
         ramp = max(self.setup.ramp(slew, "rise"), self.setup.ramp(slew, "fall"))
         high = 3 * expected_span + 0.5 * ramp + 20e-12
-        step = max((output_slew or expected_slew) / self.steps_per_slew, 1e-14)
+        step = max((expected_slew if output_slew is None else output_slew) / self.steps_per_slew, 1e-14)
         return high, step
 
     # POINTS
