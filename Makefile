@@ -6,7 +6,7 @@ CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1
 CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
 JOBS ?= $(shell nproc)
 
-.PHONY: venv test test-built extract char signoff
+.PHONY: venv test test-built extract char switching signoff
 
 venv: $(VENV)/installed
 
@@ -29,6 +29,10 @@ extract:
 # char exits 3 when it leaves a cell out; signoff then judges that against signoff/pending.
 char: venv extract
 	$(VENV)/bin/python -m egcarry char --cells $(CELLS) --corners $(CORNERS) -j $(JOBS)
+
+# The switching-energy gate on what 'char' built: 5 % or 1 fJ at unseen points.
+switching:
+	$(VENV)/bin/python -m egcarry switching --cells $(CELLS) --corners $(CORNERS) -j $(JOBS)
 
 signoff:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml

@@ -37,6 +37,9 @@ Design
   signoff does. ``char`` refuses a corner that the configuration does not judge.
 - **Thresholds.** Delays run from 50 % to 50 % and slews from 20 % to 80 %, as read from the
   shipped header.
+- **Energy.** Each timing point also gives the internal energy of each output edge, written as
+  ``internal_power`` on the timing index (below). An input toggle that holds the output gets the
+  input pin's own ``internal_power`` under its state.
 - **Window and step.** A pilot deck at the smallest and largest slew and the two end loads gives
   the expected delay plus slew, and the faster output slew, anywhere on the grid by bilinear
   interpolation. A point holds its input for three times the expected delay plus slew, plus half
@@ -189,6 +192,71 @@ than the real fanout, whose Miller charge arrives late. In the chain at typ_nom_
 capacitance' of ``reports/chain_stages.md``) STA's slews lie 9 to 28 % under ngspice's, and
 stage 2 (nand2_2 A, driven by stage 1's slew) is 12.1 % (rise) and 13.9 % (fall) fast. Both
 stages stand in ``signoff/pending``. The whole path stays within 10 % (-4.0 and -7.1 %).
+
+Internal energy
+---------------
+
+Liberty books a switching event's energy twice. OpenSTA charges 1/2 C V^2 per toggle of each net
+from the written capacitances, and adds the cell's ``internal_power``. We write the rest of what
+the supply gives (architecture section 5).
+
+- **Arcs.** Each timing point integrates the supply current over each half of its transient, the
+  half that the input rises in and the half that it falls in. The internal energy of a half is
+  the supply's charge times VDD, less the leakage of the state that the half ends in over the
+  half's length, less the load's charge times VDD where the output rises. ``rise_power`` and
+  ``fall_power`` hold the halves in which the output rises and falls, in pJ, on the arc's own
+  timing index, under the arc's ``related_pin`` and ``when``.
+- **Load charge.** We integrate the load's own current through a 0 V source, at the supply's
+  time points, rather than take C_load times the swing. ngspice takes a backward Euler step after
+  each PWL corner of the input, and then a capacitor's trapezoidal charge is not exactly C times
+  its swing. At large loads the difference is several times the internal energy
+  (``reports/energy_method.md``).
+- **Leakage.** The leakage deck runs first, and records for each input state the power that VDD
+  alone gives. The energy decks take that off over each half.
+- **Free inputs.** A mux2 data arc writes the mean energy over both values of its free input, as
+  OpenSTA weighs a ``when`` by its probability. Its timing keeps the slower value.
+- **Input toggles that hold the output.** For each input and each state of the other inputs in
+  which the output does not follow it (nand2_2 A when !B, the mux2 select when A0 equals A1, and
+  so on, ``quiet_states`` in ``egcarry/cells.py``), ``pin_energy_row.sp`` toggles the input at
+  each slew of the pin's first arc, with the output at the smallest load. The input pin gets an
+  ``internal_power`` group per state with 1-D ``rise_power`` and ``fall_power``. Such a toggle
+  can give energy back to the supply as its gate charge flows into VDD, so values may be
+  negative.
+- **Settling.** The output of an arc settles within 2 % of the rail, as for timing. An input
+  toggle has no output edge to watch, so the supply's charge over the last fifth of each half,
+  less leakage, must be under a tenth of the switching-energy bound (0.5 % of the half's energy
+  or 0.1 fJ), or the point runs again with twice the window. A node that a toggle leaves floating
+  between series devices creeps on by subthreshold current and never settles (nand2_2 A when !B
+  at typ_nom_25, schematic view, gains 0.14 fJ from a 0.75 ns half to a 2.9 ns one in
+  ``tests/test_independent.py``), so the window is part of the definition.
+- **Refinement.** The energy tables join the checks of the refinement with a miss at the larger
+  of 3 % and 0.75 fJ, a margin under the gate's 5 % or 1 fJ. Energy rows are not held to rise
+  along the load axis (design review, finding 12).
+- **Cell leakage.** ``cell_leakage_power`` is the mean of the state leakages, each written with
+  its ``when``.
+- **Not built yet.** The settled charge that a pin takes beyond its written capacitance times the
+  swing is kept in the record but not yet booked as the pin's own ``internal_power``
+  (``plan:pin_charge_booking`` in ``signoff/pending``).
+
+The switching-energy gate
+-------------------------
+
+``egcarry switching`` reads the written libraries again and judges every ``internal_power``
+group against direct ngspice runs (``egcarry/switching.py``). It is an accuracy gate, so it fails
+its command and CI when it misses, and never stands in ``signoff/pending``.
+
+- **Points.** Three a table, fixed by count: the centre of the last interval of each axis, and a
+  third of the way into the first and into the middle interval. No table holds them, and the two
+  third points are ones that no char run saw, since char's checks lie at interval centres.
+- **Figure.** Rise plus fall energy, bilinear in the table as OpenSTA reads it (linear for an
+  input pin's table), against the direct run by the same method.
+- **Bound.** 5 % of the direct run or 1 fJ, whichever is larger (the specification's
+  switching-energy bound, architecture sections 9 and 11).
+- **Fails.** A miss, a library or cell that is missing, a table that does not parse or lacks a
+  row, and a group missing for an arc or state of the cell, or present for none.
+- **Planted fault.** ``tests/faults/energy_tables_mirrored.patch`` gives each arc's group the
+  tables of another arc. signoff plants it and the gate must miss on sg13g2_a21oi_1 at
+  typ_nom_25.
 
 Index grid and refinement
 -------------------------

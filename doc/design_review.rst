@@ -4,9 +4,10 @@ Design review table
 This is the project's own table of the design review of the architecture. It follows that review's
 findings 1 to 14, the second review's four cases (issue 3), which the design review numbers 15
 to 18, the review of the changes after the first landing, findings 19 to 27, and two findings of
-our own from building the multi-state cells (issue 5), 28 and 29. For each finding we give the
-case that fails, our severity, the fix that the architecture now carries (for 28 and 29, that
-the code carries), and what covers it today.
+our own from building the multi-state cells (issue 5), 28 and 29, and two from building the
+energy tables (issue 6), 30 and 31. For each finding we give the case that fails, our severity,
+the fix that the architecture now carries (for 28 to 31, that the code carries), and what covers
+it today.
 
 - **Severity.** High means a headline result would be wrong or could not be made, or CI could not
   pass. Medium means a wrong figure that stays bounded or a check that could not work. Low means a
@@ -87,8 +88,9 @@ the code carries), and what covers it today.
        (finding 29), and ``egcarry char`` prints its transient count and wall time. CI runs the
        seven cells at the three shipped corners, char in 1846 s and the whole ``.ci/run`` in
        1988 s with ``-j 2`` on 2 cores (CI run of 85198c1, ``doc/char.rst``). The energy tables
-       and ``slow_0.6_-55`` are not built yet (architecture sections 5 and 13, pending rows
-       ``plan:energy_tables`` and ``plan:corner_grid``).
+       come from the same transients, and the switching-energy gate adds its own runs. Their CI
+       time is in ``doc/char.rst``. ``slow_0.6_-55`` is not built yet (architecture sections 5
+       and 13, pending row ``plan:corner_grid``).
    * - 7
      - Refinement cap reached and tables still miss
      - From the kit's 7x7 grid with a 3 % threshold and a cap of 12 points an axis, the first pass
@@ -138,8 +140,10 @@ the code carries), and what covers it today.
        accuracy check.
      - Built in part. CI runs ``python -m egcarry pending``, which fails on a row naming signoff's
        ``arcs`` or ``reference`` or a project gate. ``tests/test_pending.py`` covers a pending file
-       with an accuracy row. The gates themselves are not built yet (switching energy
-       ``plan:energy_tables``, timed paths ``plan:adders``, inversion voltage ``plan:invert``).
+       with an accuracy row. The switching-energy gate (``egcarry switching``) fails its command
+       and CI on a miss, and ``tests/test_switching.py`` covers its bound just past and just
+       inside, a table with a missing row and the worst item in both orders. The other gates are
+       not built yet (timed paths ``plan:adders``, inversion voltage ``plan:invert``).
    * - 12
      - Monotonic rule rejects every energy table
      - The kit's own energy rows fall at large loads and its slew columns flatten to solver
@@ -148,9 +152,9 @@ the code carries), and what covers it today.
      - Only delay and slew rows along the load axis must rise strictly. Energy is judged by its
        own gate.
      - Built in part. ``egcarry char`` checks only delay and slew rows along the load axis, and
-       ``tests/test_refinement.py`` covers rows along the load axis. No energy tables are written
-       yet, so the half "a falling energy row is written" is not built (architecture section 5,
-       pending row ``plan:energy_tables``).
+       ``tests/test_refinement.py`` covers rows along the load axis. ``tests/test_energy.py``
+       writes an energy row that falls with load, and ``egcarry switching`` judges every energy
+       table at unseen points.
    * - 13
      - Inversion voltages rest on the -55 C extrapolation
      - The sign of the temperature coefficient can depend on the cold end, and the voltage moves with
@@ -230,8 +234,9 @@ the code carries), and what covers it today.
      - The pin's settled charge is kept, and the rest is booked as the pin's input
        ``internal_power``.
      - Built in part. The char record keeps ``settled_capacitance`` per edge (inv_1 A at
-       typ_nom_25: 3.09 fF settled, 2.20 fF written). The booking comes with the energy tables
-       (issue 6, pending row ``plan:energy_tables``).
+       typ_nom_25: 3.09 fF settled, 2.20 fF written). The energy tables are built, but the booking
+       of the rest as the pin's input ``internal_power`` is not (architecture section 5, pending
+       row ``plan:pin_charge_booking``).
    * - 22
      - The per-corner library is never read by signoff and can drop a cell
      - Two cells finishing together each rebuild the file from a listing that lacks the other.
@@ -314,3 +319,30 @@ the code carries), and what covers it today.
      - Built. ``tests/test_refinement.py`` covers the rerun just past the 0.75 bound on each side
        and on a model whose slew bends up. ``reports/time_step.md`` (run at b71c4a1) holds the step
        against one four times shorter, at most 0.30 % in delay and 0.36 % in slew.
+   * - 30
+     - C_load times the swing is not the load's charge in ngspice
+     - The internal energy of an output rise is the supply's energy less the load's. ngspice takes
+       a backward Euler step after each PWL corner of the input, so the trapezoidal integral of a
+       capacitor's current is not exactly C times its swing. At large loads that difference is
+       several times the internal energy. In our char run of the seven cells with C_load times
+       the swing, from the working tree before the fix, sg13g2_buf_8 at all three corners and the
+       mux2 select at fast_nom_-40 reached the refinement cap of 20 on ``rise_power``, still
+       missing by 9 to 18 %.
+     - high
+     - A 0 V source in series with the load, whose current the deck integrates at the supply's
+       own time points. The load's charge times VDD comes off the output-rise half.
+     - Built. ``reports/energy_method.md`` gives the difference at large loads per sample arc and
+       corner. ``tests/test_independent.py`` holds the inverter's rise plus fall energy at
+       0.108 pF to a hand calculation and a second deck.
+   * - 31
+     - An input toggle that holds the output never settles
+     - A node between series devices that the toggle leaves floating (nand2_2 A when !B) creeps on
+       by subthreshold current, so the energy over a half grows with the window and no settling
+       rule on the supply current is met exactly.
+     - medium
+     - The window follows the pin's arc at the smallest load, and the supply's charge over the last
+       fifth of each half, less leakage, must be under a tenth of the switching-energy bound or
+       the point runs again with twice the window.
+     - Built. ``tests/test_independent.py`` gives 0.14 fJ more over a 2.9 ns half than over a
+       0.75 ns one at typ_nom_25 and holds the product to a second deck of the product's windows.
+       ``tests/test_energy.py`` covers the tail rule just past each limit.

@@ -222,6 +222,22 @@ def arcs(cell_or_name):
     return result
 
 
+def quiet_states(cell_or_name):
+    """(pin, state) for each input and each assignment of the other inputs under which the
+    output does not follow it. Such a toggle still moves internal nodes, whose energy Liberty
+    books as the input pin's internal_power."""
+    c = cell(cell_or_name) if isinstance(cell_or_name, str) else cell_or_name
+    tree = parse_function(c.function)
+    result = []
+    for pin in sorted(c.inputs):
+        others = sorted(p for p in c.inputs if p != pin)
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = tuple(zip(others, values))
+            if _behaviour(tree, pin, dict(state)) is None:
+                result.append((pin, state))
+    return result
+
+
 def leakage_states(cell_or_name):
     c = cell(cell_or_name) if isinstance(cell_or_name, str) else cell_or_name
     names = sorted(c.inputs)

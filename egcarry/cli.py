@@ -17,6 +17,8 @@ from .liberty.writer import LibertyError
 from . import waveform
 from .waveform import WaveformError
 from .spice.run import RunError, Runner, Stopped, progress, usable_cores
+from . import switching
+from .switching import GateError
 
 # Exit status of char: 0 every library written, 3 some cell left out (printed, and judged by
 # signoff against signoff/pending), 1 an error that stopped the command, 130 stopped by Ctrl-C or
@@ -130,6 +132,29 @@ def command_liberty(args):
     return 0
 
 
+def command_switching(args):
+    kit = Kit(args.kit)
+    chosen = _cells(args.cells)
+    chosen_corners = corners(args.corners, kit)
+    shape = waveform.read(args.waveform)
+    with BuildLock(args.build):
+        runner = Runner(kit, jobs=args.jobs, build=args.build)
+        started = time.time()
+        try:
+            lines, passed = switching.check(kit, args.view, chosen, chosen_corners, runner, shape,
+                                            args.build)
+        finally:
+            runner.close()
+    for line in lines:
+        print(line)
+    progress(f"switching: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
+    if not passed:
+        print("switching: the switching-energy gate missed (5 % or 1 fJ, whichever is larger)",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_pending(args):
     rows = pending.read(args.file)
     print(f"{args.file}: {len(rows)} rows")
@@ -164,6 +189,15 @@ def parser():
     w.add_argument("--corners", default=",".join(SHIPPED))
     w.set_defaults(run=command_liberty)
 
+    e = commands.add_parser("switching", help="rise plus fall internal energy of the written Liberty "
+                            "at unseen points against ngspice; fails past 5 %% or 1 fJ")
+    e.add_argument("--cells", required=True)
+    e.add_argument("--corners", default=",".join(SHIPPED))
+    e.add_argument("--view", default="extracted", choices=VIEWS)
+    e.add_argument("--waveform", default="signoff/egcarry.toml")
+    e.add_argument("-j", "--jobs", type=jobs, default=usable_cores())
+    e.set_defaults(run=command_switching)
+
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     p.add_argument("file", nargs="?", default="signoff/pending")
     p.set_defaults(run=command_pending)
@@ -184,7 +218,7 @@ def main(argv=None):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
-            RecordError, LibertyError, WaveformError) as error:
+            RecordError, LibertyError, WaveformError, GateError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
 

@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from egcarry.cells import CELLS, Cell, CellError, arcs, cell, leakage_states
+from egcarry.cells import CELLS, Cell, CellError, arcs, cell, leakage_states, quiet_states, when_of
 
 NEGATIVE, POSITIVE = "negative_unate", "positive_unate"
 
@@ -172,3 +172,43 @@ def test_leakage_states(name):
     assert len({tuple(sorted(s)) for s in states}) == len(states)
     for state in states:
         assert sorted(pin for pin, _ in state) == sorted(c.inputs)
+
+
+# QUIET STATES
+# (pin, when of the other inputs) where a toggle of the pin leaves the output still, a fixed list
+# read off each cell's function apart from egcarry.cells.
+QUIET = {
+    "sg13g2_inv_1": [],
+    "sg13g2_nand2_2": [("A", "!B"), ("B", "!A")],
+    "sg13g2_a21oi_1": [
+        ("A1", "!A2&!B1"), ("A1", "!A2&B1"), ("A1", "A2&B1"),
+        ("A2", "!A1&!B1"), ("A2", "!A1&B1"), ("A2", "A1&B1"),
+        ("B1", "A1&A2"),
+    ],
+    "sg13g2_o21ai_1": [
+        ("A1", "!A2&!B1"), ("A1", "A2&!B1"), ("A1", "A2&B1"),
+        ("A2", "!A1&!B1"), ("A2", "A1&!B1"), ("A2", "A1&B1"),
+        ("B1", "!A1&!A2"),
+    ],
+    "sg13g2_xor2_1": [],
+    "sg13g2_mux2_1": [
+        ("A0", "!A1&S"), ("A0", "A1&S"),
+        ("A1", "!A0&!S"), ("A1", "A0&!S"),
+        ("S", "!A0&!A1"), ("S", "A0&A1"),
+    ],
+    "sg13g2_buf_8": [],
+}
+
+
+def test_quiet_states_every_cell():
+    assert sorted(QUIET) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("name", sorted(QUIET))
+def test_quiet_states(name):
+    found = quiet_states(name)
+    assert sorted((pin, when_of(state)) for pin, state in found) == sorted(QUIET[name])
+    for pin, state in found:
+        assert sorted(p for p, _ in state) == sorted(p for p in CELLS[name].inputs if p != pin)
+        side = dict(state)
+        assert LOGIC[name]({**side, pin: 0}) == LOGIC[name]({**side, pin: 1}), (pin, state)

@@ -13,11 +13,12 @@ from egcarry.files import BuildLock, write_whole
 from egcarry.spice.run import RunError, Runner, usable_cores
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 
 
 # A GOOD RECORD
-# sg13g2_inv_1 at typ_nom_25 with made-up figures, 3 slews x 4 loads.
+# sg13g2_inv_1 at typ_nom_25 with made-up figures, 3 slews x 4 loads. Its input toggles always
+# move the output, so it has no pin energy.
 def record():
     slews, loads = [0.02, 0.1, 0.4], [0.001, 0.005, 0.02, 0.08]
     tables = {name: [[round(0.01 + k * 0.1 + 0.2 * s + 3 * l, 6) for l in loads] for s in slews]
@@ -29,6 +30,7 @@ def record():
         "arcs": [{"pin": "A", "output": "Y", "when": "", "sdf_cond": "",
                   "timing_sense": "negative_unate", "index_1": slews, "index_2": loads,
                   "tables": tables}],
+        "pin_energy": [],
         "capacitance": {"A": {"capacitance": 0.0025, "rise_capacitance": 0.0026,
                               "fall_capacitance": 0.0024}},
         "leakage": {"cell_leakage_power": 60.0,
@@ -295,7 +297,8 @@ def test_progress_per_arc(tmp_path, header, capsys):
     from test_refinement import AXIS_LOADS, AXIS_SLEWS, arc_run, smooth
 
     run = arc_run(smooth, tmp_path, header)
-    summary, failure, _ = char._arc(run.setup, run.arc, AXIS_SLEWS, AXIS_LOADS)
+    summary, failure, _, energies, pin_summaries = char._arc(run.setup, run.arc, AXIS_SLEWS, AXIS_LOADS, [])
+    assert energies == [] and pin_summaries == []
     assert failure is None
     lines = capsys.readouterr().err.splitlines()
     assert lines[0].startswith("sg13g2_inv_1 at typ_nom_25: A->Y pass 1, 7x9 points, ")

@@ -60,12 +60,13 @@ def product_states(kit, name, build):
         values, _ = leakage.collect(setup, leakage.submit(setup))
     finally:
         runner.close()
-    return {state["when"]: state["value"] for state in values["states"]}
+    return {state["when"]: state for state in values["states"]}
 
 
 # LEAKAGE AGAINST THE SECOND DECK
 # typ_nom_25, schematic view, both from the runs of this test. A state's power is what its
 # sources deliver, VDD times the current each drives out into the cell (-i in ngspice), in pW.
+# Its supply is the VDD source's share alone, which switching energy takes off.
 def test_leakage_states(kit, tmp_path):
     currents = second_currents(kit, tmp_path / "second")
     assert len(currents) == 16
@@ -88,8 +89,10 @@ def test_leakage_states(kit, tmp_path):
         assert sorted(product) == sorted(states)
         for when in states:
             supply_pw, inputs_pw = hand[name, when]
-            print(f"{name} {when}: product {product[when]:.4g} pW, hand calculation "
-                  f"{supply_pw + inputs_pw:.4g} pW (supply {supply_pw:.4g} pW, "
-                  f"inputs {inputs_pw:.4g} pW)")
-            assert product[when] == pytest.approx(supply_pw + inputs_pw, rel=0.01), \
+            print(f"{name} {when}: product {product[when]['value']:.4g} pW, supply "
+                  f"{product[when]['supply']:.4g} pW, hand calculation {supply_pw + inputs_pw:.4g} pW "
+                  f"(supply {supply_pw:.4g} pW, inputs {inputs_pw:.4g} pW)")
+            assert product[when]["value"] == pytest.approx(supply_pw + inputs_pw, rel=0.01), \
                 f"{name} {when}, pW"
+            assert product[when]["supply"] == pytest.approx(supply_pw, rel=0.01), \
+                f"{name} {when}, supply pW"

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from egcarry.cells import CELLS, arcs
+from egcarry.cells import CELLS, arcs, leakage_states, when_of
 from egcarry.char.setup import Setup
 from egcarry.char.timing import (COARSE, STEPS_PER_SLEW, TABLES, ArcFailure, ArcRun, additions,
                                  check_points, miss, slowest, start_grid, too_coarse)
@@ -84,10 +84,31 @@ def test_additions(missed, new_slews, new_loads):
 # A FAKE RUNNER
 # It reads each point's slew from its comment and its load from its 'alter cload' line,
 # the output edges from its delay measurements and the temperature and supply from its .temp and
-# VVDD lines, and prints the deck's 'egc' line from an analytic model in ns and pF.
+# VVDD lines, and prints the deck's 'egc' line from an analytic model in ns and pF. The load takes
+# C x its swing over each half. The supply charge of each half is what gives the energy model's
+# internal energy (pJ) once the load's charge on an output rise and the leakage of the state that
+# the half ends in are added, over the half that the deck's charge measurements span.
+def plain_energy(edge, slew, load):
+    return (0.004 if edge == "rise" else 0.003) + 0.002 * slew + 0.01 * load + 0.001 * slew * load
+
+
+# Leakage of each input state (pW), unequal and large, so that leakage taken from the wrong state
+# moves an energy by a part in a thousand or more.
+def fake_leakage(name):
+    return {when_of(state): 1e5 * (k + 1) for k, state in enumerate(leakage_states(name))}
+
+
+def supply_charge(energy, leakage, start, end, vdd, load_charge):
+    """Charge (C) through VVDD, negative where the supply gives it, for energy in pJ, leakage in
+    pW, the half from start to end (s) and the charge (C) that the supply puts on the load."""
+    joules = energy * 1e-12 + leakage * 1e-12 * (end - start) + vdd * load_charge
+    return -joules / vdd
+
+
 class FakeRunner:
-    def __init__(self, model, folder):
+    def __init__(self, model, folder, energy=plain_energy):
         self.model = model
+        self.energy = energy
         self.folder = folder
         self.names = []
 
@@ -97,17 +118,34 @@ class FakeRunner:
         vdd = float(re.search(r"^VVDD VDD 0 (\S+)$", text, re.M).group(1))
         first = re.search(r"^\s*meas tran delay1 .* (rise|fall)=1$", text, re.M).group(1)
         second = re.search(r"^\s*meas tran delay2 .* (rise|fall)=1$", text, re.M).group(1)
+        halves = re.findall(r"^meas tran charge1 integ i\(VVDD\) from=(\S+) to=(\S+)\n"
+                            r"meas tran charge2 integ i\(VVDD\) from=(\S+) to=(\S+)$", text, re.M)
+        cell = re.search(r"^XDUT .* (\S+)$", text, re.M).group(1)
+        pin = re.search(r"^VIN (\w+) 0 PWL", text, re.M).group(1)
+        sides = {p: int(float(v) > 0) for p, v in re.findall(r"^VSIDE_(\w+) \w+ 0 (\S+)$", text, re.M)}
+        assert len(halves) == len(points), name
+        leakage = fake_leakage(cell)
+        ends = [leakage[when_of(sorted({**sides, pin: value}.items()))] for value in (1, 0)]
         lines = []
-        for point, (slew, farad) in enumerate(points):
+        for point, ((slew, farad), limits) in enumerate(zip(points, halves)):
             slew, load = float(slew), float(farad) * 1e12
             delay1, slew1 = self.model(first, slew, load)
             delay2, slew2 = self.model(second, slew, load)
             settle1 = 0.0 if first == "fall" else vdd
             settle2 = 0.0 if second == "fall" else vdd
+            # The output starts each point where the second half leaves it.
+            load1 = load * 1e-12 * (settle1 - settle2)
+            load2 = load * 1e-12 * (settle2 - settle1)
+            first_from, first_to, second_from, second_to = (float(x) for x in limits)
+            charge1 = supply_charge(self.energy(first, slew, load), ends[0], first_from, first_to,
+                                    vdd, max(load1, 0.0))
+            charge2 = supply_charge(self.energy(second, slew, load), ends[1], second_from, second_to,
+                                    vdd, max(load2, 0.0))
             lines.append(
                 f"egc point={point} load={farad} delay1={delay1 * 1e-9:.12e} slew1={slew1 * 1e-9:.12e} "
                 f"settle1={settle1} delay2={delay2 * 1e-9:.12e} slew2={slew2 * 1e-9:.12e} "
-                f"settle2={settle2} temper={temper} vdd={vdd}")
+                f"settle2={settle2} charge1={charge1:.12e} charge2={charge2:.12e} "
+                f"load1={load1:.12e} load2={load2:.12e} temper={temper} vdd={vdd}")
         self.names.append(name)
         future = Future()
         future.set_result(Result(self.folder / f"{name}.sp", self.folder / f"{name}.log",
@@ -122,7 +160,8 @@ def fake_setup(name, ports, runner, header):
                       supplies={"core": {"VDD": 1.2}}),
         view="schematic", cell=CELLS[name], netlist=Path("sg13g2_stdcell.spice"),
         ports=ports, header=header, runner=runner,
-        shape=Shape(points=((0.0, 0.0), (0.5, 0.2), (1.5, 0.8), (3.0, 1.0)), source="test"))
+        shape=Shape(points=((0.0, 0.0), (0.5, 0.2), (1.5, 0.8), (3.0, 1.0)), source="test"),
+        leakage=fake_leakage(name))
 
 
 def arc_run(model, tmp_path, header):
@@ -389,14 +428,18 @@ def test_never_settles(tmp_path, header):
 
 
 # SLOWEST SIDE STATE
-# Each table takes its own largest value, whichever state comes first.
+# Each table takes its own largest value, whichever state comes first. Energy is the mean.
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_slowest_per_table(order):
-    first = dict(cell_rise=0.30, rise_transition=0.10, cell_fall=0.20, fall_transition=0.12)
-    second = dict(cell_rise=0.25, rise_transition=0.11, cell_fall=0.22, fall_transition=0.12)
+    first = dict(cell_rise=0.30, rise_transition=0.10, cell_fall=0.20, fall_transition=0.12,
+                 rise_power=0.004, fall_power=0.002)
+    second = dict(cell_rise=0.25, rise_transition=0.11, cell_fall=0.22, fall_transition=0.12,
+                  rise_power=0.006, fall_power=0.001)
     by_state = [(first, second)[k] for k in order]
     values, states = slowest(by_state)
+    power = {name: values.pop(name) for name in ("rise_power", "fall_power")}
     assert values == dict(cell_rise=0.30, rise_transition=0.11, cell_fall=0.22, fall_transition=0.12)
+    assert power == pytest.approx(dict(rise_power=0.005, fall_power=0.0015), rel=1e-12)
     assert by_state[states["cell_rise"]] is first
     assert by_state[states["rise_transition"]] is second
     assert by_state[states["cell_fall"]] is second

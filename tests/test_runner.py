@@ -134,6 +134,7 @@ def test_render_fills_every_field():
     text = render("leakage_state.sp", **LEAKAGE_STATE)
     assert "{{" not in text
     assert "let power = -1.2 * (i(VVDD))" in text
+    assert "let supply = -1.2 * i(VVDD)" in text
 
 
 def test_render_missing_value():
@@ -163,9 +164,36 @@ def leakage_setup(kit):
 
 
 def test_leakage_states_out_of_order(kit, tmp_path):
-    text = ("egc state=1 power=5e-11 temper=25 vdd=1.2\n"
-            "egc state=0 power=4e-11 temper=25 vdd=1.2\n")
+    text = ("egc state=1 power=5e-11 supply=3e-11 temper=25 vdd=1.2\n"
+            "egc state=0 power=4e-11 supply=4e-11 temper=25 vdd=1.2\n")
     result = result_of(tmp_path, text)
     states = [(("A", 0),), (("A", 1),)]
     with pytest.raises(RunError, match="out of order"):
         leakage.collect(leakage_setup(kit), ("leak", "", states, Finished(result)))
+
+
+# Each state keeps the supply's share in pW beside its power, which the inputs add to.
+SECOND_STATE = "egc state=1 power=5e-11 supply=3e-11 temper=25 vdd=1.2\n"
+
+
+def collect_two(kit, result):
+    states = [(("A", 0),), (("A", 1),)]
+    return leakage.collect(leakage_setup(kit), ("leak", "", states, Finished(result)))
+
+
+def test_leakage_supply_kept(kit, tmp_path):
+    text = "egc state=0 power=4e-11 supply=4e-11 temper=25 vdd=1.2\n" + SECOND_STATE
+    values, _ = collect_two(kit, result_of(tmp_path, text))
+    assert [(s["when"], s["value"], s["supply"]) for s in values["states"]] == [
+        ("!A", pytest.approx(40.0), pytest.approx(40.0)), ("A", pytest.approx(50.0), pytest.approx(30.0))]
+
+
+@pytest.mark.parametrize("first, says", [
+    ("egc state=0 power=4e-11 temper=25 vdd=1.2\n", "measurement supply missing"),
+    ("egc state=0 power=4e-11 supply= temper=25 vdd=1.2\n", "measurement supply has no value"),
+])
+def test_leakage_supply_garbled(kit, tmp_path, first, says):
+    result = result_of(tmp_path, first + SECOND_STATE)
+    with pytest.raises(RunError, match=says) as error:
+        collect_two(kit, result)
+    assert names_deck_and_log(error.value, result)

@@ -1,11 +1,13 @@
 import copy
+import math
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from egcarry.liberty.writer import liberty
+from egcarry.liberty.writer import LibertyError, check, liberty
 
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 
 
 def tables(rows, columns, start):
@@ -28,12 +30,27 @@ S_ARC = {
     "index_1": [0.02, 0.1, 0.4, 0.8], "index_2": [0.001, 0.02, 0.3], "tables": tables(4, 3, 0.2),
 }
 
+# Toggles that hold the output, on the slews of their pin's arc. A0 toggles while S selects A1,
+# and S while both data inputs agree.
+A0_QUIET = {
+    "pin": "A0", "when": "!A1&S", "state": {"A1": 0, "S": 1}, "load": 0.001, "level": 0.0,
+    "index_1": [0.02, 0.2, 1.0], "rise_power": [0.0011, 0.0012, 0.0013],
+    "fall_power": [0.0021, 0.0022, 0.0023], "excursion": [0.01, 0.01, 0.02],
+}
+S_QUIET = {
+    "pin": "S", "when": "A0&A1", "state": {"A0": 1, "A1": 1}, "load": 0.001, "level": 1.2,
+    "index_1": [0.02, 0.1, 0.4, 0.8], "rise_power": [0.0031, 0.0032, 0.0033, 0.0034],
+    "fall_power": [0.0041, 0.0042, 0.0043, 0.0044], "excursion": [0.02, 0.02, 0.03, 0.03],
+}
 
-def result(arcs, corner="typ_nom_25", vdd=1.2, temp=25, extrapolated=False, status="passed"):
+
+def result(arcs, corner="typ_nom_25", vdd=1.2, temp=25, extrapolated=False, status="passed",
+           pin_energy=(A0_QUIET, S_QUIET)):
     return {
         "cell": "sg13g2_mux2_1", "corner": corner, "view": "schematic", "family": "core",
         "process": corner.split("_")[0], "vdd": vdd, "temp": temp, "extrapolated": extrapolated,
         "status": status, "failures": [], "arcs": copy.deepcopy(arcs),
+        "pin_energy": copy.deepcopy(list(pin_energy)),
         "capacitance": {pin: {"capacitance": 0.002 + k * 0.001, "rise_capacitance": 0.0021 + k * 0.001,
                               "fall_capacitance": 0.0019 + k * 0.001}
                         for k, pin in enumerate(("A0", "A1", "S"))},
@@ -121,3 +138,121 @@ def test_limits(header, order):
 def test_failed_result_refused(header):
     with pytest.raises(ValueError, match="failed"):
         liberty(result([A0_ARC, S_ARC], status="failed"), header, 7.2576)
+
+
+# ENERGY TEMPLATES
+# A 2-D template on each arc's index, then a 1-D one on each pin energy's slews.
+def test_power_templates(header):
+    library, _ = parsed(liberty(result([A0_ARC, S_ARC]), header, 7.2576))
+    templates = library.get_groups("power_lut_template")
+    assert len(templates) == 4
+    for template, arc in zip(templates[:2], (A0_ARC, S_ARC)):
+        assert template["variable_1"] == "input_transition_time"
+        assert template["variable_2"] == "total_output_net_capacitance"
+        assert template.get_array("index_1")[0].tolist() == arc["index_1"]
+        assert template.get_array("index_2")[0].tolist() == arc["index_2"]
+    for template, energy in zip(templates[2:], (A0_QUIET, S_QUIET)):
+        assert template["variable_1"] == "input_transition_time"
+        assert template["variable_2"] is None and template["index_2"] is None
+        assert template.get_array("index_1")[0].tolist() == energy["index_1"]
+
+
+def template_index(library, table):
+    """The indices of the power template that a table names."""
+    template = library.get_group("power_lut_template", unquoted(table.args[0]))
+    keys = [key for key in ("index_1", "index_2") if template[key] is not None]
+    return [template.get_array(key)[0].tolist() for key in keys]
+
+
+# OUTPUT PIN ENERGY
+# One internal_power group an arc, in both orders, with the arc's related_pin and its when where
+# it has one, and the arc's tables on the arc's index.
+@pytest.mark.parametrize("order", [[A0_ARC, S_ARC], [S_ARC, A0_ARC]])
+def test_internal_power_per_arc(header, order):
+    library, cell = parsed(liberty(result(order), header, 7.2576))
+    groups = cell.get_group("pin", "X").get_groups("internal_power")
+    assert [(unquoted(g["related_pin"]), g["when"] and unquoted(g["when"])) for g in groups] == [
+        (arc["pin"], arc["when"] or None) for arc in order]
+    for group, arc in zip(groups, order):
+        for name in ("rise_power", "fall_power"):
+            table = group.get_group(name)
+            assert template_index(library, table) == [arc["index_1"], arc["index_2"]]
+            assert table.get_array("index_1")[0].tolist() == arc["index_1"]
+            assert table.get_array("index_2")[0].tolist() == arc["index_2"]
+            assert np.array_equal(table.get_array("values"), np.array(arc["tables"][name]))
+
+
+# INPUT PIN ENERGY
+# One internal_power group on the input pin for each state that holds the output, with its when
+# and 1-D tables. A1 has none in this record.
+def test_internal_power_on_input_pins(header):
+    library, cell = parsed(liberty(result([A0_ARC, S_ARC]), header, 7.2576))
+    assert cell.get_group("pin", "A1").get_groups("internal_power") == []
+    for energy in (A0_QUIET, S_QUIET):
+        groups = cell.get_group("pin", energy["pin"]).get_groups("internal_power")
+        assert [unquoted(g["when"]) for g in groups] == [energy["when"]]
+        assert groups[0]["related_pin"] is None
+        for name in ("rise_power", "fall_power"):
+            table = groups[0].get_group(name)
+            assert template_index(library, table) == [energy["index_1"]]
+            assert table["index_2"] is None
+            assert table.get_array("index_1")[0].tolist() == energy["index_1"]
+            assert table.get_array("values")[0].tolist() == energy[name]
+
+
+# BROKEN ENERGY
+# check() refuses each and names the table.
+def drop_power_row(record):
+    record["arcs"][1]["tables"]["rise_power"].pop(2)
+
+
+def power_not_finite(record):
+    record["arcs"][0]["tables"]["fall_power"][1][2] = math.inf
+
+
+def pin_energy_short(record):
+    record["pin_energy"][0]["fall_power"].pop()
+
+
+def pin_energy_long(record):
+    record["pin_energy"][1]["rise_power"].append(0.0035)
+
+
+def pin_energy_not_finite(record):
+    record["pin_energy"][1]["fall_power"][3] = math.nan
+
+
+def pin_energy_text(record):
+    record["pin_energy"][0]["rise_power"] = "0.0011, 0.0012, 0.0013"
+
+
+def pin_energy_flat_index(record):
+    record["pin_energy"][0]["index_1"][1] = 0.02
+
+
+def pin_energy_missing(record):
+    del record["pin_energy"][1]["rise_power"]
+
+
+def no_pin_energy(record):
+    del record["pin_energy"]
+
+
+@pytest.mark.parametrize("damage, says", [
+    (drop_power_row, "arc S->X when !A0&A1: rise_power has 3 rows of 3 values for a 4x3 index"),
+    (power_not_finite, "arc A0->X: fall_power holds a value that is not a finite number"),
+    (pin_energy_short, "pin A0 when !A1&S: fall_power does not match its index of 3"),
+    (pin_energy_long, "pin S when A0&A1: rise_power does not match its index of 4"),
+    (pin_energy_not_finite, "pin S when A0&A1: fall_power holds a value that is not a finite number"),
+    (pin_energy_text, "pin A0 when !A1&S: rise_power does not match its index of 3"),
+    (pin_energy_flat_index, "pin A0 when !A1&S: the index does not rise strictly"),
+    (pin_energy_missing, "field 'rise_power' missing"),
+    (no_pin_energy, "field 'pin_energy' missing"),
+])
+def test_broken_energy_refused(damage, says):
+    record = result([A0_ARC, S_ARC])
+    check(record)
+    damage(record)
+    with pytest.raises(LibertyError) as error:
+        check(record)
+    assert says in str(error.value)

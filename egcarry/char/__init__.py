@@ -2,10 +2,11 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..cells import arcs
+from ..cells import arcs, quiet_states
 from ..files import write_whole
 from ..spice.run import RunError, Stopped, progress
 from . import capacitance, leakage
+from .pin_energy import PinEnergy
 from .setup import Setup, subckt_ports
 from .timing import ArcFailure, ArcRun
 
@@ -21,20 +22,24 @@ class RecordError(ValueError):
     pass
 
 
-def _arc(setup, arc, slews, loads):
+def _arc(setup, arc, slews, loads, quiet):
+    """One arc, and the toggles of its pin that hold the output (quiet, states), on the arc's
+    final slew index."""
     run = ArcRun(setup, arc)
     where = f"{setup.cell.name} at {setup.corner.name}: {arc.key}"
+    energies = [PinEnergy(setup, arc.pin, state, run) for state in quiet]
     try:
         grid = run.characterise(slews, loads)
+        final_slews, final_loads, passes = grid
+        summaries = [energy.summary(final_slews) for energy in energies]
     except Stopped:
         raise
     except (ArcFailure, RunError) as error:
         progress(f"{where}: failed, {run.transients} transients")
-        return None, str(error), run
-    final_slews, final_loads, passes = grid
+        return None, str(error), run, energies, []
     progress(f"{where}: {len(final_slews)}x{len(final_loads)} points, {passes} passes, "
-             f"{run.transients} transients")
-    return run.summary(*grid), None, run
+             f"{run.transients} transients" + (f", {len(quiet)} states holding the output" if quiet else ""))
+    return run.summary(*grid), None, run, energies, summaries
 
 
 def _fo4(setup):
@@ -78,31 +83,43 @@ def characterise(setup):
         "kit_index": {"index_1": list(slews), "index_2": list(loads)},
         "waveform": {"configuration": setup.shape.configuration, "source": setup.shape.source,
                      "points": [list(point) for point in setup.shape.points]},
-        "arcs": [], "capacitance": {}, "leakage": None, "failures": [], "decks": {},
-        "transients": 0,
+        "arcs": [], "pin_energy": [], "capacitance": {}, "leakage": None, "failures": [],
+        "decks": {}, "transients": 0,
     }
 
     # SIMULATE
+    # Switching energy leaves out the supply's leakage over each window, so the first energy of
+    # every arc waits for the leakage run.
+    leakage_job = leakage.submit(setup)
     first_arc = {}
     for arc in cell_arcs:
         first_arc.setdefault(arc.pin, arc)
-    leakage_job = leakage.submit(setup)
-    with ThreadPoolExecutor(max_workers=len(cell_arcs) + len(first_arc) + 1) as pool:
+    quiet = {}
+    for pin, state in quiet_states(cell):
+        quiet.setdefault(pin, []).append(state)
+    with ThreadPoolExecutor(max_workers=len(cell_arcs) + len(first_arc) + 2) as pool:
+        setup.leakage_pending = pool.submit(leakage.collect, setup, leakage_job)
         fo4_job = pool.submit(_fo4, setup)
         pin_jobs = {pin: pool.submit(_pin, setup, arc, fo4_job) for pin, arc in sorted(first_arc.items())}
-        arc_jobs = [pool.submit(_arc, setup, arc, slews, loads) for arc in cell_arcs]
+        arc_jobs = [pool.submit(_arc, setup, arc, slews, loads,
+                                quiet.get(arc.pin, []) if first_arc[arc.pin] is arc else [])
+                    for arc in cell_arcs]
         arc_results = [job.result() for job in arc_jobs]
         pin_results = {pin: job.result() for pin, job in pin_jobs.items()}
         fo4_slews, fo4_failure, fo4_record = fo4_job.result()
 
     # COLLECT
-    for summary, failure, run in arc_results:
+    for summary, failure, run, energies, pin_summaries in arc_results:
         result["decks"].update(run.decks)
         result["transients"] += run.transients
+        for energy in energies:
+            result["decks"].update(energy.decks)
+            result["transients"] += energy.transients
         if failure:
             result["failures"].append(failure)
         else:
             result["arcs"].append(summary)
+            result["pin_energy"].extend(pin_summaries)
     result["decks"].update(fo4_record.decks)
     result["transients"] += fo4_record.transients
     if fo4_failure:
@@ -116,11 +133,13 @@ def characterise(setup):
             continue
         result["capacitance"][pin] = values
     try:
-        values, decks = leakage.collect(setup, leakage_job)
+        values, decks = setup.leakage_pending.result()
         result["leakage"] = values
         result["decks"].update(decks)
     except RunError as error:
-        result["failures"].append(str(error))
+        result["failures"].insert(0, str(error))
+    # A failed leakage run fails every arc that waited for it with the same message.
+    result["failures"] = list(dict.fromkeys(result["failures"]))
     result["status"] = "failed" if result["failures"] else "passed"
     return result
 

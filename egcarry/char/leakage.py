@@ -29,12 +29,13 @@ def submit(setup):
 def collect(setup, job):
     name, text, states, future = job
     result = future.result()
-    rows = records(result, ("state", "power", "temper", "vdd"))
+    rows = records(result, ("state", "power", "supply", "temper", "vdd"))
     if [int(r["state"]) for r in rows] != list(range(len(states))):
         raise RunError(f"leakage states printed out of order: deck {result.deck}, log {result.log}")
     values = []
     for row, state in zip(rows, states):
         check_echo(row, setup.corner, setup.vdd, result)
-        values.append({"when": when_of(state), "value": row["power"] * 1e12})
+        values.append({"when": when_of(state), "value": row["power"] * 1e12,
+                       "supply": row["supply"] * 1e12})
     mean = sum(v["value"] for v in values) / len(values)
     return {"states": values, "cell_leakage_power": mean, "deck": name}, {name: text}

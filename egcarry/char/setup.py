@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .. import waveform
 from ..kit import KitError
+from ..spice.run import RunError
 
 # The deck's first input edge starts here, after the operating point at time 0.
 START = 10e-12
@@ -22,6 +23,18 @@ class Setup:
     runner: object
     shape: object             # the input edge of the signoff configuration (egcarry.waveform)
     driver: Path = None       # netlist of the sg13g2_inv_1 that drives pins in capacitance decks
+    leakage: dict = None      # supply leakage power (pW) of each input state, by its when
+    leakage_pending: object = None   # a future of the leakage run's (values, decks), until then
+
+    def supply_leakage(self, when):
+        """Leakage power (W) that VDD gives in one input state, from the leakage run."""
+        if self.leakage is None and self.leakage_pending is not None:
+            values, _ = self.leakage_pending.result()
+            self.leakage = {state["when"]: state["supply"] for state in values["states"]}
+        if self.leakage is None or when not in self.leakage:
+            raise RunError(f"{self.cell.name} at {self.corner.name}: no leakage of state {when}, "
+                           f"which the switching energy needs")
+        return self.leakage[when] * 1e-12
 
     @property
     def vdd(self):

@@ -1,5 +1,6 @@
 from collections import defaultdict
 
+from ..cells import when_of
 from ..liberty.interp import bilinear
 from ..spice.measure import check_echo, records
 from ..spice.run import RunError, progress, render
@@ -9,6 +10,7 @@ from .setup import START
 CAP = 20                  # points an axis
 RELATIVE = 0.03           # a margin under signoff's 5 %
 ABSOLUTE = 0.0015         # ns, a margin under signoff's 2 ps
+ENERGY_ABSOLUTE = 0.00075  # pJ, a margin under the specification's 1 fJ
 EXTRA_FIRST_LOADS = 2     # inside the first load interval, where delay bends most
 
 # WINDOW AND STEP
@@ -24,8 +26,9 @@ POINTS_PER_DECK = 24      # points a deck, since each ngspice start costs about 
 # ngspice cuts its step, so the input edge needs no step of its own (reports/time_step.md).
 
 FIELDS = ("point", "load", "delay1", "slew1", "settle1", "delay2", "slew2", "settle2",
-          "temper", "vdd")
+          "charge1", "charge2", "load1", "load2", "temper", "vdd")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER = ("rise_power", "fall_power")
 
 
 class ArcFailure(Exception):
@@ -79,13 +82,38 @@ def additions(missed, slews, loads):
 
 
 def slowest(by_state):
-    """Each table's largest value over the side states of one point, with the state's index."""
+    """Each timing table's largest value over the side states of one point, with the state's
+    index, and each energy table's mean over them."""
     values, states = {}, {}
     for name in TABLES:
         index = max(range(len(by_state)), key=lambda k: by_state[k][name])
         values[name] = by_state[index][name]
         states[name] = index
+    for name in POWER:
+        values[name] = sum(state[name] for state in by_state) / len(by_state)
     return values, states
+
+
+def internal_energy(row, vdd, window, edges, leakage):
+    """Internal energy (pJ) of each half of a point: the supply's energy less leakage over the
+    half, less the load's charge times VDD where the output rises. row holds the deck's fields
+    (C), window the half limits (s), edges the output edges and leakage the supply's leakage power
+    (W) of the state that each half ends in."""
+    start, middle, end = window
+    energies = []
+    for half, (edge, power) in enumerate(zip(edges, leakage)):
+        duration = (middle - start) if half == 0 else (end - middle)
+        energy = -vdd * row[f"charge{half + 1}"] - power * duration
+        if edge == "rise":
+            energy -= vdd * row[f"load{half + 1}"]
+        energies.append(energy * 1e12)
+    return energies
+
+
+# Take the load's charge as the integral of its own current at the supply's time points, not as
+# C_load times the swing. ngspice takes a backward Euler step after each PWL corner of the input,
+# after which a capacitor's trapezoidal charge is not exactly C times its swing, and at large
+# loads the difference is several times the internal energy (reports/energy_method.md).
 
 
 def too_coarse(output_slew, step, steps_per_slew=STEPS_PER_SLEW):
@@ -93,9 +121,9 @@ def too_coarse(output_slew, step, steps_per_slew=STEPS_PER_SLEW):
     return output_slew < COARSE * steps_per_slew * step
 
 
-def miss(direct, interpolated):
+def miss(direct, interpolated, absolute=ABSOLUTE):
     error = abs(interpolated - direct)
-    return error > max(RELATIVE * abs(direct), ABSOLUTE), error
+    return error > max(RELATIVE * abs(direct), absolute), error
 
 
 class ArcRun:
@@ -128,15 +156,19 @@ class ArcRun:
         mid1, from1, to1 = self._levels(self.edge1)
         mid2, from2, to2 = self._levels(self.edge2)
         blocks = []
+        windows = []
         first_input = None
         for point, ((slew, load), high, step) in enumerate(zip(points, highs, steps)):
             text, first_end, fall_end = s.pulse(slew, START, high)
             first_input = first_input or text
             stop = fall_end + high
+            first_end, last = float(f"{first_end:.6g}"), float(f"{stop - high / 100:.6g}")
+            windows.append((START, first_end, last))
             blocks.append(render(
                 "timing_point.sp", point=point, slew=f"{slew:g}", load=f"{load * 1e-12:.6g}",
-                input=text, step=f"{step:.6g}", stop=f"{stop:.6g}", first_end=f"{first_end:.6g}",
-                last=f"{stop - high / 100:.6g}", pin=self.arc.pin, output=self.arc.output,
+                input=text, step=f"{step:.6g}", stop=f"{stop:.6g}", start=f"{START:.6g}",
+                first_end=f"{first_end:.6g}", last=f"{last:.6g}", pin=self.arc.pin,
+                output=self.arc.output,
                 input_rise=s.level("input_threshold_pct_rise"),
                 input_fall=s.level("input_threshold_pct_fall"),
                 edge1=self.edge1, output_mid1=mid1, slew_from1=from1, slew_to1=to1,
@@ -150,7 +182,7 @@ class ArcRun:
             shape=s.shape.source, first_input=first_input, points="\n".join(blocks),
         )
         self.decks[name] = text
-        return text
+        return text, windows
 
     def _settled(self, row):
         vdd = self.setup.vdd
@@ -189,7 +221,7 @@ class ArcRun:
         high = PILOT_WINDOW
         for attempt in range(PILOT_TRIES):
             name = self.setup.deck_name(self.arc.key, "pilot", str(attempt))
-            text = self.deck(name, points, [high] * 4, [high / 500] * 4)
+            text, _ = self.deck(name, points, [high] * 4, [high / 500] * 4)
             rows, result = self._collect(self.setup.runner.submit(name, text), points)
             if all(self._settled(r) for r in rows):
                 break
@@ -234,14 +266,14 @@ class ArcRun:
                 for side in range(len(self.sides)):
                     parts = [self.arc.key, f"s{points[0][0]:g}"] + ([f"side{side}"] if len(self.sides) > 1 else [])
                     name = self.setup.deck_name(*parts, f"n{len(self.decks)}")
-                    text = self.deck(name, points, highs, steps, side)
-                    jobs.append((points, steps, side, self.setup.runner.submit(name, text)))
+                    text, limits = self.deck(name, points, highs, steps, side)
+                    jobs.append((points, steps, limits, side, self.setup.runner.submit(name, text)))
             found = defaultdict(dict)
             again = set()
             late = set()
-            for points, steps, side, future in jobs:
+            for points, steps, limits, side, future in jobs:
                 rows, result = self._collect(future, points)
-                for point, step, row in zip(points, steps, rows):
+                for point, step, window, row in zip(points, steps, limits, rows):
                     if not self._settled(row):
                         again.add(point)
                         late.add(point)
@@ -251,7 +283,7 @@ class ArcRun:
                         again.add(point)
                         measured[point] = min(output_slew, measured.get(point, output_slew))
                         continue
-                    found[point][side] = self._tables(row, result.deck.name)
+                    found[point][side] = self._tables(row, result.deck.name, window, side)
             for point in late:
                 widen[point] = widen.get(point, 1) * 2
             for point, by_side in found.items():
@@ -262,7 +294,7 @@ class ArcRun:
                 values["deck"] = by_state[0]["deck"]
                 if len(self.sides) > 1:
                     values["slowest_side"] = states
-                    values["sides"] = [{name: v[name] for name in TABLES} for v in by_state]
+                    values["sides"] = [{name: v[name] for name in TABLES + POWER} for v in by_state]
                 self.points[point] = values
             if not again:
                 return
@@ -270,13 +302,19 @@ class ArcRun:
         raise RunError(f"{self.arc.key}: output does not settle, or needs a shorter step, at "
                        + ", ".join(f"slew {s:g} load {l:g}" for s, l in wanted))
 
-    def _tables(self, row, deck):
-        delay1, slew1 = row["delay1"] * 1e9, row["slew1"] * 1e9 / self.setup.header.slew_derate
-        delay2, slew2 = row["delay2"] * 1e9, row["slew2"] * 1e9 / self.setup.header.slew_derate
+    def _tables(self, row, deck, window, side):
+        s = self.setup
+        delay1, slew1 = row["delay1"] * 1e9, row["slew1"] * 1e9 / s.header.slew_derate
+        delay2, slew2 = row["delay2"] * 1e9, row["slew2"] * 1e9 / s.header.slew_derate
+        ends = [when_of(sorted({**self.sides[side], self.arc.pin: value}.items())) for value in (1, 0)]
+        energy1, energy2 = internal_energy(row, s.vdd, window, (self.edge1, self.edge2),
+                                           [s.supply_leakage(state) for state in ends])
         if self.edge1 == "fall":
-            values = dict(cell_fall=delay1, fall_transition=slew1, cell_rise=delay2, rise_transition=slew2)
+            values = dict(cell_fall=delay1, fall_transition=slew1, cell_rise=delay2, rise_transition=slew2,
+                          fall_power=energy1, rise_power=energy2)
         else:
-            values = dict(cell_rise=delay1, rise_transition=slew1, cell_fall=delay2, fall_transition=slew2)
+            values = dict(cell_rise=delay1, rise_transition=slew1, cell_fall=delay2, fall_transition=slew2,
+                          rise_power=energy1, fall_power=energy2)
         values["deck"] = deck
         return values
 
@@ -292,17 +330,19 @@ class ArcRun:
             passes += 1
             checks = check_points(slews, loads)
             self.ensure([(s, l) for s in slews for l in loads] + [(s, l) for s, l, _ in checks])
-            tables = {name: self.table(name, slews, loads) for name in TABLES}
+            tables = {name: self.table(name, slews, loads) for name in TABLES + POWER}
             misses = []
             for s, l, kind in checks:
-                for name in TABLES:
+                for name in TABLES + POWER:
                     direct = self.points[(s, l)][name]
                     interpolated = bilinear(slews, loads, tables[name], s, l)
-                    missed, error = miss(direct, interpolated)
+                    absolute = ENERGY_ABSOLUTE if name in POWER else ABSOLUTE
+                    missed, error = miss(direct, interpolated, absolute)
                     if missed:
-                        misses.append((error / abs(direct), error, name, s, l, kind))
+                        excess = error / max(RELATIVE * abs(direct), absolute)
+                        misses.append((excess, error / max(abs(direct), 1e-30), error, name, s, l, kind))
             progress(f"{self.setup.cell.name} at {self.setup.corner.name}: {self.arc.key} pass {passes}, "
-                     f"{len(slews)}x{len(loads)} points, {len(misses)} of {len(checks) * len(TABLES)} "
+                     f"{len(slews)}x{len(loads)} points, {len(misses)} of {len(checks) * len(TABLES + POWER)} "
                      f"checks missed")
             if not misses:
                 break
@@ -316,10 +356,11 @@ class ArcRun:
             new_slews = set(sorted(new_slews, key=slew_rank.get)[:max(CAP - len(slews), 0)])
             new_loads = set(sorted(new_loads, key=load_rank.get)[:max(CAP - len(loads), 0)])
             if not new_slews and not new_loads:
-                worst = misses[0]
+                _, relative, error, name, s, l, _ = misses[0]
+                unit = "fJ" if name in POWER else "ps"
                 raise ArcFailure(
-                    f"{self.arc.key} misses by {100 * worst[0]:.1f} % ({1000 * worst[1]:.1f} ps) in "
-                    f"{worst[2]} at slew {worst[3]:g} ns, load {worst[4]:g} pF with "
+                    f"{self.arc.key} misses by {100 * relative:.1f} % ({1000 * error:.1f} {unit}) in "
+                    f"{name} at slew {s:g} ns, load {l:g} pF with "
                     f"{len(slews)}x{len(loads)} points (cap {CAP} an axis)")
             slews = sorted(set(slews) | new_slews)
             loads = sorted(set(loads) | new_loads)
@@ -341,7 +382,7 @@ class ArcRun:
             "pin": arc.pin, "output": arc.output, "when": arc.when, "sdf_cond": arc.sdf_cond,
             "timing_sense": arc.sense, "side_states": self.sides,
             "index_1": slews, "index_2": loads,
-            "tables": {name: self.table(name, slews, loads) for name in TABLES},
+            "tables": {name: self.table(name, slews, loads) for name in TABLES + POWER},
             "passes": passes, "transients": self.transients, "runs": self.runs,
             "points": [dict(slew=s, load=l, **v) for (s, l), v in sorted(self.points.items())],
         }

@@ -28,3 +28,16 @@ def bilinear(index_1, index_2, values, x, y):
     v = (y - y0) / (y1 - y0)
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def linear(index_1, values, x):
+    """One-axis lookup as OpenSTA does it: linear in the interval, linear beyond the ends."""
+    if len(index_1) < 2:
+        raise TableError("a table needs two points")
+    if any(b <= a for a, b in zip(index_1, index_1[1:])):
+        raise TableError("the table axis must rise strictly")
+    if len(values) != len(index_1):
+        raise TableError(f"table has {len(values)} values for {len(index_1)} points")
+    i = _interval(index_1, x)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    return (1 - u) * values[i] + u * values[i + 1]

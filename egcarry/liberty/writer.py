@@ -5,6 +5,7 @@ from ..cells import cell as cell_of
 from ..files import write_whole
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_ORDER = ("rise_power", "fall_power")
 
 
 class LibertyError(ValueError):
@@ -36,13 +37,24 @@ def check(result):
             if not _axis(rows) or not _axis(columns):
                 faults.append(f"{name}: an index does not rise strictly over two or more finite points")
                 continue
-            for table in TABLE_ORDER:
+            for table in TABLE_ORDER + POWER_ORDER:
                 values = arc["tables"][table]
                 if len(values) != len(rows) or any(len(row) != len(columns) for row in values):
                     shape = f"{len(values)} rows of " + "/".join(sorted({str(len(r)) for r in values}))
                     faults.append(f"{name}: {table} has {shape} values for a "
                                   f"{len(rows)}x{len(columns)} index")
                 elif not all(_finite(v) for row in values for v in row):
+                    faults.append(f"{name}: {table} holds a value that is not a finite number")
+        for energy in result["pin_energy"]:
+            name = f"pin {energy['pin']} when {energy['when']}"
+            if not _axis(energy["index_1"]):
+                faults.append(f"{name}: the index does not rise strictly over two or more finite points")
+                continue
+            for table in POWER_ORDER:
+                values = energy[table]
+                if not isinstance(values, list) or len(values) != len(energy["index_1"]):
+                    faults.append(f"{name}: {table} does not match its index of {len(energy['index_1'])}")
+                elif not all(_finite(v) for v in values):
                     faults.append(f"{name}: {table} holds a value that is not a finite number")
         for pin in cell_of(result["cell"]).inputs:
             values = result["capacitance"][pin]
@@ -85,6 +97,12 @@ class Writer:
     def close(self):
         self.depth -= 1
         self.lines.append("  " * self.depth + "}")
+
+    def table_1(self, name, template, index_1, values):
+        self.open(name, template)
+        self.complex("index_1", quoted(index_1))
+        self.complex("values", quoted(values))
+        self.close()
 
     def table(self, name, template, index_1, index_2, values):
         self.open(name, template)
@@ -155,6 +173,24 @@ def liberty(result, header, area):
         w.complex("index_1", quoted(arc["index_1"]))
         w.complex("index_2", quoted(arc["index_2"]))
         w.close()
+    energy_templates = []
+    for number_of_arc, arc in enumerate(result["arcs"]):
+        name = f"energy_{number_of_arc}_{len(arc['index_1'])}x{len(arc['index_2'])}"
+        energy_templates.append(name)
+        w.open("power_lut_template", name)
+        w.attribute("variable_1", "input_transition_time")
+        w.attribute("variable_2", "total_output_net_capacitance")
+        w.complex("index_1", quoted(arc["index_1"]))
+        w.complex("index_2", quoted(arc["index_2"]))
+        w.close()
+    pin_templates = []
+    for number_of_state, energy in enumerate(result["pin_energy"]):
+        name = f"pin_energy_{number_of_state}_{len(energy['index_1'])}"
+        pin_templates.append(name)
+        w.open("power_lut_template", name)
+        w.attribute("variable_1", "input_transition_time")
+        w.complex("index_1", quoted(energy["index_1"]))
+        w.close()
 
     # CELL
     w.open("cell", cell.name)
@@ -185,6 +221,14 @@ def liberty(result, header, area):
         w.attribute("rise_capacitance", number(values["rise_capacitance"]))
         w.attribute("fall_capacitance", number(values["fall_capacitance"]))
         w.attribute("max_transition", number(last_slew))
+        for template, energy in zip(pin_templates, result["pin_energy"]):
+            if energy["pin"] != pin:
+                continue
+            w.open("internal_power")
+            w.attribute("when", f'"{energy["when"]}"')
+            for name in POWER_ORDER:
+                w.table_1(name, template, energy["index_1"], energy[name])
+            w.close()
         w.close()
 
     w.open("pin", cell.output)
@@ -202,6 +246,14 @@ def liberty(result, header, area):
             w.attribute("when", f'"{arc["when"]}"')
             w.attribute("sdf_cond", f'"{arc["sdf_cond"]}"')
         for name in TABLE_ORDER:
+            w.table(name, template, arc["index_1"], arc["index_2"], arc["tables"][name])
+        w.close()
+    for template, arc in zip(energy_templates, result["arcs"]):
+        w.open("internal_power")
+        w.attribute("related_pin", f'"{arc["pin"]}"')
+        if arc["when"]:
+            w.attribute("when", f'"{arc["when"]}"')
+        for name in POWER_ORDER:
             w.table(name, template, arc["index_1"], arc["index_2"], arc["tables"][name])
         w.close()
     w.close()

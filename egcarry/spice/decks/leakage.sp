@@ -18,7 +18,8 @@ BTEMPER temper_echo 0 V=temper
 .control
 set num_threads=1
 
-* One operating point a state; power drawn from VDD and from the inputs held high.
+* One operating point a state. Power is drawn from VDD and from the inputs held high, supply from
+* VDD alone, which switching energy leaves out over its window.
 {{states}}
 .endc
 .end

@@ -11,10 +11,12 @@ VVSS VSS 0 0
 
 * INPUT EDGE, CELL AND LOAD
 * The input is the configuration's driver shape ({{shape}}), rising then its mirror falling.
-* Each point below sets its own input slew, load and hold time.
+* Each point below sets its own input slew, load and hold time. VLOAD reads the load's current,
+* whose integral the supply's own comes less, at the same time points.
 VIN {{pin}} 0 PWL({{first_input}})
 XDUT {{ports}} {{cell}}
-CLOAD {{output}} 0 1e-15
+VLOAD {{output}} load 0
+CLOAD load 0 1e-15
 
 * TEMPERATURE ECHO
 BTEMPER temper_echo 0 V=temper

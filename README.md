@@ -5,9 +5,10 @@ and Yosys read. The plan goes on to fit logical effort, find temperature-inversi
 compare a sparse-tree adder with Kogge-Stone at the edges of a mission's supply and temperature
 range. What is built today is the first step of that plan: `egcarry char` for the seven cells of the
 specification (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1,
-sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners, timing, pin capacitance and
-leakage. Energy tables are not built yet. Every part not built yet stands in
-`signoff/pending` with its reason.
+sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners, with timing, pin capacitance,
+leakage and internal energy, and `egcarry switching`, the gate that holds the energy tables to
+ngspice at points they never saw. Every part not built yet stands in `signoff/pending` with its
+reason.
 
 ## Set-up and commands
 
@@ -18,8 +19,8 @@ make char     # Python environment, signoff extract, egcarry char at the three s
 make test     # Python environment, then pytest of the fast suite, which needs no built file
 ```
 
-Both create `.venv` with the packages of `pyproject.toml` on the first call. `make signoff` runs
-the sign-off on what `make char` built. `make test-built` runs char and then the tests that read
+Both create `.venv` with the packages of `pyproject.toml` on the first call. `make switching`
+runs the switching-energy gate and `make signoff` the sign-off on what `make char` built. `make test-built` runs char and then the tests that read
 its files (the chain case). `.ci/run` does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use).
 
@@ -58,6 +59,11 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
   `--waveform CONFIG` names the configuration (default `signoff/egcarry.toml`, whose shape is
   `signoff/waveform_typ_nom_25.toml`, made by `reports/driver_waveform.py`). A corner that the
   configuration does not judge is refused.
+- Internal energy comes from the same transients: the supply's energy over each half, less the
+  leakage of the state it ends in, less the load's charge times VDD on an output rise, written as
+  `internal_power` with `rise_power` and `fall_power` on each arc's timing index. An input toggle
+  that holds the output (nand2_2 A when !B, the mux2 select when A0 equals A1) gets the input
+  pin's own `internal_power` under that state. `cell_leakage_power` is the mean of the states.
 - Pin capacitance is the plain capacitor that gives an sg13g2_inv_1 driver at the corner's FO4
   slew the same delay as the pin, found by a count-limited bisection. signoff counts charge
   instead, so the configuration declares it in `[models] differs`, and the chain case
@@ -83,6 +89,18 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
   then exits 130. A run that has not returned after 900 s is ended by a watchdog and fails (the reason
   is in `doc/char.rst`).
 
+## switching
+
+```
+python -m egcarry switching --cells sg13g2_inv_1,sg13g2_a21oi_1 --corners typ_nom_25 -j 8
+```
+
+It reads each written library again and runs ngspice at three points a table that char never
+ran. Rise plus fall internal energy from the table must lie within 5 % or 1 fJ of the direct run,
+whichever is larger. A miss, a missing or garbled table, or a group missing for an arc or state
+fails the command with exit 1. It prints the worst point of each cell and corner and keeps every
+point in `build/switching/CORNER/CELL.json`. CI runs it on the seven cells at the three corners.
+
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
 in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in
 `build/run/workerN/` runs on its own with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set
@@ -92,8 +110,9 @@ and `PDK=ihp-sg13g2`.
 
 ```
 egcarry/        package: cli, kit, corners, cells, spice/ (decks, runner, parsing),
-                char/ (timing, capacitance, leakage, refinement), liberty/ (writer, interpolation),
-                waveform (the driver shape), bisect, chain (the six-stage chain case)
+                char/ (timing, energy, capacitance, leakage, refinement), liberty/ (writer,
+                interpolation), switching (the energy gate), waveform (the driver shape), bisect,
+                chain (the six-stage chain case)
 signoff/        egcarry.toml, the locked egcarry.limits.toml, pending
 tests/          pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate test bugs)
 doc/            engineering notes and the design review table
