@@ -209,8 +209,9 @@ the supply gives (architecture section 5).
 - **Load charge.** We integrate the load's own current through a 0 V source, at the supply's
   time points, rather than take C_load times the swing. ngspice takes a backward Euler step after
   each PWL corner of the input, and then a capacitor's trapezoidal charge is not exactly C times
-  its swing. At large loads the difference is several times the internal energy
-  (``reports/energy_method.md``).
+  its swing. At large loads the difference reaches a tenth of the internal energy (sg13g2_buf_8
+  at slow_nom_125, 3.3 fJ of 30.5 fJ at 2.4 pF, ``reports/energy_method.md`` at 7b81f1c) and
+  moves from point to point, which the refinement chased to its cap.
 - **Leakage.** The leakage deck runs first, and records for each input state the power that VDD
   alone gives. The energy decks take that off over each half.
 - **Free inputs.** A mux2 data arc writes the mean energy over both values of its free input, as

@@ -323,8 +323,8 @@ it today.
      - C_load times the swing is not the load's charge in ngspice
      - The internal energy of an output rise is the supply's energy less the load's. ngspice takes
        a backward Euler step after each PWL corner of the input, so the trapezoidal integral of a
-       capacitor's current is not exactly C times its swing. At large loads that difference is
-       several times the internal energy. In our char run of the seven cells with C_load times
+       capacitor's current is not exactly C times its swing. At large loads that difference
+       reaches a tenth of the internal energy and moves from point to point. In our char run of the seven cells with C_load times
        the swing, from the working tree before the fix, sg13g2_buf_8 at all three corners and the
        mux2 select at fast_nom_-40 reached the refinement cap of 20 on ``rise_power``, still
        missing by 9 to 18 %.

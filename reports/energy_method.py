@@ -110,7 +110,8 @@ def main(argv):
         "  of the load's own current that char uses, for the output-rise half. ngspice takes a",
         "  backward Euler step after each PWL corner of the input, so a capacitor's charge over a",
         "  trapezoidal integral of its current is not exactly C times its swing. The column gives",
-        "  the largest shift this would put on rise_power, beside the rise_power at that point.",
+        "  the largest difference, which C_load times the swing would take off rise_power, beside",
+        "  the rise_power at that point. The swing of a first-half rise starts from 0 V.",
         "",
     ]
     lines += table(["cell", "arc", "corner", "points", f"energy at 1/{FINER} step, largest",

@@ -112,8 +112,9 @@ def internal_energy(row, vdd, window, edges, leakage):
 
 # Take the load's charge as the integral of its own current at the supply's time points, not as
 # C_load times the swing. ngspice takes a backward Euler step after each PWL corner of the input,
-# after which a capacitor's trapezoidal charge is not exactly C times its swing, and at large
-# loads the difference is several times the internal energy (reports/energy_method.md).
+# after which a capacitor's trapezoidal charge is not exactly C times its swing. At large loads
+# the difference reaches a tenth of the internal energy and moves from point to point, so the
+# refinement chased it to its cap (reports/energy_method.md).
 
 
 def too_coarse(output_slew, step, steps_per_slew=STEPS_PER_SLEW):

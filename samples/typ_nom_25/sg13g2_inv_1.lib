@@ -33,6 +33,12 @@ library ("egcarry_sg13g2_inv_1_typ_nom_25") {
     index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
     index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  power_lut_template (energy_0_13x11) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+    index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_inv_1) {
     area : 5.4432;
     cell_leakage_power : 57.9978;
@@ -77,76 +83,117 @@ library ("egcarry_sg13g2_inv_1_typ_nom_25") {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0216728, 0.0288446, 0.0351345, 0.0469356, 0.0684848, 0.0891773, 0.132225, 0.203304, 0.32224, 0.520418, 0.850684", \
-            "0.0319463, 0.0415741, 0.0499777, 0.0652243, 0.0918231, 0.115782, 0.162849, 0.235093, 0.354169, 0.552413, 0.882717", \
-            "0.0390483, 0.0507955, 0.0607187, 0.0781346, 0.108528, 0.135707, 0.186584, 0.264767, 0.385991, 0.584365, 0.914746", \
-            "0.0443937, 0.0581905, 0.0695402, 0.0889758, 0.122022, 0.151688, 0.207036, 0.289051, 0.416263, 0.616008, 0.946499", \
-            "0.048805, 0.0643752, 0.0770923, 0.0985033, 0.134183, 0.165546, 0.224803, 0.310744, 0.443446, 0.647506, 0.978229", \
-            "0.0561403, 0.0744026, 0.0896622, 0.114785, 0.155344, 0.190274, 0.254956, 0.349888, 0.490026, 0.70664, 1.04179", \
-            "0.0619791, 0.0826163, 0.0998103, 0.128508, 0.173746, 0.211798, 0.281225, 0.382911, 0.532075, 0.757349, 1.10394", \
-            "0.070994, 0.095959, 0.11631, 0.150506, 0.204683, 0.248923, 0.327533, 0.439124, 0.604791, 0.846055, 1.21541", \
-            "0.0778409, 0.106362, 0.129731, 0.168275, 0.230118, 0.280192, 0.367361, 0.488771, 0.665682, 0.925906, 1.31005", \
-            "0.0878837, 0.122146, 0.150414, 0.19709, 0.27059, 0.33134, 0.434712, 0.573843, 0.770663, 1.05838, 1.47893", \
-            "0.0950369, 0.133965, 0.166214, 0.219724, 0.303389, 0.372213, 0.490909, 0.647003, 0.862813, 1.17065, 1.62469", \
-            "0.104529, 0.150952, 0.189635, 0.25418, 0.355938, 0.438056, 0.580333, 0.768641, 1.01976, 1.36742, 1.86692", \
-            "0.110261, 0.162701, 0.206586, 0.280097, 0.396598, 0.491153, 0.652143, 0.867612, 1.15222, 1.53626, 2.07622" \
+            "0.0216749, 0.0288471, 0.0351342, 0.0469356, 0.0684827, 0.0891746, 0.132238, 0.20335, 0.322287, 0.52056, 0.850824", \
+            "0.0319468, 0.0415752, 0.0499795, 0.0652303, 0.0918316, 0.115781, 0.162846, 0.235114, 0.354236, 0.552528, 0.88287", \
+            "0.0390489, 0.0507953, 0.0607193, 0.0781397, 0.108537, 0.135723, 0.186597, 0.26478, 0.385991, 0.584454, 0.914955", \
+            "0.0443922, 0.0581905, 0.0695435, 0.0889783, 0.122027, 0.151702, 0.207061, 0.289031, 0.416264, 0.616083, 0.946696", \
+            "0.0488053, 0.0643707, 0.0770919, 0.0985037, 0.134188, 0.165556, 0.224823, 0.310743, 0.443447, 0.647504, 0.978412", \
+            "0.0561337, 0.0743979, 0.0896588, 0.114784, 0.155347, 0.190283, 0.254976, 0.349931, 0.490058, 0.706637, 1.04181", \
+            "0.061968, 0.0826154, 0.0998089, 0.128502, 0.173748, 0.211805, 0.281235, 0.382945, 0.53211, 0.757362, 1.10401", \
+            "0.0709825, 0.0959493, 0.116307, 0.150494, 0.204678, 0.248916, 0.327538, 0.439133, 0.604838, 0.846106, 1.21542", \
+            "0.0778178, 0.106356, 0.129722, 0.168262, 0.230111, 0.280188, 0.367361, 0.488779, 0.66572, 0.925997, 1.31012", \
+            "0.0878611, 0.122126, 0.150396, 0.197079, 0.270569, 0.331326, 0.434689, 0.573841, 0.770679, 1.05843, 1.479", \
+            "0.0950069, 0.133932, 0.166184, 0.219689, 0.303367, 0.372207, 0.490878, 0.646964, 0.86281, 1.17067, 1.62474", \
+            "0.104495, 0.150944, 0.189602, 0.254127, 0.355884, 0.438029, 0.580279, 0.768595, 1.01975, 1.36736, 1.86692", \
+            "0.110213, 0.162652, 0.206547, 0.280053, 0.396535, 0.491066, 0.652063, 0.867527, 1.15214, 1.53619, 2.07617" \
           );
         }
         rise_transition (delay_0_13x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156856, 0.0232263, 0.0305902, 0.0445954, 0.0729674, 0.101838, 0.16338, 0.26639, 0.439012, 0.726747, 1.2063", \
-            "0.0228557, 0.0315027, 0.0399683, 0.0558403, 0.0856736, 0.114254, 0.172475, 0.271139, 0.439918, 0.726779, 1.20628", \
-            "0.0293043, 0.0386305, 0.0472614, 0.0643276, 0.0960324, 0.125928, 0.186366, 0.282608, 0.447551, 0.728442, 1.20634", \
-            "0.0349933, 0.0451449, 0.0543563, 0.0715958, 0.105058, 0.136177, 0.19836, 0.29647, 0.458279, 0.735245, 1.20724", \
-            "0.0402206, 0.0511857, 0.0609348, 0.078856, 0.11285, 0.145505, 0.208827, 0.310079, 0.471127, 0.744756, 1.21089", \
-            "0.0494196, 0.0623509, 0.0731261, 0.0924905, 0.127515, 0.16146, 0.228906, 0.332581, 0.499298, 0.767874, 1.22676", \
-            "0.0577146, 0.072219, 0.0843478, 0.105165, 0.142017, 0.176223, 0.246143, 0.353382, 0.524384, 0.795703, 1.24756", \
-            "0.0729253, 0.0897305, 0.104131, 0.128306, 0.168605, 0.205171, 0.276641, 0.390924, 0.56759, 0.850411, 1.2979", \
-            "0.0865346, 0.105651, 0.121649, 0.149077, 0.193206, 0.231903, 0.306034, 0.42303, 0.608133, 0.895953, 1.35495", \
-            "0.11086, 0.134406, 0.153398, 0.185382, 0.237741, 0.281016, 0.361538, 0.482238, 0.677101, 0.979124, 1.45625", \
-            "0.13288, 0.160072, 0.18212, 0.218034, 0.277017, 0.325889, 0.412608, 0.539909, 0.737617, 1.05473, 1.54173", \
-            "0.17303, 0.206184, 0.233249, 0.277439, 0.346284, 0.40454, 0.505551, 0.645528, 0.854946, 1.18223, 1.70238", \
-            "0.210141, 0.248101, 0.279293, 0.33046, 0.409304, 0.474045, 0.588952, 0.742533, 0.964919, 1.30023, 1.83921" \
+            "0.0156767, 0.0232065, 0.0305717, 0.0445891, 0.0729934, 0.101853, 0.163411, 0.266424, 0.439223, 0.726826, 1.20691", \
+            "0.0228562, 0.03149, 0.0399577, 0.0558233, 0.0856028, 0.114201, 0.172427, 0.271262, 0.440068, 0.726879, 1.20689", \
+            "0.0293025, 0.0386245, 0.0472623, 0.0643088, 0.0960141, 0.125837, 0.186298, 0.282467, 0.447705, 0.728482, 1.20678", \
+            "0.0349992, 0.045144, 0.0543454, 0.0715777, 0.105003, 0.136127, 0.198244, 0.29636, 0.458186, 0.735459, 1.20782", \
+            "0.0402283, 0.0511944, 0.0609368, 0.0788425, 0.112839, 0.145436, 0.208817, 0.309992, 0.470932, 0.744696, 1.21149", \
+            "0.0494449, 0.06236, 0.0731189, 0.0925004, 0.12753, 0.161465, 0.228874, 0.332465, 0.499066, 0.767629, 1.22741", \
+            "0.0577506, 0.0722503, 0.0843761, 0.105186, 0.142017, 0.176143, 0.246122, 0.353167, 0.524231, 0.795197, 1.24759", \
+            "0.0729959, 0.0897618, 0.104169, 0.12833, 0.16863, 0.205177, 0.276581, 0.39086, 0.567325, 0.850087, 1.29781", \
+            "0.0866307, 0.105717, 0.121695, 0.14914, 0.193246, 0.231948, 0.306034, 0.422985, 0.607944, 0.895442, 1.35475", \
+            "0.11097, 0.134519, 0.153451, 0.185481, 0.237837, 0.281135, 0.361491, 0.482294, 0.677056, 0.978872, 1.45571", \
+            "0.133028, 0.160212, 0.182202, 0.218161, 0.27708, 0.326043, 0.412723, 0.540061, 0.737696, 1.0543, 1.54172", \
+            "0.17322, 0.2064, 0.233501, 0.277564, 0.346493, 0.404735, 0.505611, 0.645743, 0.855019, 1.18245, 1.7024", \
+            "0.210321, 0.248297, 0.279617, 0.330722, 0.409539, 0.474325, 0.589238, 0.742885, 0.965222, 1.3007, 1.83991" \
           );
         }
         cell_fall (delay_0_13x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0199559, 0.0260223, 0.0312898, 0.0409446, 0.0586265, 0.0752066, 0.109435, 0.165991, 0.260647, 0.418385, 0.681269", \
-            "0.0306033, 0.0390009, 0.0462674, 0.0591806, 0.0817203, 0.101549, 0.14029, 0.199224, 0.294018, 0.451756, 0.714634", \
-            "0.0381988, 0.0486107, 0.0573153, 0.0724041, 0.0981894, 0.121246, 0.16378, 0.228094, 0.327148, 0.485177, 0.748036", \
-            "0.0440984, 0.0564727, 0.0665108, 0.0835052, 0.111934, 0.137057, 0.184019, 0.251912, 0.357077, 0.518358, 0.781214", \
-            "0.0490815, 0.0631422, 0.0745314, 0.0934141, 0.124371, 0.151103, 0.201359, 0.273867, 0.38286, 0.550416, 0.814424", \
-            "0.0575886, 0.0742526, 0.0880428, 0.110517, 0.146163, 0.176396, 0.231467, 0.312027, 0.429133, 0.607568, 0.880726", \
-            "0.0646588, 0.0835878, 0.0992509, 0.125129, 0.165269, 0.198496, 0.258408, 0.344533, 0.471167, 0.656713, 0.943012", \
-            "0.0761304, 0.0992924, 0.117969, 0.149148, 0.197904, 0.237039, 0.30563, 0.401413, 0.54189, 0.745966, 1.04938", \
-            "0.0854262, 0.112114, 0.133738, 0.169091, 0.22516, 0.270074, 0.346936, 0.452162, 0.602565, 0.82345, 1.14304", \
-            "0.100291, 0.132726, 0.159211, 0.202454, 0.269769, 0.324805, 0.417313, 0.539707, 0.709958, 0.953827, 1.31093", \
-            "0.112214, 0.149344, 0.179808, 0.229822, 0.306931, 0.369792, 0.476975, 0.615517, 0.803658, 1.06746, 1.45261", \
-            "0.131157, 0.175852, 0.21278, 0.273813, 0.368716, 0.444316, 0.574245, 0.743976, 0.966176, 1.2682, 1.69431", \
-            "0.146268, 0.197047, 0.239221, 0.309254, 0.418828, 0.506643, 0.654553, 0.850217, 1.10489, 1.44225, 1.90897" \
+            "0.0199591, 0.0260263, 0.0312947, 0.0409454, 0.0586273, 0.0752106, 0.109446, 0.166014, 0.260671, 0.418489, 0.681326", \
+            "0.0306054, 0.0390037, 0.0462715, 0.0591909, 0.0817354, 0.101567, 0.140293, 0.199233, 0.294042, 0.451788, 0.71481", \
+            "0.0381975, 0.0486131, 0.0573188, 0.0724147, 0.0982038, 0.121266, 0.163801, 0.228099, 0.327173, 0.485203, 0.748152", \
+            "0.0440929, 0.056473, 0.0665116, 0.0835131, 0.111945, 0.13708, 0.184048, 0.251941, 0.357076, 0.518361, 0.781302", \
+            "0.0490771, 0.0631425, 0.0745312, 0.093413, 0.124379, 0.151118, 0.20139, 0.273888, 0.382848, 0.550412, 0.814429", \
+            "0.0575818, 0.074245, 0.0880394, 0.110512, 0.146165, 0.176405, 0.231493, 0.312077, 0.429201, 0.607563, 0.880784", \
+            "0.0646406, 0.0835763, 0.0992482, 0.125125, 0.165266, 0.198499, 0.258422, 0.344585, 0.471232, 0.656758, 0.942985", \
+            "0.0761032, 0.0992727, 0.117958, 0.149142, 0.197902, 0.237038, 0.305623, 0.401438, 0.541961, 0.746027, 1.04943", \
+            "0.0853914, 0.112084, 0.13371, 0.169077, 0.225155, 0.270068, 0.346936, 0.452151, 0.60263, 0.823578, 1.14321", \
+            "0.100259, 0.132698, 0.159164, 0.20243, 0.26976, 0.324776, 0.417302, 0.539705, 0.709993, 0.953929, 1.31103", \
+            "0.112163, 0.149286, 0.179768, 0.229776, 0.306922, 0.369752, 0.476955, 0.615538, 0.803651, 1.06749, 1.45272", \
+            "0.131108, 0.175793, 0.212714, 0.273764, 0.368664, 0.444304, 0.574148, 0.743897, 0.966129, 1.26823, 1.6943", \
+            "0.146255, 0.197005, 0.239132, 0.309161, 0.418752, 0.506581, 0.654452, 0.850182, 1.1048, 1.44217, 1.9087" \
           );
         }
         fall_transition (delay_0_13x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0125669, 0.0183717, 0.0239599, 0.0345752, 0.0552929, 0.0764601, 0.121575, 0.197846, 0.326066, 0.539755, 0.895923", \
-            "0.0192382, 0.0260424, 0.0327163, 0.0452206, 0.0678297, 0.0896312, 0.132835, 0.204685, 0.328274, 0.539858, 0.895935", \
-            "0.0253777, 0.0328332, 0.0397044, 0.0529497, 0.0779167, 0.100666, 0.146529, 0.217971, 0.337963, 0.543784, 0.896125", \
-            "0.0308308, 0.03912, 0.0463866, 0.0599653, 0.0860898, 0.110553, 0.157617, 0.232468, 0.350758, 0.552937, 0.898687", \
-            "0.0358351, 0.0448459, 0.0527463, 0.0669272, 0.0933834, 0.119048, 0.16801, 0.24464, 0.365553, 0.563975, 0.905628", \
-            "0.0448016, 0.055579, 0.0643985, 0.0800125, 0.107616, 0.133839, 0.186782, 0.266223, 0.392739, 0.591598, 0.925555", \
-            "0.0529637, 0.0651672, 0.0752385, 0.0921314, 0.12143, 0.148227, 0.202767, 0.286743, 0.415642, 0.620861, 0.949463", \
-            "0.0681047, 0.0823686, 0.0944578, 0.114482, 0.147156, 0.17592, 0.231739, 0.321065, 0.458248, 0.671624, 1.00797", \
-            "0.0818036, 0.0981479, 0.111681, 0.134587, 0.170628, 0.201825, 0.260346, 0.350958, 0.496216, 0.715467, 1.0647", \
-            "0.106472, 0.127013, 0.14319, 0.170205, 0.213744, 0.248958, 0.313512, 0.408657, 0.559624, 0.796516, 1.15671", \
-            "0.128951, 0.15298, 0.172053, 0.202544, 0.251992, 0.292442, 0.362738, 0.463645, 0.617569, 0.865445, 1.24144", \
-            "0.17022, 0.199972, 0.223828, 0.262029, 0.320282, 0.369059, 0.452565, 0.565716, 0.731183, 0.985149, 1.39269", \
-            "0.208601, 0.242975, 0.270787, 0.315623, 0.382948, 0.437583, 0.533386, 0.658746, 0.836856, 1.10066, 1.5183" \
+            "0.0125461, 0.018343, 0.0239198, 0.0345521, 0.0552985, 0.0764961, 0.121631, 0.197958, 0.326285, 0.540118, 0.896596", \
+            "0.0192381, 0.0260366, 0.0326843, 0.0451881, 0.0677884, 0.0896004, 0.132722, 0.204695, 0.328453, 0.540025, 0.896788", \
+            "0.0253793, 0.0328211, 0.0396937, 0.052934, 0.0778943, 0.100579, 0.146454, 0.218027, 0.338232, 0.544001, 0.896746", \
+            "0.030831, 0.0391213, 0.0463795, 0.0599557, 0.0860568, 0.110536, 0.157512, 0.232244, 0.350682, 0.553303, 0.899454", \
+            "0.0358518, 0.0448456, 0.0527489, 0.0669138, 0.0933642, 0.118952, 0.168032, 0.244416, 0.365243, 0.564282, 0.906121", \
+            "0.0448174, 0.0555906, 0.0644019, 0.0800019, 0.10764, 0.133821, 0.186813, 0.265991, 0.392546, 0.591338, 0.925531", \
+            "0.0529982, 0.0651976, 0.0752369, 0.0921534, 0.12142, 0.148186, 0.202604, 0.286601, 0.415428, 0.620489, 0.949967", \
+            "0.0681638, 0.082416, 0.0944838, 0.114534, 0.147166, 0.175939, 0.231692, 0.320934, 0.45798, 0.670942, 1.0078", \
+            "0.0818802, 0.0982032, 0.111748, 0.134659, 0.170648, 0.201849, 0.260347, 0.350759, 0.495838, 0.714616, 1.06399", \
+            "0.106563, 0.127073, 0.143238, 0.170296, 0.213853, 0.249054, 0.313529, 0.408704, 0.559416, 0.796784, 1.15623", \
+            "0.129096, 0.1531, 0.172139, 0.202695, 0.252108, 0.292578, 0.362805, 0.463812, 0.617531, 0.865476, 1.24109", \
+            "0.170473, 0.200151, 0.224048, 0.262155, 0.320443, 0.369288, 0.452783, 0.565967, 0.731235, 0.98462, 1.39274", \
+            "0.208944, 0.243265, 0.270958, 0.31587, 0.383173, 0.437816, 0.533624, 0.659008, 0.836724, 1.10105, 1.51905" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_0_13x11) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00377886, 0.00386915, 0.00393385, 0.00400439, 0.00407182, 0.00410457, 0.00413828, 0.00415626, 0.00416991, 0.00417826, 0.00418297", \
+            "0.00370492, 0.00374708, 0.00378552, 0.0038503, 0.00393609, 0.00398925, 0.00405163, 0.00409685, 0.0041327, 0.00415665, 0.00416736", \
+            "0.00374549, 0.00375529, 0.00377313, 0.00380949, 0.00387656, 0.00392288, 0.0039915, 0.00405256, 0.00410389, 0.00413144, 0.00415654", \
+            "0.00381545, 0.00380167, 0.00380216, 0.00381596, 0.00385831, 0.00389755, 0.00395646, 0.00402016, 0.00407628, 0.00411703, 0.00414573", \
+            "0.00390147, 0.00386709, 0.00385193, 0.00384619, 0.00386287, 0.00388878, 0.00394133, 0.00399831, 0.00405587, 0.00410022, 0.00413612", \
+            "0.00409951, 0.00402985, 0.00398928, 0.00394649, 0.00391805, 0.0039178, 0.00393843, 0.00397945, 0.00403545, 0.0040798, 0.0041205", \
+            "0.00431973, 0.0042186, 0.00415548, 0.00407932, 0.00401019, 0.00398342, 0.00397309, 0.00399023, 0.00402463, 0.00406897, 0.00411088", \
+            "0.00480073, 0.0046442, 0.00454011, 0.00440412, 0.00425747, 0.00417959, 0.0041023, 0.00405955, 0.0040582, 0.00407853, 0.00410723", \
+            "0.00531482, 0.00510949, 0.00496845, 0.00477789, 0.00455852, 0.00443227, 0.00428922, 0.0041866, 0.00412776, 0.00411089, 0.00412399", \
+            "0.00639575, 0.00611019, 0.00590402, 0.00561422, 0.00526261, 0.00504504, 0.00477227, 0.00454016, 0.00436648, 0.00425601, 0.0042055", \
+            "0.00751907, 0.00716854, 0.00690715, 0.00652903, 0.00605358, 0.00575009, 0.00535396, 0.00499369, 0.0046976, 0.00447793, 0.0043398", \
+            "0.00983346, 0.0093806, 0.00903044, 0.00850157, 0.0078034, 0.00733899, 0.00670741, 0.00609706, 0.00554585, 0.00509097, 0.00475722", \
+            "0.0121972, 0.0116668, 0.0112453, 0.0105933, 0.0096983, 0.00908665, 0.00823343, 0.00738271, 0.0065753, 0.0058744, 0.00531504" \
+          );
+        }
+        fall_power (energy_0_13x11) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.002867, 0.004733, 0.008467, 0.015933, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000531414, -0.000429357, -0.000369434, -0.000303858, -0.000246911, -0.00022224, -0.000198341, -0.000182964, -0.000173159, -0.000167155, -0.000163457", \
+            "-0.000639533, -0.00058118, -0.000531341, -0.000456337, -0.000367107, -0.000318351, -0.000265366, -0.000227294, -0.000201285, -0.000184652, -0.000174174", \
+            "-0.000613913, -0.000590392, -0.000562681, -0.000509738, -0.000429791, -0.000376754, -0.000312422, -0.000261629, -0.000224459, -0.000199371, -0.000183556", \
+            "-0.00055174, -0.000555007, -0.000545496, -0.000516182, -0.000456063, -0.000408857, -0.000343572, -0.000286956, -0.000242571, -0.000212964, -0.000192638", \
+            "-0.00047146, -0.000497048, -0.000503908, -0.000496129, -0.000458928, -0.00042143, -0.000362411, -0.00030446, -0.000256726, -0.000223037, -0.000199418", \
+            "-0.000279528, -0.000344072, -0.000378519, -0.000410211, -0.000418872, -0.000405981, -0.00036927, -0.000320686, -0.000273431, -0.00023628, -0.000209549", \
+            "-6.2483e-05, -0.000160884, -0.000220265, -0.000287142, -0.000339525, -0.000352786, -0.000345349, -0.00031562, -0.000276223, -0.000240119, -0.000213514", \
+            "0.000416103, 0.000258529, 0.000154933, 2.36563e-05, -0.000110351, -0.000175924, -0.000233654, -0.000254565, -0.000247965, -0.000227919, -0.000206949", \
+            "0.000930434, 0.000721739, 0.000578649, 0.000388861, 0.000178305, 6.22823e-05, -6.22808e-05, -0.000143014, -0.000181259, -0.000190301, -0.0001864", \
+            "0.00201649, 0.00172363, 0.00151214, 0.00121692, 0.000863505, 0.000651692, 0.000394574, 0.000186979, 3.89821e-05, -5.0921e-05, -9.99076e-05", \
+            "0.00314826, 0.00278679, 0.00251777, 0.00212954, 0.00164474, 0.00134097, 0.00095488, 0.000617462, 0.000348415, 0.00015845, 3.80834e-05", \
+            "0.00548334, 0.00501563, 0.00465278, 0.00410669, 0.00338724, 0.00291137, 0.00227634, 0.0016808, 0.00115733, 0.000739713, 0.000433979", \
+            "0.00787142, 0.00732211, 0.00688528, 0.00620954, 0.00528543, 0.00465349, 0.00378112, 0.00293232, 0.00215013, 0.00148693, 0.000968799" \
           );
         }
       }
