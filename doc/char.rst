@@ -306,13 +306,47 @@ Job control
 Results
 -------
 
-CI run of commit 85198c1 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
-``-j 2``), extracted view, 2026-12-22. ``signoff run signoff/egcarry.toml`` ended SIGNOFF PASS with
-``liberty`` 75 of 75, ``arcs`` 599 of 599 (capacitance declared as differing), ``reference`` 3 of
-3 and ``logic`` 21 of 21, on all seven cells at the three corners. The tests on built files passed:
-the chain's whole path, its stage rows, the stage-1 capacitance and the tied a21oi. The six-cell
-CI run of b71c4a1 gave the same kit medians per cell and pin capacitances for the six cells it
-holds.
+CI run of commit d9e1552 on 2 cores (``env HOME= taskset -c 0,1 bash .ci/run`` in a clean clone,
+``-j 2``), extracted view, 2026-12-23. ``signoff run signoff/egcarry.toml`` ended SIGNOFF PASS with
+``liberty`` 75 of 75, ``arcs`` 653 of 653 (capacitance declared as differing, energy and leakage
+within its factor of 1.35), ``reference`` 3 of 3, ``logic`` 21 of 21, ``rebuilt`` 1 of 1 and
+``faults`` 3 of 3, on all seven cells at the three corners. ``egcarry switching`` passed every
+table. The tests on built files passed: the chain's whole path, its stage rows, the stage-1
+capacitance and the tied a21oi. The pin capacitances below are those of the CI run of 85198c1,
+and d9e1552 gave the same, since the energy work left that method alone.
+
+.. list-table:: Switching energy at unseen points, bound 5 % or 1 fJ (``reports/switching.md``, CI run of d9e1552)
+   :header-rows: 1
+
+   * - corner
+     - points
+     - median error of the arcs' points
+     - largest error
+     - largest share of the bound
+     - worst cell there
+   * - typ_nom_25
+     - 132
+     - 0.56 %
+     - 0.400 fJ
+     - 0.23
+     - sg13g2_mux2_1 S when A0&!A1, -1.13 %
+   * - slow_nom_125
+     - 132
+     - 0.28 %
+     - 0.484 fJ
+     - 0.40
+     - sg13g2_mux2_1 S when A0&!A1, +1.99 %
+   * - fast_nom_-40
+     - 132
+     - 0.96 %
+     - 0.779 fJ
+     - 0.73
+     - sg13g2_o21ai_1 B1 when A1&!A2, +4.29 % (0.731 fJ)
+
+The worst points lie at the centre of the last interval, at the largest slews and loads, where
+the internal energy bends most. ``reports/switching.md`` gives the worst point of each cell and
+corner. ``reports/energy_method.md`` (run at 7b81f1c) holds the energy at char's time step against
+one four times shorter, at most 0.28 fJ.
 
 .. list-table:: Kit median error of delays and slews (signoff ``reference``, bound 10 %)
    :header-rows: 1
@@ -320,21 +354,25 @@ holds.
    * - corner
      - inv_1 and nand2_2 (CI run of f87caf0)
      - seven cells (CI run of 85198c1)
+     - seven cells with energy (CI run of d9e1552)
      - furthest cell in the last run
    * - typ_nom_25
      - 4.93 %, 1632 entries
      - 3.15 %, 9276 entries
+     - 3.13 %, 9196 entries
      - sg13g2_inv_1, 6.46 %
    * - slow_nom_125
      - 5.28 %, 1768 entries
      - 3.32 %, 9096 entries
+     - 3.30 %, 9056 entries
      - sg13g2_inv_1, 6.93 %
    * - fast_nom_-40
      - 3.69 %, 1584 entries
      - 2.80 %, 9336 entries
-     - sg13g2_buf_8, 5.88 %
+     - 2.76 %, 9472 entries
+     - sg13g2_buf_8, 5.80 %
 
-.. list-table:: Kit median error per cell, from signoff's ``reference`` tables (CI run of 85198c1)
+.. list-table:: Kit median error per cell, from signoff's ``reference`` tables (CI run of d9e1552)
    :header-rows: 1
 
    * - cell
@@ -348,7 +386,7 @@ holds.
    * - sg13g2_nand2_2
      - 4.18 %
      - 4.75 %
-     - 3.36 %
+     - 3.08 %
    * - sg13g2_a21oi_1
      - 3.38 %
      - 3.84 %
@@ -366,17 +404,21 @@ holds.
      - 1.21 %
      - 1.81 %
    * - sg13g2_buf_8
-     - 5.00 %
-     - 3.21 %
-     - 5.88 %
+     - 4.52 %
+     - 3.11 %
+     - 5.80 %
 
 The median falls as the new cells come in, since most of their tables sit closer to the kit's
-than inv_1's do. inv_1's own median moved by at most 0.02 % with the new time step (6.47, 6.93
+than inv_1's do. Four arcs' grids moved from the CI run of 85198c1, and with them those cells'
+medians. nand2_2 A and B at fast_nom_-40 gained loads and buf_8 lost points at every corner.
+We have not traced either change to a table. The refinement now checks energy too, and the deck
+carries the load's 0 V source. The other cells' medians are as in the CI run of 85198c1. inv_1's own median moved by at most 0.02 % with the new time step (6.47, 6.93
 and 4.59 % in the CI run of f87caf0).
 
-- **Index grids.** ``reports/char_grids.md`` (from the CI run of 85198c1) gives the points per
+- **Index grids.** ``reports/char_grids.md`` (from the CI run of d9e1552) gives the points per
   axis, passes and transients of every arc at each corner. No arc reached the cap of 20. The
-  largest grid is 13 x 12 (nand2_2 A at slow_nom_125). xor2 A when ``!B`` and mux2 S when
+  largest grid is 13 x 12 (nand2_2 A at slow_nom_125), and the longest axis 14 loads (nand2_2 at
+  fast_nom_-40). xor2 A when ``!B`` and mux2 S when
   ``A0&!A1`` needed no point past the start grid at any corner.
 - **Time step.** ``reports/time_step.md`` (run at b71c4a1) holds the step against one four times
   shorter on an arc of inv_1, nand2_2, xor2 and mux2 at each corner, at most 0.30 % in delay and
@@ -429,14 +471,25 @@ and 4.59 % in the CI run of f87caf0).
    * - char of 7 cells, the same method (CI run of 85198c1)
      - 29578, 3847
      - 1846 s
+   * - char of 7 cells with energy (CI run of d9e1552)
+     - 30246, 3913
+     - 2212 s
+   * - ``egcarry switching`` on the 7 cells at 3 corners (CI run of d9e1552)
+     - 227 ngspice runs
+     - 67 s
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of b71c4a1)
      -
      - 1769 s
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 85198c1)
      -
      - 1988 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of d9e1552)
+     -
+     - 2442 s
 
-An arc's transients include its pilot runs, and a mux2 data arc's both values of the free
+char took 366 s longer at d9e1552 than at 85198c1 for 2 % more transients and runs. The supply
+and load integrals, the load's source and the machine's load share that, and we have not split
+them. An arc's transients include its pilot runs, and a mux2 data arc's both values of the free
 input. The total also counts the FO4, pin and plain capacitor runs, 55 a pin and 3 a cell. Of the
 3847 ngspice runs of 85198c1, 2340 are plain capacitor runs of the bisection, one ngspice start a
 step. The leakage decks are operating points and are not counted.
@@ -444,5 +497,6 @@ step. The leakage decks are operating points and are not counted.
 Not built yet
 -------------
 
-Energy tables, the corner grid with its slew index stretching and the ``slow_0.6_-55`` edge
-corner with its own configuration and shape. Each stands in ``signoff/pending``.
+The whole corner grid in one run, a driver shape for each corner that no configuration judges,
+the ``slow_0.6_-55`` edge corner in CI, and the booking of a pin's settled charge. Each stands in
+``signoff/pending``.

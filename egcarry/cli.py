@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import char
 from .cells import CellError, cell
 from .char import RecordError
-from .corners import SHIPPED, CornerError, corners
+from .corners import SHIPPED, CornerError, corners, grid
 from .files import BuildError, BuildLock
 from .kit import VIEWS, Kit, KitError
 from . import pending
@@ -49,6 +49,16 @@ def jobs(text):
     return value
 
 
+def chosen_corners_of(args, kit):
+    """--corners, or the grid of --process, --vdd and --temp; the shipped corners by default."""
+    gridded = any(value is not None for value in (args.process, args.vdd, args.temp))
+    if gridded and args.corners is not None:
+        raise CornerError("give --corners or the grid's --process, --vdd and --temp, not both")
+    if gridded:
+        return corners(grid(args.process, args.vdd, args.temp), kit)
+    return corners(args.corners or ",".join(SHIPPED), kit)
+
+
 def _write(result, kit, build):
     header = kit.core_header(result["process"])
     return writer.write(result, header, kit.area(result["cell"]), build)
@@ -57,7 +67,7 @@ def _write(result, kit, build):
 def command_char(args):
     kit = Kit(args.kit)
     chosen = _cells(args.cells)
-    chosen_corners = corners(args.corners, kit)
+    chosen_corners = chosen_corners_of(args, kit)
     shape = waveform.read(args.waveform)
     unjudged = [k.name for k in chosen_corners if k.name not in shape.corners]
     if unjudged:
@@ -116,7 +126,7 @@ def _char(args, kit, chosen, chosen_corners, shape):
 def command_liberty(args):
     kit = Kit(args.kit)
     chosen = _cells(args.cells)
-    chosen_corners = corners(args.corners, kit)
+    chosen_corners = chosen_corners_of(args, kit)
     with BuildLock(args.build):
         # Every record is read and checked before any library is touched.
         results = [char.load(k.name, c.name, args.build) for k in chosen_corners for c in chosen]
@@ -135,7 +145,7 @@ def command_liberty(args):
 def command_switching(args):
     kit = Kit(args.kit)
     chosen = _cells(args.cells)
-    chosen_corners = corners(args.corners, kit)
+    chosen_corners = chosen_corners_of(args, kit)
     shape = waveform.read(args.waveform)
     with BuildLock(args.build):
         runner = Runner(kit, jobs=args.jobs, build=args.build)
@@ -166,6 +176,25 @@ def command_pending(args):
     return 1 if accuracy else 0
 
 
+def corner_options(command):
+    command.add_argument("--corners", help="comma-separated corner names such as slow_0.6_-55 "
+                         f"(default: the shipped corners, {', '.join(SHIPPED)})")
+    command.add_argument("--process", help="the grid's processes, of typ,slow,fast (default: all)")
+    command.add_argument("--vdd", help="the grid's supply factors, of nom,0.8,0.6 (default: all)")
+    command.add_argument("--temp", help="the grid's temperatures in C, of -55,-40,25,125 (default: all)")
+
+
+def negative_values(argv):
+    """--temp -55,-40 as --temp=-55,-40, since argparse takes '-55,-40' for an option."""
+    joined = []
+    for word in argv:
+        if joined and joined[-1] in ("--temp", "--vdd", "--process") and word.startswith("-"):
+            joined[-1] = f"{joined[-1]}={word}"
+        else:
+            joined.append(word)
+    return joined
+
+
 def parser():
     top = argparse.ArgumentParser(prog="egcarry", description="IHP SG13G2 cells with ngspice")
     top.add_argument("--build", default="build",
@@ -175,7 +204,7 @@ def parser():
 
     c = commands.add_parser("char", help="characterise cells into NLDM Liberty")
     c.add_argument("--cells", required=True, help="comma-separated cell names")
-    c.add_argument("--corners", default=",".join(SHIPPED), help="comma-separated corner names")
+    corner_options(c)
     c.add_argument("--view", default="extracted", choices=VIEWS)
     c.add_argument("--waveform", default="signoff/egcarry.toml",
                    help="signoff configuration whose [models] waveform drives every input "
@@ -186,13 +215,13 @@ def parser():
 
     w = commands.add_parser("liberty", help="write Liberty again from build/char without simulating")
     w.add_argument("--cells", required=True)
-    w.add_argument("--corners", default=",".join(SHIPPED))
+    corner_options(w)
     w.set_defaults(run=command_liberty)
 
     e = commands.add_parser("switching", help="rise plus fall internal energy of the written Liberty "
                             "at unseen points against ngspice; fails past 5 %% or 1 fJ")
     e.add_argument("--cells", required=True)
-    e.add_argument("--corners", default=",".join(SHIPPED))
+    corner_options(e)
     e.add_argument("--view", default="extracted", choices=VIEWS)
     e.add_argument("--waveform", default="signoff/egcarry.toml")
     e.add_argument("-j", "--jobs", type=jobs, default=usable_cores())
@@ -209,7 +238,7 @@ def _terminate(number, frame):
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    args = parser().parse_args(negative_values(sys.argv[1:] if argv is None else argv))
     # SIGTERM stops a command as Ctrl-C does: no new run, no file written after it.
     signal.signal(signal.SIGTERM, _terminate)
     try:

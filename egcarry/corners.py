@@ -8,6 +8,7 @@ TEMPERATURES = (-55, -40, 25, 125)
 
 # The kit ships characterised corners down to -40 C and up to 125 C.
 SHIPPED = ("typ_nom_25", "slow_nom_125", "fast_nom_-40")
+SHIPPED_OF = {"typ": "typ_nom_25", "slow": "slow_nom_125", "fast": "fast_nom_-40"}
 SHIPPED_TEMPERATURES = (-40, 125)
 
 # Supplies of each cell family, named as their pg_pin. The core family has one supply; the pads
@@ -90,6 +91,29 @@ def corner(name, kit):
         for family, pins in nominals(kit, process).items()
     }
     return Corner(name=name, process=process, factor=factor, temp=temp, supplies=supplies)
+
+
+def _listed(text, allowed, what):
+    values = [value.strip() for value in text.split(",")]
+    if not all(values):
+        raise CornerError(f"--{what} '{text}' has an empty value")
+    unknown = [value for value in values if value not in allowed]
+    if unknown:
+        raise CornerError(f"--{what} {', '.join(unknown)}: not one of {', '.join(allowed)}")
+    twice = sorted({value for value in values if values.count(value) > 1})
+    if twice:
+        raise CornerError(f"--{what} names {', '.join(twice)} more than once")
+    return values
+
+
+def grid(processes=None, supplies=None, temperatures=None):
+    """Corner names of the grid (architecture section 2): every process, supply factor and
+    temperature given as comma-separated text, each list the whole axis where it is None."""
+    processes = _listed(processes, PROCESSES, "process") if processes else list(PROCESSES)
+    supplies = _listed(supplies, tuple(FACTORS), "vdd") if supplies else list(FACTORS)
+    temperatures = (_listed(temperatures, tuple(str(t) for t in TEMPERATURES), "temp")
+                    if temperatures else [str(t) for t in TEMPERATURES])
+    return [f"{p}_{v}_{t}" for p in processes for v in supplies for t in temperatures]
 
 
 def corners(names, kit):

@@ -204,6 +204,12 @@ def judge_cell(setup, library):
     values, _ = leakage.collect(setup, leakage.submit(setup))
     setup.leakage = {state["when"]: state["supply"] for state in values["states"]}
 
+    # The pilot's window follows the slew index's stretch, which the table's last slew gives
+    # against the kit's, since the refinement only adds points inside the index.
+    kit_slews, _ = setup.kit.template(setup.corner.process, cell_name)
+    last = max(table["index_1"][-1] for table in found["arcs"].values())
+    setup.stretch = max(1.0, last / kit_slews[-1])
+
     def one_arc(key):
         table = found["arcs"][key]
         run = ArcRun(setup, arc_keys[key])
@@ -260,7 +266,9 @@ def check(kit, view, cells, corners, runner, shape, build="build"):
                     json.dumps({"cell": c.name, "corner": k.name, "view": view,
                                 "library": str(library), "error": error, "items": items}, indent=1))
         progress(f"switching: {c.name} at {k.name}: " + (error or f"{len(items)} points"))
-        return c.name, k.name, items, error
+        # Mark a corner outside the kit's shipped temperatures in every report row.
+        label = k.name + (" (extrapolated)" if k.extrapolated else "")
+        return c.name, label, items, error
 
     with ThreadPoolExecutor(max_workers=len(units)) as pool:
         results = list(pool.map(one, units))
@@ -269,13 +277,13 @@ def check(kit, view, cells, corners, runner, shape, build="build"):
 
 def report(results):
     """Lines for each cell and corner, worst item first, and whether every item passed."""
-    lines = [f"{'cell':<16} {'corner':<14} {'points':>6} {'worst':<34} {'table fJ':>9} "
+    lines = [f"{'cell':<16} {'corner':<27} {'points':>6} {'worst':<34} {'table fJ':>9} "
              f"{'direct fJ':>9} {'error':>8} verdict"]
     passed = True
     for cell_name, corner, items, error in results:
         if error:
             passed = False
-            lines.append(f"{cell_name:<16} {corner:<14} {'-':>6} cannot judge: {error}")
+            lines.append(f"{cell_name:<16} {corner:<27} {'-':>6} cannot judge: {error}")
             continue
         top = worst(items)
         misses = [item for item in items if not item["passed"]]
@@ -283,7 +291,7 @@ def report(results):
         label = f"{top['pin']}" + (f" when {top['when']}" if top["when"] else "") + \
             f" at {'/'.join(f'{x:g}' for x in top['point'])}" + (" (pin)" if top["kind"] == "pin" else "")
         share = 100 * top["error"] / abs(top["direct"]) if top["direct"] else float("inf")
-        lines.append(f"{cell_name:<16} {corner:<14} {len(items):>6} {label:<34} "
+        lines.append(f"{cell_name:<16} {corner:<27} {len(items):>6} {label:<34} "
                      f"{1e3 * top['table']:>9.3f} {1e3 * top['direct']:>9.3f} {share:>+7.2f}% "
                      + ("pass" if not misses else f"MISS ({len(misses)} of {len(items)})"))
     return lines, passed

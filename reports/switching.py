@@ -36,15 +36,19 @@ def main(argv):
             if record["error"]:
                 raise SystemExit(f"{path}: the gate could not judge ({record['error']})")
             items = record["items"]
-            errors.setdefault(corner, []).extend(abs(i["error"]) / abs(i["direct"]) for i in items if i["direct"])
+            errors.setdefault(corner, []).extend(items)
             top = worst(items)
             share = abs(top["error"]) / bound(top["direct"])
             rows.append([cell, corner, len(items), label(top), f"{1e3 * top['table']:.3f}",
                          f"{1e3 * top['direct']:.3f}", f"{1e3 * top['error']:+.3f}",
                          f"{100 * top['error'] / abs(top['direct']):+.2f} %", f"{share:.2f}",
                          "pass" if all(i["passed"] for i in items) else "MISS"])
-    medians = [[corner, len(values), f"{100 * statistics.median(values):.2f} %",
-                f"{100 * max(values):.2f} %"] for corner, values in errors.items()]
+    medians = []
+    for corner, items in errors.items():
+        arcs = [abs(i["error"]) / abs(i["direct"]) for i in items if i["kind"] == "arc"]
+        medians.append([corner, len(items), f"{100 * statistics.median(arcs):.2f} %",
+                        f"{1e3 * max(abs(i['error']) for i in items):.3f}",
+                        f"{max(abs(i['error']) / bound(i['direct']) for i in items):.2f}"])
 
     lines = [
         "# Switching energy at unseen points",
@@ -60,8 +64,10 @@ def main(argv):
     ]
     lines += table(["cell", "corner", "points", "worst", "table fJ", "direct fJ", "error fJ",
                     "error", "share of bound", "verdict"], rows)
-    lines += ["", "Relative error over every point of the corner:", ""]
-    lines += table(["corner", "points", "median", "largest"], medians)
+    lines += ["", "Over every point of the corner. The median is of the arcs' points, since an input",
+              "toggle's energy can lie near zero, where only the 1 fJ part of the bound means much.", ""]
+    lines += table(["corner", "points", "median error of arcs", "largest error fJ",
+                    "largest share of bound"], medians)
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 0

@@ -28,6 +28,10 @@ def driver_delay(edge, capacitor):
     return OFFSET[edge] + SLOPE[edge] * capacitor
 
 
+# The FO4 stand-in's delay of each output edge, as a share of its slew.
+FO4_DELAY = {"rise": 0.7, "fall": 0.5}
+
+
 class FakeRunner:
     def __init__(self, pin, settled, folder, grow=1.0, lines=1, settle_high=VDD):
         self.pin, self.settled, self.folder = pin, settled, folder
@@ -40,10 +44,11 @@ class FakeRunner:
         temper = re.search(r"^[.]temp (\S+)$", text, re.M).group(1)
         echo = f"temper={temper} vdd={VDD}"
         settle = f"settle_fall=0 settle_rise={self.settle_high}"
-        if title.startswith("* egcarry FO4 slew"):
+        if title.startswith("* egcarry FO4 slew and delay"):
             rise, fall = (float(x) * 1e-9 * self.grow
                           for x in re.search(r"input slew (\S+)/(\S+) ns", title).groups())
-            line = f"egc slew_rise={rise:.9e} slew_fall={fall:.9e} {settle} {echo}"
+            line = (f"egc delay_rise={FO4_DELAY['rise'] * rise:.9e} slew_rise={rise:.9e} "
+                    f"delay_fall={FO4_DELAY['fall'] * fall:.9e} slew_fall={fall:.9e} {settle} {echo}")
         elif title.startswith("* egcarry pin capacitance"):
             load = float(re.search(r"^CLOAD \S+ 0 (\S+)$", text, re.M).group(1))
             delays = {e: driver_delay(e, self.pin[e]) * 1e-9 for e in ("rise", "fall")}
@@ -77,7 +82,7 @@ def measure(tmp_path, header, pin, settled, **options):
     runner = FakeRunner(pin, settled, tmp_path, **options)
     setup = setup_of(runner, header)
     record = capacitance.Record()
-    slews = capacitance.fo4(setup, record)
+    slews = capacitance.fo4(setup, record).slews
     record = capacitance.Record()
     values = capacitance.measure(setup, arcs("sg13g2_inv_1")[0], slews, record)
     return values, record, runner
@@ -137,3 +142,14 @@ def test_fo4_never_settles(tmp_path, header):
     with pytest.raises(CapacitanceError, match=f"in {capacitance.FO4_TRIES} runs"):
         measure(tmp_path, header, {"rise": 0.003, "fall": 0.002}, {"rise": 0.004, "fall": 0.004},
                 grow=1.5)
+
+
+# FO4 DELAY
+# The stand-in gives back the input slew, so the first run settles at the kit's second slew,
+# 0.05 ns, and the delays are 0.7 and 0.5 of it: 0.035 ns rise, 0.025 ns fall, 0.030 ns mean.
+def test_fo4_delay(tmp_path, header):
+    runner = FakeRunner({"rise": 0.003, "fall": 0.002}, {"rise": 0.004, "fall": 0.004}, tmp_path)
+    found = capacitance.fo4(setup_of(runner, header), capacitance.Record())
+    assert found.slews == {"rise": 0.05, "fall": 0.05}
+    assert found.delays == pytest.approx({"rise": 0.035, "fall": 0.025})
+    assert found.delay == pytest.approx(0.030)

@@ -334,3 +334,44 @@ def test_bad_configuration(kit, tmp_path, capsys, text, says):
     assert code == 1
     assert says in capsys.readouterr().err
     assert not build.exists()
+
+
+# THE CORNER GRID ON THE COMMAND LINE
+# --temp takes negative values as the specification writes them, with a space.
+def test_negative_values():
+    assert cli.negative_values(["char", "--temp", "-55,-40", "--vdd", "0.6"]) == \
+        ["char", "--temp=-55,-40", "--vdd", "0.6"]
+    assert cli.negative_values(["char", "-j", "2", "--temp", "25"]) == ["char", "-j", "2", "--temp", "25"]
+
+
+def arguments(*words):
+    return cli.parser().parse_args(cli.negative_values(["char", "--cells", "sg13g2_inv_1", *words]))
+
+
+@pytest.mark.parametrize("words, names", [
+    ((), ["typ_nom_25", "slow_nom_125", "fast_nom_-40"]),
+    (("--corners", "slow_0.6_-55"), ["slow_0.6_-55"]),
+    (("--process", "slow", "--vdd", "0.6", "--temp", "-55,125"), ["slow_0.6_-55", "slow_0.6_125"]),
+    (("--vdd", "nom,0.8,0.6", "--temp", "-55,-40,25,125"), None),
+])
+def test_chosen_corners(kit, words, names):
+    chosen = [k.name for k in cli.chosen_corners_of(arguments(*words), kit)]
+    if names is None:
+        assert len(chosen) == 36 and chosen[0] == "typ_nom_-55"
+    else:
+        assert chosen == names
+
+
+def test_corners_and_grid_refused(kit, tmp_path, capsys):
+    code = cli.main(["--build", str(tmp_path), "char", "--cells", "sg13g2_inv_1",
+                     "--corners", "typ_nom_25", "--temp", "-55", "--view", "schematic"])
+    assert code == 1
+    assert "give --corners or the grid's --process, --vdd and --temp, not both" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+def test_grid_value_refused(kit, tmp_path, capsys):
+    code = cli.main(["--build", str(tmp_path), "char", "--cells", "sg13g2_inv_1",
+                     "--vdd", "0.7", "--view", "schematic"])
+    assert code == 1
+    assert "--vdd 0.7: not one of nom, 0.8, 0.6" in capsys.readouterr().err

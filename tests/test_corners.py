@@ -1,8 +1,9 @@
+import re
 from types import SimpleNamespace
 
 import pytest
 
-from egcarry.corners import CornerError, corner, corners, nominals
+from egcarry.corners import Corner, CornerError, corner, corners, grid, nominals
 
 
 # NAMES
@@ -113,3 +114,51 @@ def test_nominals_of_stand_in():
 def test_header_without_nominal(core, io, key):
     with pytest.raises(CornerError, match=rf"\b{key}\b"):
         nominals(stand_in(core, io), "typ")
+
+
+# JUST PAST THE SHIPPED RANGE
+# The grid holds no -41 C, so the flag is held on corners made directly.
+@pytest.mark.parametrize("temp, extrapolated", [(-41, True), (-40, False), (125, False), (126, True)])
+def test_extrapolated_at_edges(temp, extrapolated):
+    k = Corner(name=f"typ_nom_{temp}", process="typ", factor="nom", temp=temp, supplies={})
+    assert k.extrapolated is extrapolated
+
+
+# THE GRID
+# 3 processes, 3 supply factors and 4 temperatures, in that order.
+def test_whole_grid():
+    names = grid()
+    assert len(names) == 36 and len(set(names)) == 36
+    assert names[:5] == ["typ_nom_-55", "typ_nom_-40", "typ_nom_25", "typ_nom_125", "typ_0.8_-55"]
+    assert names[-1] == "fast_0.6_125"
+
+
+def test_narrowed_grid():
+    assert grid("slow", "0.6", "-55") == ["slow_0.6_-55"]
+    assert grid("fast,typ", "nom", "25,-40") == ["fast_nom_25", "fast_nom_-40", "typ_nom_25", "typ_nom_-40"]
+    assert grid(None, "nom,0.8,0.6", "-55,-40,25,125") == [n for n in grid() if n.startswith("typ")] + \
+        [n for n in grid() if n.startswith("slow")] + [n for n in grid() if n.startswith("fast")]
+
+
+@pytest.mark.parametrize("process, vdd, temp, says", [
+    ("slower", None, None, "--process slower: not one of typ, slow, fast"),
+    (None, "0.7", None, "--vdd 0.7: not one of nom, 0.8, 0.6"),
+    (None, None, "-50", "--temp -50: not one of -55, -40, 25, 125"),
+    (None, None, "25,,125", "--temp '25,,125' has an empty value"),
+    (None, "nom,nom", None, "--vdd names nom more than once"),
+    (None, None, "25.0", "--temp 25.0: not one of"),
+])
+def test_grid_refuses(process, vdd, temp, says):
+    with pytest.raises(CornerError, match=re.escape(says)):
+        grid(process, vdd, temp)
+
+
+# SUPPLY ROUNDING OF THE GRID, A HAND TABLE
+# The shipped nominals 1.20, 1.08 and 1.32 V times 1, 0.8 and 0.6, rounded to 1 mV.
+HAND = {"typ": (1.2, 0.96, 0.72), "slow": (1.08, 0.864, 0.648), "fast": (1.32, 1.056, 0.792)}
+
+
+def test_grid_supplies(kit):
+    for name in grid(None, None, "25"):
+        process, factor, _ = name.split("_")
+        assert corner(name, kit).vdd() == HAND[process][("nom", "0.8", "0.6").index(factor)]

@@ -116,7 +116,7 @@ def test_inverter_delay(kit, setup, tmp_path):
 # capacitor of twice the value moves the delay by more than 15 %, so 1 % catches a factor of 2.
 def test_inverter_capacitance(kit, setup, tmp_path):
     record = capacitance.Record()
-    slews = capacitance.fo4(setup, record)
+    slews = capacitance.fo4(setup, record).slews
     product = capacitance.measure(setup, arcs(INVERTER)[0], slews, record)
     rise, fall = product["rise_capacitance"], product["fall_capacitance"]
     assert product["load"] == pytest.approx(4 * (rise + fall) / 2, rel=0.02)

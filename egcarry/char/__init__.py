@@ -1,8 +1,10 @@
 import json
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from ..cells import arcs, quiet_states
+from ..corners import SHIPPED_OF, corner as corner_named
 from ..files import write_whole
 from ..spice.run import RunError, Stopped, progress
 from . import capacitance, leakage
@@ -43,19 +45,51 @@ def _arc(setup, arc, slews, loads, quiet):
 
 
 def _fo4(setup):
-    record = capacitance.Record()
-    try:
-        return capacitance.fo4(setup, record), None, record
-    except Stopped:
-        raise
-    except RunError as error:
-        return None, str(error), record
+    """The FO4 stage at the setup's corner, run once a command for all cells there: (FO4, failure,
+    record, the cell whose run it was)."""
+    def make():
+        record = capacitance.Record()
+        try:
+            return capacitance.fo4(setup, record), None, record, setup.cell.name
+        except Stopped:
+            raise
+        except RunError as error:
+            return None, str(error), record, setup.cell.name
+
+    key = ("fo4", setup.corner.name, setup.view, setup.shape.source, str(setup.driver))
+    return setup.runner.once(key, make)
+
+
+# SLEW INDEX STRETCH (architecture section 5)
+# At a corner slower than its process's shipped one, the kit's slew index is stretched by the
+# ratio of the FO4 stage's delay there to its delay at the shipped corner, so that the index covers
+# the slews that the cells make. Both FO4 runs take the configuration's one driver shape.
+def stretch_factor(delay, shipped_delay):
+    if not (delay > 0 and shipped_delay > 0):
+        raise RunError(f"FO4 delays {delay:g} and {shipped_delay:g} ns: both must be positive")
+    return max(1.0, delay / shipped_delay)
+
+
+def stretch(setup):
+    """The factor on the slew index and the figures that made it."""
+    if setup.corner.shipped:
+        return 1.0, {}
+    shipped = replace(setup, corner=corner_named(SHIPPED_OF[setup.corner.process], setup.kit))
+    figures = {}
+    for name, at in (("corner", setup), ("shipped", shipped)):
+        found, failure, _, _ = _fo4(at)
+        if failure:
+            raise RunError(f"the slew stretch needs the FO4 stage at {at.corner.name}: {failure}")
+        figures[name] = {"corner": at.corner.name, "fo4_delay": found.delay}
+    factor = stretch_factor(figures["corner"]["fo4_delay"], figures["shipped"]["fo4_delay"])
+    return factor, figures
 
 
 def _pin(setup, arc, fo4_job):
-    slews, failure, _ = fo4_job.result()
+    found, failure, _, _ = fo4_job.result()
     if failure:
         return None, failure, capacitance.Record()
+    slews = found.slews
     where = f"{setup.cell.name} at {setup.corner.name}: pin {arc.pin}"
     record = capacitance.Record()
     try:
@@ -87,6 +121,17 @@ def characterise(setup):
         "decks": {}, "transients": 0,
     }
 
+    # SLEW INDEX
+    try:
+        factor, figures = stretch(setup)
+    except RunError as error:
+        result["failures"].append(str(error))
+        result["status"] = "failed"
+        return result
+    result["stretch"] = {"factor": factor, **figures}
+    setup.stretch = factor
+    slews = [round(slew * factor, 6) for slew in slews]
+
     # SIMULATE
     # Switching energy leaves out the supply's leakage over each window, so the first energy of
     # every arc waits for the leakage run.
@@ -106,7 +151,7 @@ def characterise(setup):
                     for arc in cell_arcs]
         arc_results = [job.result() for job in arc_jobs]
         pin_results = {pin: job.result() for pin, job in pin_jobs.items()}
-        fo4_slews, fo4_failure, fo4_record = fo4_job.result()
+        _, fo4_failure, fo4_record, fo4_owner = fo4_job.result()
 
     # COLLECT
     for summary, failure, run, energies, pin_summaries in arc_results:
@@ -121,7 +166,8 @@ def characterise(setup):
             result["arcs"].append(summary)
             result["pin_energy"].extend(pin_summaries)
     result["decks"].update(fo4_record.decks)
-    result["transients"] += fo4_record.transients
+    if fo4_owner == cell.name:
+        result["transients"] += fo4_record.transients
     if fo4_failure:
         result["failures"].append(fo4_failure)
     for pin, (values, failure, record) in pin_results.items():
@@ -169,6 +215,7 @@ def load(corner, cell, build="build"):
 
 def report(result):
     state = "written" if result["status"] == "passed" else "left out"
-    progress(f"{result['cell']} at {result['corner']}: {state}, {result['transients']} transients")
+    where = result["corner"] + (" (models extrapolated)" if result["extrapolated"] else "")
+    progress(f"{result['cell']} at {where}: {state}, {result['transients']} transients")
     for failure in result["failures"]:
         progress(f"  {failure}")

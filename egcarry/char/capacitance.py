@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from ..bisect import BisectError, bisect
 from ..spice.measure import check_echo, records
 from ..spice.run import RunError, render
@@ -86,10 +88,20 @@ class Record:
         return _one(setup, name, text, fields)
 
 
-# FO4 SLEW
+# FO4 STAGE
+@dataclass(frozen=True)
+class FO4:
+    slews: dict               # ns, each edge's output slew, equal to its input slew within FO4_MATCH
+    delays: dict              # ns, each output edge's 50 % delay at those slews
+
+    @property
+    def delay(self):
+        return sum(self.delays.values()) / len(self.delays)
+
+
 def fo4(setup, record):
-    """Output slews (ns) of an inv_1 with a fanout of four loaded inv_1, driven by a like stage,
-    with the input slew brought to the output's for each edge."""
+    """Output slews and delays (ns) of an inv_1 with a fanout of four loaded inv_1, driven by a
+    like stage, with the input slew brought to the output's for each edge."""
     s = setup
     fanout = "\n".join(
         [f"XFAN{k} fan{k} out VDD VSS {DRIVER}" for k in range(1, 5)]
@@ -99,17 +111,17 @@ def fo4(setup, record):
     for attempt in range(FO4_TRIES):
         name = s.deck_name("fo4", str(attempt))
         text = render("fo4.sp", **s.conditions(), inverter=s.driver, fanout=fanout,
-                      **_window(s, slews),
+                      **_window(s, slews), **_levels(s),
                       slew_low_rise=s.level("slew_lower_threshold_pct_rise"),
                       slew_high_rise=s.level("slew_upper_threshold_pct_rise"),
                       slew_low_fall=s.level("slew_lower_threshold_pct_fall"),
                       slew_high_fall=s.level("slew_upper_threshold_pct_fall"))
-        row, result = record.run(s, name, text, ("slew_rise", "settle_rise", "slew_fall",
-                                                 "settle_fall", "temper", "vdd"))
+        row, result = record.run(s, name, text, ("delay_rise", "slew_rise", "delay_fall", "settle_rise",
+                                                 "slew_fall", "settle_fall", "temper", "vdd"))
         _settled(s, row, result, "the FO4 output")
         measured = {edge: row[f"slew_{edge}"] * 1e9 / s.header.slew_derate for edge in EDGES}
         if all(abs(measured[e] / slews[e] - 1) <= FO4_MATCH for e in EDGES):
-            return slews
+            return FO4(slews=slews, delays={edge: row[f"delay_{edge}"] * 1e9 for edge in EDGES})
         slews = measured
     raise CapacitanceError(f"{s.cell.name} at {s.corner.name}: the FO4 slew does not settle within "
                            f"{100 * FO4_MATCH:g} % in {FO4_TRIES} runs (last {slews['rise']:g} ns rise, "

@@ -25,6 +25,7 @@ class Setup:
     driver: Path = None       # netlist of the sg13g2_inv_1 that drives pins in capacitance decks
     leakage: dict = None      # supply leakage power (pW) of each input state, by its when
     leakage_pending: object = None   # a future of the leakage run's (values, decks), until then
+    stretch: float = 1.0      # the slew index's stretch at this corner, which the pilot's window follows
 
     def supply_leakage(self, when):
         """Leakage power (W) that VDD gives in one input state, from the leakage run."""

@@ -14,7 +14,7 @@ ENERGY_ABSOLUTE = 0.00075  # pJ, a margin under the specification's 1 fJ
 EXTRA_FIRST_LOADS = 2     # inside the first load interval, where delay bends most
 
 # WINDOW AND STEP
-PILOT_WINDOW = 10e-9      # s after the input edge, first try
+PILOT_WINDOW = 10e-9      # s after the input edge, first try, times the slew index's stretch
 PILOT_TRIES = 4           # each four times longer
 SETTLE_TRIES = 3          # a point whose output has not settled runs again with twice the window
 SETTLED = 0.02            # of the supply, at the end of each half
@@ -219,7 +219,7 @@ class ArcRun:
         corner_slews = [slews[0], slews[-1]]
         corner_loads = [loads[0], loads[-1]]
         points = [(s, l) for s in corner_slews for l in corner_loads]
-        high = PILOT_WINDOW
+        high = PILOT_WINDOW * self.setup.stretch
         for attempt in range(PILOT_TRIES):
             name = self.setup.deck_name(self.arc.key, "pilot", str(attempt))
             text, _ = self.deck(name, points, [high] * 4, [high / 500] * 4)

@@ -6,7 +6,7 @@ import signal
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -88,6 +88,22 @@ class Runner:
         self.stopped = threading.Event()
         # Held while results are written, so that a stop never lands inside a write.
         self.writing = threading.Lock()
+        self.shared = {}
+
+    def once(self, key, make):
+        """make() for the first caller of a key, its result or error for every later one, so that
+        a measurement that every cell at a corner needs (the FO4 stage) runs once a command."""
+        with self.lock:
+            future = self.shared.get(key)
+            first = future is None
+            if first:
+                future = self.shared[key] = Future()
+        if first:
+            try:
+                future.set_result(make())
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
 
     def submit(self, name, text):
         if self.stopped.is_set():
