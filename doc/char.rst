@@ -259,6 +259,45 @@ its command and CI when it misses, and never stands in ``signoff/pending``.
   tables of another arc. signoff plants it and the gate must miss on sg13g2_a21oi_1 at
   typ_nom_25.
 
+Corners past the shipped three
+------------------------------
+
+- **Grid.** ``--process``, ``--vdd`` and ``--temp`` give the grid of architecture section 2,
+  each axis whole where it is left out, and ``--corners`` names corners one by one. Supplies are
+  the shipped nominals (typ 1.20, slow 1.08, fast 1.32 V) times the factor, rounded to 1 mV. A
+  value off the grid or garbled is refused by name.
+- **Extrapolation.** A corner below -40 C lies outside the kit's shipped corners. Its Liberty
+  ``comment`` says that the models are extrapolated there, and char's progress and the switching
+  gate's rows mark it.
+- **Slew index stretch.** At a corner slower than its process's shipped one, the kit's slew index
+  is multiplied by the FO4 stage's delay there over its delay at the shipped corner (never under
+  1), so that the index covers the slews that the cells make. The pilot's first window grows by
+  the same factor. Both FO4 runs take the configuration's one driver shape. The FO4 stage runs
+  once a command at each corner and serves every cell there.
+- **Edge configuration.** ``signoff/egcarry_edges.toml`` judges the seven cells at
+  ``slow_0.6_-55`` with that corner's own driver shape. It includes no locked limits file, since
+  the locked one names the three shipped corners, and signoff notes so.
+
+.. list-table:: slow_0.6_-55, extrapolated models, extracted view (clean clone of 8ce6469, outside CI)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - FO4 delay, slow_0.6_-55 against slow_nom_125
+     - 1.763 ns against 0.1072 ns, stretch 16.45
+   * - char of the seven cells
+     - all written, 10186 transients in 1292 ngspice runs, 277 s with ``-j 5``
+   * - longest axis
+     - 13 points (inv_1, nand2_2, a21oi), no arc at the cap
+   * - ``egcarry switching``
+     - every table passed, worst sg13g2_mux2_1 S when A0&!A1, -1.55 %
+   * - ``signoff run signoff/egcarry_edges.toml``
+     - SIGNOFF PASS, ``liberty`` 25 of 25, ``logic`` 7 of 7, ``arcs`` 217 of 217, ``reference``
+       N/A (the kit ships no table at this corner)
+
+CI does not run the edge corner yet. Its char would add about 14 minutes with ``-j 2`` to the
+41 of the CI run of d9e1552, which leaves too little of the hour (``plan:corner_grid``).
+
 Index grid and refinement
 -------------------------
 

@@ -89,8 +89,9 @@ it today.
        seven cells at the three shipped corners, char in 1846 s and the whole ``.ci/run`` in
        1988 s with ``-j 2`` on 2 cores (CI run of 85198c1, ``doc/char.rst``). The energy tables
        come from the same transients, and the switching-energy gate adds its own runs. Their CI
-       time is in ``doc/char.rst``. ``slow_0.6_-55`` is not built yet (architecture sections 5
-       and 13, pending row ``plan:corner_grid``).
+       time is in ``doc/char.rst``. ``slow_0.6_-55`` runs under its own configuration outside CI,
+       since its char would add about 14 minutes with ``-j 2`` (architecture sections 5 and 13,
+       pending row ``plan:corner_grid``).
    * - 7
      - Refinement cap reached and tables still miss
      - From the kit's 7x7 grid with a 3 % threshold and a cap of 12 points an axis, the first pass
@@ -129,8 +130,10 @@ it today.
      - ``adders`` checks each cell's library at every declared corner and fails by name.
        Black-box warnings are errors. The worst corner is chosen over the declared list. The edge
        configuration holds all seven cells.
-     - Not built yet. Architecture sections 8 and 13, pending rows ``plan:adders`` and
-       ``plan:corner_grid``.
+     - Built in part. ``signoff/egcarry_edges.toml`` holds all seven cells at slow_0.6_-55, and
+       its run on a clean clone of 8ce6469 wrote and passed all seven (``doc/char.rst``). It is
+       not in CI yet, and ``adders`` is not built (architecture sections 8 and 13, pending rows
+       ``plan:adders`` and ``plan:corner_grid``).
    * - 11
      - Missed accuracy gate passes through the pending list
      - signoff ends OPEN with exit 0 when all that failed is listed, so a listed miss of an
@@ -215,8 +218,9 @@ it today.
        check stands in.
      - Built at the shipped corners. ``signoff/egcarry.toml`` declares it, and ``signoff run``
        noted capacitance as not compared. ``tests/test_built.py`` holds the chain's stage-1 fanout
-       within 5 % of the matched capacitor (-0.6 % both edges at typ_nom_25). The edge
-       configuration is not built yet (pending row ``plan:corner_grid``).
+       within 5 % of the matched capacitor (-0.6 % both edges at typ_nom_25).
+       ``signoff/egcarry_edges.toml`` declares it too, and its run on a clean clone of 8ce6469
+       noted capacitance as not compared. It is not in CI yet (pending row ``plan:corner_grid``).
    * - 20
      - ``make test`` runs before the built files exist
      - On a clean clone the chain test finds no build/extracted and no library, and CI stops.
@@ -264,8 +268,8 @@ it today.
        and the sensitivity to the driver's load are measured.
      - Built in part. Both shapes are committed, and the spread (at most 1.5 % within the shipped
        configuration) and the sensitivity are in ``reports/driver_waveform.md`` (commit 0894f12).
-       The edge configuration that declares the slow_0.6_-55 shape is not built yet (pending row
-       ``plan:corner_grid``).
+       ``signoff/egcarry_edges.toml`` declares the slow_0.6_-55 shape, and char at that corner
+       drives it. It is not in CI yet (pending row ``plan:corner_grid``).
    * - 25
      - A shaped edge in a charge-window capacitance counts the whole Miller charge
      - The value depends on where the window is cut. With the shaped edge the window gave inv_1 A

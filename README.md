@@ -47,7 +47,14 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
 ```
 
 - Corners are `PROCESS_VDD_TEMP`, as `slow_0.6_-55`. Supplies come from the kit's shipped
-  headers per cell family (core, pads, thick-oxide), scaled by the supply factor.
+  headers per cell family (core, pads, thick-oxide), scaled by the supply factor and rounded to
+  1 mV. `--corners` lists them, or `--process`, `--vdd` and `--temp` give a grid, each axis whole
+  where it is left out: `--vdd nom,0.8,0.6 --temp -55,-40,25,125` is all 36 corners. The
+  default is the three shipped corners. A corner below -40 C is marked as an extrapolation of the
+  models in its Liberty `comment` and in every report row.
+- At a corner slower than its process's shipped one, the kit's slew index is stretched by the
+  ratio of the FO4 stage's delay there to its delay at the shipped corner (16.4 at
+  `slow_0.6_-55`). The FO4 stage runs once a command at each corner, for every cell.
 - Arcs and side states come from the Liberty function in `egcarry/cells.py`. A pin gets an
   unconditional arc only where one state fixes every other input. Otherwise each sensitising
   state gets a `when` arc with its `sdf_cond` (a21oi and o21ai B1, xor2 A and B, mux2 S, and the
@@ -101,6 +108,10 @@ whichever is larger. A miss, a missing or garbled table, or a group missing for 
 fails the command with exit 1. It prints the worst point of each cell and corner and keeps every
 point in `build/switching/CORNER/CELL.json`. CI runs it on the seven cells at the three corners.
 
+The edge corner takes its own configuration, `--waveform signoff/egcarry_edges.toml`, for char
+and switching alike, and `signoff run signoff/egcarry_edges.toml` judges it. CI does not run it
+yet (`plan:corner_grid` in `signoff/pending`).
+
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
 in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in
 `build/run/workerN/` runs on its own with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set
@@ -113,7 +124,8 @@ egcarry/        package: cli, kit, corners, cells, spice/ (decks, runner, parsin
                 char/ (timing, energy, capacitance, leakage, refinement), liberty/ (writer,
                 interpolation), switching (the energy gate), waveform (the driver shape), bisect,
                 chain (the six-stage chain case)
-signoff/        egcarry.toml, the locked egcarry.limits.toml, pending
+signoff/        egcarry.toml, egcarry_edges.toml (slow_0.6_-55), the locked egcarry.limits.toml,
+                the driver shapes, pending
 tests/          pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate test bugs)
 doc/            engineering notes and the design review table
 reports/        short committed reports, each naming the run that made it
