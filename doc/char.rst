@@ -338,6 +338,12 @@ Job control
   process never returns. We end a run after 900 s and fail it. The watchdog only fails a run,
   never shortens or accepts one, so every result stays limited by counts. The longest row deck of
   the CI sample takes a few seconds, so the limit is far from any real run.
+- **Cluster.** ``--scheduler ADDRESS`` sends the same units to a dask.distributed scheduler
+  (``ClusterRunner`` in ``egcarry/spice/run.py``). Each runs on a worker in a run folder of its
+  own beside a copy of the kit's ``.spiceinit``, with the kit at the same ``$PDK_ROOT``.
+  ``tests/test_cluster.py`` runs two units on a local cluster of two workers and fails one by
+  name. A stop cancels the units not yet started, and one already on a worker ends there, at the
+  latest by the watchdog.
 - **Stop.** Ctrl-C and SIGTERM end each running ngspice with its process group, cancel the queued
   runs and write nothing more. Each run has a session of its own, so a terminal's Ctrl-C reaches
   ``egcarry`` alone, which then ends the runs itself.

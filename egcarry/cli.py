@@ -16,7 +16,7 @@ from .liberty import writer
 from .liberty.writer import LibertyError
 from . import waveform
 from .waveform import WaveformError
-from .spice.run import RunError, Runner, Stopped, progress, usable_cores
+from .spice.run import ClusterRunner, RunError, Runner, Stopped, progress, usable_cores
 from . import switching
 from .switching import GateError
 
@@ -59,6 +59,13 @@ def chosen_corners_of(args, kit):
     return corners(args.corners or ",".join(SHIPPED), kit)
 
 
+def runner_of(args, kit):
+    """The local pool, or the dask.distributed scheduler that --scheduler names."""
+    if args.scheduler:
+        return ClusterRunner(kit, args.scheduler)
+    return Runner(kit, jobs=args.jobs, build=args.build)
+
+
 def _write(result, kit, build):
     header = kit.core_header(result["process"])
     return writer.write(result, header, kit.area(result["cell"]), build)
@@ -81,7 +88,7 @@ def command_char(args):
 
 
 def _char(args, kit, chosen, chosen_corners, shape):
-    runner = Runner(kit, jobs=args.jobs, build=args.build)
+    runner = runner_of(args, kit)
     started = time.time()
     units = [(c, k) for k in chosen_corners for c in chosen]
     progress(f"char: {len(chosen)} cells at {len(chosen_corners)} corners, {args.view} view, "
@@ -148,7 +155,7 @@ def command_switching(args):
     chosen_corners = chosen_corners_of(args, kit)
     shape = waveform.read(args.waveform)
     with BuildLock(args.build):
-        runner = Runner(kit, jobs=args.jobs, build=args.build)
+        runner = runner_of(args, kit)
         started = time.time()
         try:
             lines, passed = switching.check(kit, args.view, chosen, chosen_corners, runner, shape,
@@ -184,6 +191,11 @@ def corner_options(command):
     command.add_argument("--temp", help="the grid's temperatures in C, of -55,-40,25,125 (default: all)")
 
 
+def scheduler_option(command):
+    command.add_argument("--scheduler", help="address of a dask.distributed scheduler whose workers "
+                         "run the ngspice units instead of the local pool; -j is then the cluster's")
+
+
 def negative_values(argv):
     """--temp -55,-40 as --temp=-55,-40, since argparse takes '-55,-40' for an option."""
     joined = []
@@ -211,6 +223,7 @@ def parser():
                         "(default: signoff/egcarry.toml)")
     c.add_argument("-j", "--jobs", type=jobs, default=usable_cores(),
                    help="ngspice runs at once (default: the cores this process may use)")
+    scheduler_option(c)
     c.set_defaults(run=command_char)
 
     w = commands.add_parser("liberty", help="write Liberty again from build/char without simulating")
@@ -225,6 +238,7 @@ def parser():
     e.add_argument("--view", default="extracted", choices=VIEWS)
     e.add_argument("--waveform", default="signoff/egcarry.toml")
     e.add_argument("-j", "--jobs", type=jobs, default=usable_cores())
+    scheduler_option(e)
     e.set_defaults(run=command_switching)
 
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")

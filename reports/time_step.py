@@ -5,7 +5,7 @@ from pathlib import Path
 
 from egcarry import char, waveform
 from egcarry.cells import arcs, cell
-from egcarry.char.timing import STEPS_PER_SLEW, TABLES, ArcRun, start_grid
+from egcarry.char.timing import STEPS_PER_SLEW, ArcRun, start_grid
 from egcarry.corners import corner
 from egcarry.kit import Kit
 from egcarry.runs import identity, table

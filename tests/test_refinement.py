@@ -10,7 +10,7 @@ import pytest
 
 from egcarry.cells import CELLS, arcs, leakage_states, when_of
 from egcarry.char.setup import Setup
-from egcarry.char.timing import (COARSE, STEPS_PER_SLEW, TABLES, ArcFailure, ArcRun, additions,
+from egcarry.char.timing import (COARSE, STEPS_PER_SLEW, ArcFailure, ArcRun, additions,
                                  check_points, miss, slowest, start_grid, too_coarse)
 from egcarry.corners import Corner
 from egcarry.liberty.interp import bilinear

@@ -5,6 +5,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
@@ -136,43 +137,61 @@ class Runner:
         folder = self.folders.get()
         try:
             self.check()
-            deck = folder / f"{name}.sp"
-            log = folder / f"{name}.log"
-            deck.write_text(text)
-            with open(log, "w") as handle:
-                # Own session: the stop ends the whole group, and a terminal's Ctrl-C reaches only
-                # egcarry, which then ends its runs in order.
-                process = subprocess.Popen([self.ngspice, "-b", deck.name], cwd=folder,
-                                           env=self.environment, stdout=handle,
-                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                           start_new_session=True)
-                with self.lock:
-                    self.live.add(process)
-                    late = self.stopped.is_set()
-                if late:
-                    _end(process)
-                try:
-                    process.wait(timeout=self.watchdog)
-                except subprocess.TimeoutExpired:
-                    _end(process)
-                    raise RunError(f"ngspice did not return within the watchdog's {self.watchdog} s "
-                                   f"and was ended: deck {deck}, log {log}")
-                finally:
-                    with self.lock:
-                        self.live.discard(process)
+            result, returncode = execute(folder, name, text, self.ngspice, self.environment,
+                                         self.watchdog, self._started, self._finished)
             self.check()
             with self.lock:
                 self.count += 1
-            output = log.read_text(errors="replace")
-            if process.returncode != 0:
-                raise RunError(f"ngspice exited {process.returncode}: deck {deck}, log {log}")
-            error = ERROR_LINE.search(output)
-            if error:
-                line = output[error.start():].splitlines()[0].strip()
-                raise RunError(f"ngspice: {line}: deck {deck}, log {log}")
-            return Result(deck, log, output)
+            return check_result(result, returncode)
         finally:
             self.folders.put(folder)
+
+    def _started(self, process):
+        with self.lock:
+            self.live.add(process)
+            late = self.stopped.is_set()
+        if late:
+            _end(process)
+
+    def _finished(self, process):
+        with self.lock:
+            self.live.discard(process)
+
+
+def execute(folder, name, text, ngspice, environment, watchdog, started=None, finished=None):
+    """One deck in a run folder that holds the kit's .spiceinit: (Result, exit code)."""
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        # Own session: the stop ends the whole group, and a terminal's Ctrl-C reaches only
+        # egcarry, which then ends its runs in order.
+        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, start_new_session=True)
+        if started:
+            started(process)
+        try:
+            process.wait(timeout=watchdog)
+        except subprocess.TimeoutExpired:
+            _end(process)
+            raise RunError(f"ngspice did not return within the watchdog's {watchdog} s "
+                           f"and was ended: deck {deck}, log {log}")
+        finally:
+            if finished:
+                finished(process)
+    return Result(deck, log, log.read_text(errors="replace")), process.returncode
+
+
+def check_result(result, returncode):
+    """The run's result, or RunError for a failed exit or an error line in its log."""
+    if returncode != 0:
+        raise RunError(f"ngspice exited {returncode}: deck {result.deck}, log {result.log}")
+    error = ERROR_LINE.search(result.text)
+    if error:
+        line = result.text[error.start():].splitlines()[0].strip()
+        raise RunError(f"ngspice: {line}: deck {result.deck}, log {result.log}")
+    return result
 
 
 def _end(process):
@@ -186,3 +205,82 @@ def _end(process):
 
 def progress(message):
     print(message, file=sys.stderr, flush=True)
+
+
+# CLUSTER
+# The same units on a dask.distributed cluster (architecture section 12). Each unit runs on a
+# worker in a run folder of its own beside a copy of the kit's .spiceinit, and comes back as the
+# same Result. The kit must lie at the same $PDK_ROOT on every worker.
+def run_on_worker(name, text, spiceinit, environment, watchdog):
+    """One deck on a dask worker."""
+    folder = Path(tempfile.mkdtemp(prefix="egcarry-"))
+    (folder / ".spiceinit").write_text(spiceinit)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RunError(f"ngspice not found on PATH of the worker, for deck {name}")
+    result, returncode = execute(folder, name, text, ngspice, dict(os.environ, **environment), watchdog)
+    return check_result(result, returncode)
+
+
+class ClusterRunner(Runner):
+    """A Runner whose units go to a dask.distributed scheduler. A stop cancels the units not yet
+    started; one already on a worker ends there, at the latest by the watchdog."""
+
+    def __init__(self, kit, address, watchdog=WATCHDOG, timeout="30s"):
+        from distributed import Client
+
+        self.kit = kit
+        try:
+            self.client = Client(address, timeout=timeout)
+        except (OSError, TimeoutError) as error:
+            raise RunError(f"no dask.distributed scheduler answers at {address}: {error}")
+        self.jobs = sum(self.client.nthreads().values())
+        if self.jobs < 1:
+            raise RunError(f"the scheduler at {address} has no worker thread")
+        self.watchdog = watchdog
+        self.spiceinit = Path(kit.spiceinit).read_text()
+        self.environment = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name, "OMP_NUM_THREADS": "1"}
+        self.count = 0
+        self.lock = threading.Lock()
+        self.stopped = threading.Event()
+        self.writing = threading.Lock()
+        self.shared = {}
+        self.pending = set()
+
+    def submit(self, name, text):
+        if self.stopped.is_set():
+            raise Stopped("stopped before deck " + name)
+        unit = self.client.submit(run_on_worker, name, text, self.spiceinit, self.environment,
+                                  self.watchdog, pure=False)
+        future = Future()
+        with self.lock:
+            self.pending.add(unit)
+
+        def done(unit):
+            with self.lock:
+                self.pending.discard(unit)
+            if self.stopped.is_set():
+                future.set_exception(Stopped("stopped at deck " + name))
+                return
+            try:
+                result = unit.result()
+            except BaseException as error:
+                future.set_exception(error)
+                return
+            with self.lock:
+                self.count += 1
+            future.set_result(result)
+
+        unit.add_done_callback(done)
+        return future
+
+    def close(self):
+        self.client.close()
+
+    def stop(self):
+        with self.writing:
+            self.stopped.set()
+        with self.lock:
+            pending = list(self.pending)
+        if pending:
+            self.client.cancel(pending)

@@ -32,7 +32,7 @@ its files (the chain case). `.ci/run` does all of these and checks the pending l
 | IHP SG13G2 kit under `$PDK_ROOT` | models, cell netlists, LEF, the shipped Liberty headers and index templates |
 | `signoff` | the project's sign-off: `signoff extract` writes the extracted netlists, `signoff run signoff/egcarry.toml` judges the libraries |
 | OpenSTA (`sta`), Yosys | read the written Liberty inside signoff's checks |
-| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, pytest |
+| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, distributed (dask), pytest |
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
 that failed stands in `signoff/pending`. signoff judges the libraries only: the rows of
@@ -90,6 +90,8 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
 - `--build DIR` (default `build`) comes before the command, as in
   `python -m egcarry --build build_schematic char ...`. One command at a time owns a build
   folder, and a second is refused. Each file is written whole or not at all.
+- `--scheduler ADDRESS` sends the ngspice runs to a dask.distributed cluster instead of the
+  local pool, for char and switching alike.
 - `-j N` (default: the cores this process may use) sets the ngspice runs at once. Progress goes to
   stderr, a line per refinement pass and per arc.
 - Ctrl-C or SIGTERM ends every ngspice run, starts no other and writes nothing more. The command
