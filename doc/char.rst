@@ -522,6 +522,10 @@ and 4.59 % in the CI run of f87caf0).
    * - ``egcarry switching`` on the 7 cells at 3 corners (CI run of d9e1552)
      - 227 ngspice runs
      - 67 s
+   * - char of 7 cells, the FO4 stage once a corner (CI run of 6ceebc7, beside another CI run on
+       two other cores)
+     - 30192, 3859
+     - 2195 s
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of b71c4a1)
      -
      - 1769 s
@@ -531,6 +535,9 @@ and 4.59 % in the CI run of f87caf0).
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of d9e1552)
      -
      - 2442 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 6ceebc7, beside another CI run)
+     -
+     - 2508 s
 
 char took 366 s longer at d9e1552 than at 85198c1 for 2 % more transients and runs. The supply
 and load integrals, the load's source and the machine's load share that, and we have not split
