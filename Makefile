@@ -6,7 +6,7 @@ CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1
 CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
 JOBS ?= $(shell nproc)
 
-.PHONY: venv test test-built extract char switching signoff
+.PHONY: venv test test-built extract char switching paths signoff
 
 venv: $(VENV)/installed
 
@@ -33,6 +33,11 @@ char: venv extract
 # The switching-energy gate on what 'char' built: 5 % or 1 fJ at unseen points.
 switching:
 	$(VENV)/bin/python -m egcarry switching --cells $(CELLS) --corners $(CORNERS) -j $(JOBS)
+
+# The paths of tests/cases/paths by OpenSTA on what 'char' built and by ngspice: 10 % on each
+# whole path, and the stages past 10 % against signoff/pending.
+paths:
+	$(VENV)/bin/python -m egcarry paths --corners $(CORNERS) -j $(JOBS)
 
 signoff:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml

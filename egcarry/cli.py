@@ -19,6 +19,8 @@ from .waveform import WaveformError
 from .spice.run import ClusterRunner, RunError, Runner, Stopped, progress, usable_cores
 from . import switching
 from .switching import GateError
+from . import paths
+from .paths import PathError
 
 # Exit status of char: 0 every library written, 3 some cell left out (printed, and judged by
 # signoff against signoff/pending), 1 an error that stopped the command, 130 stopped by Ctrl-C or
@@ -172,6 +174,48 @@ def command_switching(args):
     return 0
 
 
+def _names(text, option, what):
+    """A comma-separated option's names: none empty, none twice."""
+    names = [name.strip() for name in text.split(",")]
+    if not any(names):
+        raise PathError(f"{option} names no {what}")
+    if not all(names):
+        raise PathError(f"{option} '{text}' has an empty name")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise PathError(f"{option} names {', '.join(twice)} more than once")
+    return names
+
+
+def command_paths(args):
+    kit = Kit(args.kit)
+    chosen_corners = corners(_names(args.corners, "--corners", "corner"), kit)
+    for k in chosen_corners:
+        paths.shape_of(k)
+    found = {case.name: case for case in paths.cases()}
+    names = _names(args.paths, "--paths", "path") if args.paths is not None else sorted(found)
+    unknown = [name for name in names if name not in found]
+    if unknown:
+        raise PathError(f"--paths {', '.join(unknown)}: no such file in {paths.CASES}")
+    rows = pending.read(args.pending)
+    with BuildLock(args.build):
+        runner = Runner(kit, jobs=args.jobs, build=args.build)
+        started = time.time()
+        try:
+            lines, passed = paths.check(kit, chosen_corners, [found[name] for name in names], runner,
+                                        rows, args.view, args.build)
+        finally:
+            runner.close()
+    for line in lines:
+        print(line)
+    progress(f"paths: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
+    if not passed:
+        print(f"paths: a whole path missed {100 * paths.PATH_BOUND:.0f} %, a pending row is wrong or a "
+              "case could not be judged", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_pending(args):
     rows = pending.read(args.file)
     print(f"{args.file}: {len(rows)} rows")
@@ -241,6 +285,15 @@ def parser():
     scheduler_option(e)
     e.set_defaults(run=command_switching)
 
+    t = commands.add_parser("paths", help="time the paths of tests/cases/paths by OpenSTA on build/lib/CORNER "
+                            "and by ngspice; fails past 10 %% on a whole path")
+    t.add_argument("--corners", required=True, help="comma-separated corner names")
+    t.add_argument("--paths", help="comma-separated path names (default: every path)")
+    t.add_argument("--view", default="extracted", choices=VIEWS)
+    t.add_argument("--pending", default="signoff/pending", help="the pending list whose stage rows are checked")
+    t.add_argument("-j", "--jobs", type=jobs, default=usable_cores())
+    t.set_defaults(run=command_paths)
+
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     p.add_argument("file", nargs="?", default="signoff/pending")
     p.set_defaults(run=command_pending)
@@ -261,7 +314,7 @@ def main(argv=None):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
-            RecordError, LibertyError, WaveformError, GateError) as error:
+            RecordError, LibertyError, WaveformError, GateError, PathError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
 

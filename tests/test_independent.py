@@ -111,25 +111,38 @@ def test_inverter_delay(kit, setup, tmp_path):
 
 # PIN CAPACITANCE AGAINST THE SECOND DECK
 # typ_nom_25, schematic view, both from the runs of this test. The second deck drives the pin
-# and two plain capacitors of the written values from like drivers at the product's FO4 slews;
-# each capacitor must delay its driver as the pin does. At about 3 ps a fF on a 36 ps delay, a
-# capacitor of twice the value moves the delay by more than 15 %, so 1 % catches a factor of 2.
-def test_inverter_capacitance(kit, setup, tmp_path):
-    record = capacitance.Record()
-    slews = capacitance.fo4(setup, record).slews
-    product = capacitance.measure(setup, arcs(INVERTER)[0], slews, record)
-    rise, fall = product["rise_capacitance"], product["fall_capacitance"]
-    assert product["load"] == pytest.approx(4 * (rise + fall) / 2, rel=0.02)
+# and two plain capacitors of one candidate's values from like drivers at the product's FO4
+# slews. Each capacitor must give its driver the pin's figure of that candidate: 50 % delay, 80 %
+# crossing or 20-80 % slew. At about 3 ps a fF on a 36 ps delay, a capacitor of twice the value
+# moves each figure by more than 15 %, so 1 % catches a factor of 2 or a swapped edge.
+@pytest.fixture(scope="module")
+def inverter_capacitance(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capacitance")
+    s = make_setup(kit, folder, INVERTER)
+    try:
+        record = capacitance.Record()
+        slews = capacitance.fo4(s, record).slews
+        swept = capacitance.sweep(s, slews, record)
+        product = capacitance.measure(s, arcs(INVERTER)[0], slews, swept, record)
+    finally:
+        s.runner.close()
+    return folder, slews, product
 
-    second = run_case(kit, tmp_path / "second", "inv_1_capacitance.sp",
+
+@pytest.mark.parametrize("quantity", capacitance.QUANTITIES)
+def test_inverter_capacitance(kit, inverter_capacitance, quantity):
+    folder, slews, product = inverter_capacitance
+    rise, fall = (product["candidates"][quantity][e] for e in ("rise", "fall"))
+    assert product["load"] == pytest.approx(4 * sum(product["candidates"]["delay"].values()) / 2, rel=0.02)
+
+    second = run_case(kit, folder / f"second_{quantity}", "inv_1_capacitance.sp",
                       netlist=kit.netlist("schematic", INVERTER),
                       input=second_input(slews["rise"], fall_slew=slews["fall"]),
                       load=f"{product['load'] * 1e-12:.6g}", c_rise=f"{rise * 1e-12:.6g}",
                       c_fall=f"{fall * 1e-12:.6g}")
-    assert second["plain_rise"] == pytest.approx(second["pin_rise"], rel=0.01)
-    assert second["plain_fall"] == pytest.approx(second["pin_fall"], rel=0.01)
-    assert product["delay"]["rise"] == pytest.approx(second["pin_rise"] * 1e9, rel=0.01)
-    assert product["delay"]["fall"] == pytest.approx(second["pin_fall"] * 1e9, rel=0.01)
+    for edge in ("rise", "fall"):
+        assert second[f"plain_{quantity}_{edge}"] == pytest.approx(second[f"pin_{quantity}_{edge}"], rel=0.01)
+        assert product["pin"][quantity][edge] == pytest.approx(second[f"pin_{quantity}_{edge}"] * 1e9, rel=0.01)
 
 
 # XOR2 SENSES AGAINST THE SECOND DECK

@@ -85,23 +85,43 @@ def stretch(setup):
     return factor, figures
 
 
-def _pin(setup, arc, fo4_job):
+def _sweep(setup, fo4_job):
+    """The plain-capacitor sweep at the setup's corner, run once a command for all cells there:
+    (Sweep, failure, record, the cell whose run it was)."""
+    found, failure, _, _ = fo4_job.result()
+    if failure:
+        return None, failure, capacitance.Record(), None
+
+    def make():
+        record = capacitance.Record()
+        try:
+            return capacitance.sweep(setup, found.slews, record), None, record, setup.cell.name
+        except Stopped:
+            raise
+        except RunError as error:
+            return None, str(error), record, setup.cell.name
+
+    key = ("sweep", setup.corner.name, setup.view, setup.shape.source, str(setup.driver))
+    return setup.runner.once(key, make)
+
+
+def _pin(setup, arc, fo4_job, sweep_job):
     found, failure, _, _ = fo4_job.result()
     if failure:
         return None, failure, capacitance.Record()
-    slews = found.slews
+    found_sweep, failure, _, _ = sweep_job.result()
+    if failure:
+        return None, failure, capacitance.Record()
     where = f"{setup.cell.name} at {setup.corner.name}: pin {arc.pin}"
     record = capacitance.Record()
     try:
-        values = capacitance.measure(setup, arc, slews, record)
+        values = capacitance.measure(setup, arc, found.slews, found_sweep, record)
     except Stopped:
         raise
     except RunError as error:
         progress(f"{where}: capacitance failed, {record.transients} transients")
         return None, str(error), record
-    progress(f"{where}: rise_capacitance {1e3 * values['rise_capacitance']:.3f} fF, "
-             f"fall_capacitance {1e3 * values['fall_capacitance']:.3f} fF, "
-             f"{record.transients} transients")
+    progress(f"{where}: capacitance measured, {record.transients} transients")
     return values, None, record
 
 
@@ -145,13 +165,16 @@ def characterise(setup):
     with ThreadPoolExecutor(max_workers=len(cell_arcs) + len(first_arc) + 2) as pool:
         setup.leakage_pending = pool.submit(leakage.collect, setup, leakage_job)
         fo4_job = pool.submit(_fo4, setup)
-        pin_jobs = {pin: pool.submit(_pin, setup, arc, fo4_job) for pin, arc in sorted(first_arc.items())}
+        sweep_job = pool.submit(_sweep, setup, fo4_job)
+        pin_jobs = {pin: pool.submit(_pin, setup, arc, fo4_job, sweep_job)
+                    for pin, arc in sorted(first_arc.items())}
         arc_jobs = [pool.submit(_arc, setup, arc, slews, loads,
                                 quiet.get(arc.pin, []) if first_arc[arc.pin] is arc else [])
                     for arc in cell_arcs]
         arc_results = [job.result() for job in arc_jobs]
         pin_results = {pin: job.result() for pin, job in pin_jobs.items()}
         _, fo4_failure, fo4_record, fo4_owner = fo4_job.result()
+        found_sweep, sweep_failure, sweep_record, sweep_owner = sweep_job.result()
 
     # COLLECT
     for summary, failure, run, energies, pin_summaries in arc_results:
@@ -170,13 +193,32 @@ def characterise(setup):
         result["transients"] += fo4_record.transients
     if fo4_failure:
         result["failures"].append(fo4_failure)
+    result["decks"].update(sweep_record.decks)
+    if sweep_owner == cell.name:
+        result["transients"] += sweep_record.transients
+    if sweep_failure and not fo4_failure:
+        result["failures"].append(sweep_failure)
+    if found_sweep is not None:
+        result["capacitance_sweep"] = found_sweep.as_record()
+
+    # PIN CAPACITANCE
+    # The two-stage candidate reads the tables of the arc that the pin runs used.
+    summaries = {(summary["pin"], summary["when"]): summary for summary, *_ in arc_results if summary}
     for pin, (values, failure, record) in pin_results.items():
         result["decks"].update(record.decks)
         result["transients"] += record.transients
         if failure:
-            if not fo4_failure:
+            if not (fo4_failure or sweep_failure):
                 result["failures"].append(failure)
             continue
+        try:
+            capacitance.complete(values, summaries.get((pin, values["when"])), found_sweep)
+        except RunError as error:
+            result["failures"].append(f"{cell.name} at {corner.name}: pin {pin}: {error}")
+            continue
+        progress(f"{cell.name} at {corner.name}: pin {pin}: rise_capacitance "
+                 f"{1e3 * values['rise_capacitance']:.3f} fF, fall_capacitance "
+                 f"{1e3 * values['fall_capacitance']:.3f} fF by {values['definition']}")
         result["capacitance"][pin] = values
     try:
         values, decks = setup.leakage_pending.result()

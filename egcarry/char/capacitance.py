@@ -1,15 +1,17 @@
+import statistics
+from bisect import bisect_right
 from dataclasses import dataclass
 
-from ..bisect import BisectError, bisect
+from ..liberty.interp import TableError, bilinear
 from ..spice.measure import check_echo, records
 from ..spice.run import RunError, render
 from .setup import START
 
-# PIN CAPACITANCE BY DELAY MATCHING (architecture section 5)
+# PIN CAPACITANCE (architecture section 5)
 # For each input pin and edge, the plain capacitor that gives an sg13g2_inv_1 driver, at the
-# corner's FO4 slew, the same 50 % delay as the pin does. It is the load a driver sees. A charge
-# window cannot define it: the driven gate's output switches inside the window and its whole
-# Miller charge is counted.
+# corner's FO4 slew, the same figure as the pin does. Four figures are candidates (DEFINITIONS
+# below), and the one that times paths best is written. A charge window cannot define it: the
+# driven gate's output switches inside the window and its whole Miller charge is counted.
 DRIVER = "sg13g2_inv_1"
 EDGES = ("rise", "fall")
 
@@ -18,14 +20,7 @@ FO4_START = 1             # index of the kit's slew axis to start from
 FO4_TRIES = 8             # runs to bring the input slew within FO4_MATCH of the output's
 FO4_MATCH = 0.01
 
-# BISECTION
-# The bracket runs from a quarter to twice the pin's settled charge over the swing, which holds
-# the driven gate's Miller charge and so lies above the delay-matched value (1.40 times it for
-# inv_1 A at typ_nom_25). A match outside the bracket fails the pin. The two ends and 11 halvings
-# bring the bracket under a thousandth of that charge, and the limit leaves two evaluations spare.
-LOW, HIGH = 0.25, 2.0
-TOLERANCE = 1e-3
-STEPS = 15
+# PIN RUNS
 LOAD_FACTOR = 4           # the cell's output carries four times its own input capacitance
 UNLOADED = 1e-6           # pF at the output on the first pin run, before any value is known
 SETTLED = 0.02            # of the supply, at the end of each half
@@ -56,6 +51,13 @@ def _levels(setup):
                 input_fall=setup.level("input_threshold_pct_fall"),
                 output_rise=setup.level("output_threshold_pct_rise"),
                 output_fall=setup.level("output_threshold_pct_fall"))
+
+
+def _slew_levels(setup):
+    return dict(slew_low_rise=setup.level("slew_lower_threshold_pct_rise"),
+                slew_high_rise=setup.level("slew_upper_threshold_pct_rise"),
+                slew_low_fall=setup.level("slew_lower_threshold_pct_fall"),
+                slew_high_fall=setup.level("slew_upper_threshold_pct_fall"))
 
 
 def _settled(setup, row, result, what):
@@ -111,11 +113,7 @@ def fo4(setup, record):
     for attempt in range(FO4_TRIES):
         name = s.deck_name("fo4", str(attempt))
         text = render("fo4.sp", **s.conditions(), inverter=s.driver, fanout=fanout,
-                      **_window(s, slews), **_levels(s),
-                      slew_low_rise=s.level("slew_lower_threshold_pct_rise"),
-                      slew_high_rise=s.level("slew_upper_threshold_pct_rise"),
-                      slew_low_fall=s.level("slew_lower_threshold_pct_fall"),
-                      slew_high_fall=s.level("slew_upper_threshold_pct_fall"))
+                      **_window(s, slews), **_levels(s), **_slew_levels(s))
         row, result = record.run(s, name, text, ("delay_rise", "slew_rise", "delay_fall", "settle_rise",
                                                  "slew_fall", "settle_fall", "temper", "vdd"))
         _settled(s, row, result, "the FO4 output")
@@ -128,101 +126,240 @@ def fo4(setup, record):
                            f"{slews['fall']:g} ns fall)")
 
 
-# PIN AND PLAIN CAPACITOR
+# PLAIN-CAPACITOR SWEEP
+# One run a corner: the inv_1 driver at the FO4 slews into each capacitor of the sweep, both
+# edges. The deck does not depend on the cell, so its curves serve every pin at the corner. The
+# sweep is geometric, 4.5 % a step, and spans the pins' capacitances with room on either side.
+SWEEP_LOW = 0.0002        # pF
+SWEEP_HIGH = 0.040        # pF
+SWEEP_POINTS = 121
+QUANTITIES = ("delay", "crossing", "slew")
+
+
+def sweep_capacitors(low=SWEEP_LOW, high=SWEEP_HIGH, count=SWEEP_POINTS):
+    """Geometric capacitors (pF) to 6 significant digits, as ngspice echoes them."""
+    ratio = (high / low) ** (1 / (count - 1))
+    return tuple(float(f"{low * ratio ** k:.6g}") for k in range(count))
+
+
+@dataclass(frozen=True)
+class Sweep:
+    capacitors: tuple         # pF
+    curves: dict              # quantity -> edge -> ns at each capacitor
+
+    def as_record(self):
+        return {"capacitors": list(self.capacitors),
+                "curves": {q: {e: list(v) for e, v in edges.items()} for q, edges in self.curves.items()}}
+
+
+def sweep(setup, slews, record, capacitors=None):
+    """Delay, 80 % crossing and 20-80 % slew (ns) of the driver into each plain capacitor."""
+    s = setup
+    capacitors = capacitors or sweep_capacitors()
+    window = _window(s, slews)
+    blocks = [render("capacitor_point.sp", point=k, capacitor=f"{c:.6g}", capacitor_farad=f"{c * 1e-12:.6g}",
+                     step=window["step"], stop=window["stop"], first_end=window["first_end"],
+                     last=window["last"], **_levels(s), **_slew_levels(s))
+              for k, c in enumerate(capacitors)]
+    text = render("capacitor.sp", **s.conditions(), inverter=s.driver, count=len(capacitors),
+                  low=f"{capacitors[0]:g}", high=f"{capacitors[-1]:g}", input=window["input"],
+                  slew_rise=window["slew_rise"], slew_fall=window["slew_fall"], shape=window["shape"],
+                  points="\n".join(blocks))
+    name = s.deck_name("capacitor", "sweep")
+    record.decks[name] = text
+    result = s.runner.run(name, text)
+    fields = ("point", "capacitor", *(f"{q}_{e}" for q in QUANTITIES for e in EDGES),
+              "settle_fall", "settle_rise", "temper", "vdd")
+    rows = records(result, fields)
+    record.transients += len(rows)
+    where = f"deck {result.deck}, log {result.log}"
+    if [int(row["point"]) for row in rows] != list(range(len(capacitors))):
+        raise RunError(f"{len(rows)} capacitors printed for {len(capacitors)} in the sweep: {where}")
+    for row, capacitor in zip(rows, capacitors):
+        check_echo(row, s.corner, s.vdd, result)
+        # ngspice echoes 6 significant digits.
+        if abs(row["capacitor"] * 1e12 - capacitor) > 1e-5 * capacitor:
+            raise RunError(f"capacitor echoed {row['capacitor']:g} F for {capacitor:g} pF: {where}")
+        _settled(s, row, result, f"the plain capacitor of {capacitor:g} pF")
+    curves = {q: {e: tuple(row[f"{q}_{e}"] * 1e9 for row in rows) for e in EDGES} for q in QUANTITIES}
+    return Sweep(tuple(capacitors), curves)
+
+
+def solve(capacitors, values, target, what):
+    """The capacitor (pF) at which a rising curve reaches target, linear between sweep points.
+    A curve that does not rise, or a target outside it, fails."""
+    if len(capacitors) != len(values) or len(values) < 2:
+        raise CapacitanceError(f"{what}: {len(values)} values for {len(capacitors)} capacitors")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CapacitanceError(f"{what}: the sweep's curve does not rise with the capacitor")
+    if not values[0] <= target <= values[-1]:
+        side = "below" if target < values[0] else "above"
+        raise CapacitanceError(f"{what}: target {target:.6g} ns lies {side} the sweep's "
+                               f"{values[0]:.6g} to {values[-1]:.6g} ns ({capacitors[0]:g} to "
+                               f"{capacitors[-1]:g} pF)")
+    k = min(bisect_right(values, target), len(values) - 1)
+    share = (target - values[k - 1]) / (values[k] - values[k - 1])
+    return capacitors[k - 1] + share * (capacitors[k] - capacitors[k - 1])
+
+
+# PIN RUN
 def _includes(setup):
     # The schematic view holds every cell in one file, which is included once.
     files = [setup.netlist] if setup.driver == setup.netlist else [setup.driver, setup.netlist]
     return "\n".join(f".include {path}" for path in files)
 
 
+def output_edges(arc):
+    """The cell output's edge for each edge of the pin."""
+    if arc.sense == "positive_unate":
+        return {"rise": "rise", "fall": "fall"}
+    return {"rise": "fall", "fall": "rise"}
+
+
 def pin_run(setup, arc, slews, load, record, label):
-    """Driver delays (ns) into the pin and the pin's settled charge over each half (pC)."""
+    """Driver delay, 80 % crossing and slew (ns) into the pin, the cell's own delay from the pin
+    (through, ns) and the pin's settled charge over each half (pC), per pin edge."""
     s = setup
     name = s.deck_name(arc.pin, "capacitance", label)
     fields = {key: value for key, value in s.common(arc.key).items() if key != "netlist"}
+    outputs = output_edges(arc)
     text = render("capacitance.sp", **fields, includes=_includes(s),
                   pin=arc.pin, output=arc.output, load=f"{load:.6g}",
                   load_farad=f"{load * 1e-12:.6g}",
                   side_sources=s.sources(arc.side_states()[0]), start=START,
-                  **_window(s, slews), **_levels(s))
-    row, result = record.run(s, name, text, ("load", "delay_fall", "charge_fall", "settle_fall",
-                                             "delay_rise", "charge_rise", "settle_rise", "temper", "vdd"))
+                  **{f"output_edge_{e}": outputs[e] for e in EDGES},
+                  **{f"output_level_{e}": s.level(f"output_threshold_pct_{outputs[e]}") for e in EDGES},
+                  **_window(s, slews), **_levels(s), **_slew_levels(s))
+    row, result = record.run(s, name, text, (
+        "load", *(f"{q}_{e}" for q in (*QUANTITIES, "through", "charge", "settle") for e in EDGES),
+        "temper", "vdd"))
     if abs(row["load"] * 1e12 - load) > 1e-5 * load:
         raise RunError(f"load echoed {row['load']:g} F for {load:g} pF: deck {result.deck}, log {result.log}")
     _settled(s, row, result, f"pin {arc.pin}")
-    return {
-        "delay": {edge: row[f"delay_{edge}"] * 1e9 for edge in EDGES},
-        "charge": {edge: row[f"charge_{edge}"] * 1e12 for edge in EDGES},
-        "deck": name,
-    }
-
-
-def plain_delay(setup, slews, capacitor, edge, record, label):
-    """Driver delay (ns) of one edge into a plain capacitor (pF)."""
-    s = setup
-    name = s.deck_name("capacitor", label)
-    text = render("capacitor.sp", **s.conditions(), inverter=s.driver,
-                  capacitor=f"{capacitor:.9g}", capacitor_farad=f"{capacitor * 1e-12:.9g}",
-                  **_window(s, slews), **_levels(s))
-    row, result = record.run(s, name, text, ("capacitor", "delay_fall", "settle_fall", "delay_rise",
-                                             "settle_rise", "temper", "vdd"))
-    # ngspice echoes 6 significant digits.
-    if abs(row["capacitor"] * 1e12 - capacitor) > 1e-5 * capacitor:
-        raise RunError(f"capacitor echoed {row['capacitor']:g} F for {capacitor:g} pF: "
-                       f"deck {result.deck}, log {result.log}")
-    _settled(s, row, result, "the plain capacitor")
-    return row[f"delay_{edge}"] * 1e9
-
-
-# MATCH
-def match(setup, slews, targets, charges, record, label):
-    """Per edge, the plain capacitor (pF) whose driver delay equals the pin's."""
-    found = {}
-    for edge in EDGES:
-        scale = charges[edge]
-        count = 0
-
-        def delay(capacitor):
-            nonlocal count
-            count += 1
-            return plain_delay(setup, slews, capacitor, edge, record, f"{label}.{edge}.{count}")
-
-        try:
-            found[edge] = bisect(delay, targets[edge], LOW * scale, HIGH * scale, STEPS,
-                                 TOLERANCE * scale)
-        except BisectError as error:
-            raise CapacitanceError(f"{setup.cell.name} at {setup.corner.name}, {label} {edge}: {error}")
+    found = {q: {e: row[f"{q}_{e}"] * 1e9 for e in EDGES} for q in (*QUANTITIES, "through")}
+    found["charge"] = {e: row[f"charge_{e}"] * 1e12 for e in EDGES}
+    found["deck"] = name
     return found
 
 
-def measure(setup, arc, slews, record):
-    """rise_capacitance, fall_capacitance and capacitance of the arc's pin (pF), with the settled
-    charge and every figure that made them. Decks and transients go to record."""
+# CANDIDATES
+# Each is the plain capacitor that gives the inv_1 driver the pin's figure: its 50 % delay, its
+# 80 % crossing, its 20-80 % slew, or the delay of driver and receiving stage together, the
+# receiver's share read from the cell's own tables at the driver's slew into the capacitor.
+DEFINITIONS = {
+    "delay": "delay matching, the plain capacitor that gives an sg13g2_inv_1 driver at the "
+             "corner's FO4 slew the same 50 % delay",
+    "crossing": "crossing matching, the plain capacitor that gives an sg13g2_inv_1 driver at the "
+                "corner's FO4 slew the same 80 % crossing",
+    "slew": "slew matching, the plain capacitor that gives an sg13g2_inv_1 driver at the corner's "
+            "FO4 slew the same 20-80 % slew",
+    "two_stage": "two-stage matching, the plain capacitor that gives an sg13g2_inv_1 driver at the "
+                 "corner's FO4 slew and the cell's own tables the same delay of both stages",
+}
+DEFINITION = "crossing"
+
+
+def matched(sweep, pin, label):
+    """Per quantity and edge, the plain capacitor (pF) that gives the driver the pin's figure."""
+    return {q: {e: solve(sweep.capacitors, sweep.curves[q][e], pin[q][e], f"{label} {q} {e}")
+                for e in EDGES} for q in QUANTITIES}
+
+
+def measure(setup, arc, slews, found_sweep, record):
+    """Candidate capacitances of the arc's pin (pF) but the two-stage one, which needs the cell's
+    tables, with the settled charge and every figure that made them."""
     s = setup
+    where = f"{s.cell.name} at {s.corner.name}, pin {arc.pin}"
 
     # FIRST ESTIMATE: THE SETTLED CHARGE, OUTPUT UNLOADED
     first = pin_run(s, arc, slews, UNLOADED, record, "unloaded")
-    charges = {edge: abs(first["charge"][edge]) / s.vdd for edge in EDGES}
+    estimate = sum(abs(first["charge"][e]) / s.vdd for e in EDGES) / 2
 
-    # TWO PASSES: OUTPUT AT FOUR TIMES THE ESTIMATE, THEN AT FOUR TIMES THE MATCH
-    estimate = sum(charges.values()) / 2
+    # TWO PASSES: OUTPUT AT FOUR TIMES THE ESTIMATE, THEN AT FOUR TIMES THE DELAY MATCH
+    # The second pass's load follows the delay match whatever the definition, so that every
+    # candidate comes from the same runs.
     passes = []
     for number in (1, 2):
         load = LOAD_FACTOR * estimate
         pin = pin_run(s, arc, slews, load, record, f"pass{number}")
-        charges = {edge: abs(pin["charge"][edge]) / s.vdd for edge in EDGES}
-        found = match(s, slews, pin["delay"], charges, record, f"{arc.pin}.pass{number}")
-        passes.append({"load": load, "delay": pin["delay"], "settled": charges,
-                       "matched": {edge: found[edge].value for edge in EDGES},
-                       "evaluations": {edge: found[edge].evaluations for edge in EDGES}})
-        estimate = sum(found[edge].value for edge in EDGES) / 2
+        values = matched(found_sweep, pin, f"{where}, pass {number}")
+        passes.append({"load": load, "pin": {k: v for k, v in pin.items() if k != "deck"},
+                       "settled": {e: abs(pin["charge"][e]) / s.vdd for e in EDGES},
+                       "candidates": values})
+        estimate = sum(values["delay"].values()) / 2
 
     final = passes[-1]
-    rise, fall = final["matched"]["rise"], final["matched"]["fall"]
-    values = {
-        "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
-        "definition": "delay matching", "fo4_slew": dict(slews), "load": final["load"],
-        "delay": final["delay"], "settled_capacitance": final["settled"],
-        "passes": passes, "decks": list(record.decks), "side_state": arc.side_states()[0],
+    return {
+        "candidates": dict(final["candidates"]), "candidate_failures": {},
+        "fo4_slew": dict(slews), "load": final["load"], "pin": final["pin"],
+        "settled_capacitance": final["settled"], "output_edges": output_edges(arc),
+        "arc": arc.key, "when": arc.when, "passes": passes, "decks": list(record.decks),
+        "side_state": arc.side_states()[0],
     }
+
+
+def two_stage(found_sweep, values, table_of):
+    """Per pin edge, the plain capacitor (pF) at which the driver's delay plus the cell's table
+    delay at the driver's slew equals the pin run's delay into the pin and through the cell.
+    table_of(output_edge, slew) is the cell's delay (ns) at the pin run's load."""
+    found = {}
+    for edge in EDGES:
+        output = values["output_edges"][edge]
+        curve = [delay + table_of(output, slew) for delay, slew in
+                 zip(found_sweep.curves["delay"][edge], found_sweep.curves["slew"][edge])]
+        target = values["pin"]["delay"][edge] + values["pin"]["through"][edge]
+        found[edge] = solve(found_sweep.capacitors, curve, target, f"two-stage {edge}")
+    return found
+
+
+def table_lookup(summary, load):
+    """table_of for two_stage, from an arc summary of the char record."""
+    def lookup(output, slew):
+        table = summary["tables"][f"cell_{output}"]
+        return bilinear(summary["index_1"], summary["index_2"], table, slew, load)
+    return lookup
+
+
+def complete(values, summary, found_sweep, definition=DEFINITION):
+    """Add the two-stage candidate from the arc's tables and write the chosen definition as
+    rise_capacitance, fall_capacitance and capacitance. A failed unchosen candidate is recorded."""
+    if summary is None:
+        values["candidate_failures"]["two_stage"] = f"arc {values['arc']} has no tables"
+    else:
+        try:
+            values["candidates"]["two_stage"] = two_stage(found_sweep, values,
+                                                          table_lookup(summary, values["load"]))
+        except (CapacitanceError, TableError) as error:
+            values["candidate_failures"]["two_stage"] = str(error)
+    if definition not in values["candidates"]:
+        raise CapacitanceError(f"pin capacitance by {definition}: "
+                               f"{values['candidate_failures'].get(definition, 'not measured')}")
+    rise, fall = (values["candidates"][definition][e] for e in EDGES)
+    values.update({"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
+                   "definition": definition})
     return values
+
+
+# CHOICE ON THE TRAINING PATHS (architecture section 5)
+# The written definition has the least worst stage error over the choosing paths among those
+# whose whole-path errors centre on zero.
+MEDIAN_BOUND = 0.02
+
+
+def choose(figures, bound=MEDIAN_BOUND):
+    """figures: definition -> (stage errors, whole-path errors), each STA / ngspice - 1 over the
+    choosing paths, corners and input edges. The chosen definition and, per definition, its worst
+    stage error, median whole-path error and whether it centres."""
+    table = {}
+    for name, (stages, paths) in figures.items():
+        if not stages or not paths:
+            raise CapacitanceError(f"definition {name}: no stage or whole-path error to judge")
+        median = statistics.median(paths)
+        table[name] = {"worst_stage": max(stages, key=abs), "median_path": median,
+                       "centred": abs(median) <= bound}
+    centred = [name for name in table if table[name]["centred"]]
+    if not centred:
+        medians = ", ".join(f"{name} {100 * row['median_path']:+.2f} %" for name, row in table.items())
+        raise CapacitanceError(f"no definition has its median whole-path error within "
+                               f"{100 * bound:g} % ({medians})")
+    return min(centred, key=lambda name: abs(table[name]["worst_stage"])), table

@@ -29,10 +29,19 @@ CFALL plain_fall 0 {{c_fall}}
 .tran 1p 6n 0 1p
 
 * IN RISES, THE DRIVEN NODES FALL
-.measure tran pin_fall trig v(in) val={0.5*vdd} rise=1 targ v(pin) val={0.5*vdd} fall=1
-.measure tran plain_fall trig v(in) val={0.5*vdd} rise=1 targ v(plain_fall) val={0.5*vdd} fall=1
+* Delay to 50 %, crossing of 20 % (80 % of the swing made) and the 80-20 % slew.
+.measure tran pin_delay_fall trig v(in) val={0.5*vdd} rise=1 targ v(pin) val={0.5*vdd} fall=1
+.measure tran plain_delay_fall trig v(in) val={0.5*vdd} rise=1 targ v(plain_fall) val={0.5*vdd} fall=1
+.measure tran pin_crossing_fall trig v(in) val={0.5*vdd} rise=1 targ v(pin) val={0.2*vdd} fall=1
+.measure tran plain_crossing_fall trig v(in) val={0.5*vdd} rise=1 targ v(plain_fall) val={0.2*vdd} fall=1
+.measure tran pin_slew_fall trig v(pin) val={0.8*vdd} fall=1 targ v(pin) val={0.2*vdd} fall=1
+.measure tran plain_slew_fall trig v(plain_fall) val={0.8*vdd} fall=1 targ v(plain_fall) val={0.2*vdd} fall=1
 
 * IN FALLS, THE DRIVEN NODES RISE
-.measure tran pin_rise trig v(in) val={0.5*vdd} fall=1 targ v(pin) val={0.5*vdd} rise=1
-.measure tran plain_rise trig v(in) val={0.5*vdd} fall=1 targ v(plain_rise) val={0.5*vdd} rise=1
+.measure tran pin_delay_rise trig v(in) val={0.5*vdd} fall=1 targ v(pin) val={0.5*vdd} rise=1
+.measure tran plain_delay_rise trig v(in) val={0.5*vdd} fall=1 targ v(plain_rise) val={0.5*vdd} rise=1
+.measure tran pin_crossing_rise trig v(in) val={0.5*vdd} fall=1 targ v(pin) val={0.8*vdd} rise=1
+.measure tran plain_crossing_rise trig v(in) val={0.5*vdd} fall=1 targ v(plain_rise) val={0.8*vdd} rise=1
+.measure tran pin_slew_rise trig v(pin) val={0.2*vdd} rise=1 targ v(pin) val={0.8*vdd} rise=1
+.measure tran plain_slew_rise trig v(plain_rise) val={0.2*vdd} rise=1 targ v(plain_rise) val={0.8*vdd} rise=1
 .end

@@ -20,8 +20,9 @@ make test     # Python environment, then pytest of the fast suite, which needs n
 ```
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make switching`
-runs the switching-energy gate and `make signoff` the sign-off on what `make char` built. `make test-built` runs char and then the tests that read
-its files (the chain case). `.ci/run` does all of these and checks the pending list.
+runs the switching-energy gate, `make paths` the timed-path gate and `make signoff` the sign-off
+on what `make char` built. `make test-built` runs char and then the tests that read its files (the
+tied a21oi case). `.ci/run` does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use).
 
 ## Tools the project needs
@@ -36,7 +37,7 @@ its files (the chain case). `.ci/run` does all of these and checks the pending l
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
 that failed stands in `signoff/pending`. signoff judges the libraries only: the rows of
-`signoff/pending` with the project's own keys (parts of the plan not built yet, chain stages)
+`signoff/pending` with the project's own keys (parts of the plan not built yet, path stages)
 stand whatever its verdict, and no release is cut while the list holds a row.
 
 ## char
@@ -72,9 +73,11 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
   that holds the output (nand2_2 A when !B, the mux2 select when A0 equals A1) gets the input
   pin's own `internal_power` under that state. `cell_leakage_power` is the mean of the states.
 - Pin capacitance is the plain capacitor that gives an sg13g2_inv_1 driver at the corner's FO4
-  slew the same delay as the pin, found by a count-limited bisection. signoff counts charge
-  instead, so the configuration declares it in `[models] differs`, and the chain case
-  (`tests/cases/chain/`, `make test-built`) checks it.
+  slew the same 80 % crossing as the pin does. One sweep of 121 plain capacitors a corner gives
+  the driver's curves, and three pin runs a pin settle the value. We chose this definition over
+  delay matching, slew matching and two-stage matching on the training paths of
+  `tests/cases/paths/` (`doc/char.rst`). signoff counts charge instead, so the configuration
+  declares it in `[models] differs`.
 - One ngspice run takes up to 24 points in `.control`, a block a point with its own slew, load,
   window and time step. The longest time step is the expected output slew over 15. The grid starts
   from the kit's index plus two loads in the first load interval and gains midpoints where a
@@ -110,6 +113,20 @@ whichever is larger. A miss, a missing or garbled table, or a group missing for 
 fails the command with exit 1. It prints the worst point of each cell and corner and keeps every
 point in `build/switching/CORNER/CELL.json`. CI runs it on the seven cells at the three corners.
 
+## paths
+
+```
+python -m egcarry paths --corners typ_nom_25,slow_nom_125,fast_nom_-40 -j 8
+```
+
+It times every path of `tests/cases/paths/` (four choosing paths, four showing paths and the
+six-stage chain) by OpenSTA on `build/lib/CORNER` and by ngspice on the extracted netlists, with
+the corner's FO4 slews at the input and the driver shape of the configuration that judges the
+corner. Each whole path must lie within 10 % of ngspice, an accuracy gate. A stage past 10 %, and
+a stage-1 fanout whose written capacitance lies more than 5 % off the plain capacitor that gives
+stage 1 the path's own 80 % crossing, must stand in `signoff/pending` with its figure at that
+corner. It prints every stage and keeps each path in `build/paths/CORNER/NAME.json`.
+
 The edge corner takes its own configuration, `--waveform signoff/egcarry_edges.toml`, for char
 and switching alike, and `signoff run signoff/egcarry_edges.toml` judges it. CI does not run it
 yet (`plan:corner_grid` in `signoff/pending`).
@@ -124,8 +141,9 @@ and `PDK=ihp-sg13g2`.
 ```
 egcarry/        package: cli, kit, corners, cells, spice/ (decks, runner, parsing),
                 char/ (timing, energy, capacitance, leakage, refinement), liberty/ (writer,
-                interpolation), switching (the energy gate), waveform (the driver shape), bisect,
-                chain (the six-stage chain case)
+                interpolation), switching (the energy gate), waveform (the driver shape), paths
+                (path decks and STA of a path, stage by stage)
+tcl/            OpenSTA scripts
 signoff/        egcarry.toml, egcarry_edges.toml (slow_0.6_-55), the locked egcarry.limits.toml,
                 the driver shapes, pending
 tests/          pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate test bugs)
