@@ -105,93 +105,390 @@ a library made with the real falling edge, so we keep the mirror.
 Pin capacitance
 ---------------
 
-A pin's capacitance is the load a driver sees, the one STA and h = Cout/Cin need. We take it by
-delay matching (``egcarry/char/capacitance.py``).
+A pin's capacitance is the load a driver sees, the one STA and h = Cout/Cin need. OpenSTA loads a
+net with the sum of its pins' written capacitances and takes no receiver model, so one value per
+pin and edge must stand for a load whose Miller charge arrives late in the edge. We measure four
+candidate definitions and write the one that times paths best (``egcarry/char/capacitance.py``).
 
 - **FO4 slew.** ``fo4.sp`` drives an inv_1 with a fanout of four loaded inv_1 from a like stage.
   The input slew of each edge is set to the output slew of that edge until the two agree within
   1 %, at most 8 runs.
+- **Plain-capacitor sweep.** ``capacitor.sp`` drives 121 plain capacitors from 0.2 to 40 fF, 4.5 %
+  apart, from an inv_1 at the FO4 slews, one transient each in one ngspice run a corner. It gives
+  the driver's 50 % delay, 80 % crossing and 20-80 % slew against the capacitor, for each edge.
+  The deck does not depend on the cell, so it serves every pin at the corner.
 - **Pin.** ``capacitance.sp`` drives the pin from an inv_1 at the FO4 slews, the other inputs at
-  the first side state of the pin's first arc (mux2 S with A0 low and A1 high), and gives the driver's 50 % delay for each edge. The pin
-  current passes a 0 V source, whose integral over each half is the pin's settled charge.
-- **Match.** ``capacitor.sp`` puts a plain capacitor in place of the pin. A bisection
-  (``egcarry/bisect.py``) on the capacitor finds the one with the pin's delay, per edge, from a
-  quarter to twice the settled charge over the swing, down to a thousandth of it, at most 15
-  runs. A target outside the bracket, or a bracket still too wide at the count, fails the cell.
+  the first side state of the pin's first arc (mux2 S with A0 low and A1 high). It gives the same
+  three figures of the driver, the cell's own delay from the pin, and the pin's settled charge
+  through a 0 V source.
+- **Candidates.** Each is the capacitor at which the sweep's curve reaches the pin's figure,
+  linear between sweep points. A curve that does not rise, or a figure outside the sweep, fails
+  the pin.
+  - *delay*: the driver's 50 % delay;
+  - *crossing*: the driver's 80 % crossing (the output at 80 % of VDD rising, 20 % falling);
+  - *slew*: the driver's 20-80 % slew;
+  - *two_stage*: the delay of driver and cell together, the cell's share read from its own
+    written tables at the driver's slew into the capacitor.
 - **Output load.** The cell's output carries four times its own input capacitance. A first pin
   run with the output unloaded gives the settled charge, the first pass loads four times its
-  mean, and the second pass four times the first match. The second pass is written.
-- **Settled charge.** Kept in the char record (``settled_capacitance``) for the energy booking
-  of architecture section 5.
+  mean, and the second pass four times the first pass's delay match, whatever the definition.
+  The second pass is written.
+- **Settled charge.** Kept in the char record (``settled_capacitance``). The energy estimate of
+  architecture section 9 adds the rest per input toggle. It stays out of the Liberty, since the
+  switching gate and signoff count the cell's own supplies only (design review, finding 34).
+
+A pin costs three ngspice runs, where the bisection before it took about 52. The sweep's delay
+candidate equals the bisection's values to the printed 0.001 fF for the nine pin and corner
+values in the first table below.
 
 A charge window cannot define the value. The driven gate's output switches inside the window and
-its whole Miller charge is counted, and the shaped edge's tail lets it finish in any window.
-signoff's ``arcs`` compares the whole run's charge within a factor of 1.35, which the two
-definitions part by (inv_1 A at typ_nom_25: 2.20 fF against 3.09 fF settled). So
-``signoff/egcarry.toml`` declares the definition in ``[models] differs``, and the chain's
-stage-1 check stands in (``tests/test_built.py``). The written capacitances of the stage-1 fanout
-(nand2_2 A and two inv_1) must lie within 5 % of the plain capacitor that gives stage 1 its delay
-in the chain.
+its whole Miller charge is counted. signoff's ``arcs`` compares the whole run's charge within a
+factor of 1.35, which the definitions part by (inv_1 A at typ_nom_25: 2.30 and 2.26 fF crossing
+matched against 3.09 fF settled). So both configurations declare the definition in ``[models]
+differs``.
 
-.. list-table:: rise_capacitance / fall_capacitance in fF, extracted view
+Choosing on paths
+~~~~~~~~~~~~~~~~~
+
+The training paths are ours, in ``tests/cases/paths/``.
+
+- **Choosing paths.** ``choose_1`` to ``choose_4``, 8, 7, 6 and 5 stages.
+- **Showing paths.** ``show_1`` to ``show_4``, of the same make-up. They show the result and
+  were never used to choose.
+- **Chain.** The six-stage chain of issues 12 and 13, also timed in CI.
+
+Each set holds every input pin and side-state class of the seven cells as an on-path stage at
+least once past stage 1 (22 classes), fanouts of 1 to 4 receivers of mixed cells, and one path
+ending in sg13g2_buf_8 into 0.2 pF (``tests/test_training_paths.py``). ``egcarry/paths.py`` builds
+each path's Verilog, OpenSTA Tcl (``tcl/path.tcl``) and ngspice deck from the view's netlists,
+with side inputs tied, every off-path receiver present, and the corner's FO4 slews at the input
+with the driver shape of the configuration that judges the corner.
+
+``reports/pin_capacitance.py`` writes the libraries of each definition from the same char records
+and times every path once in ngspice and once in OpenSTA for each. The written definition has the
+least worst stage error over the choosing paths among those whose whole-path errors have a
+median within 2 %.
+
+Each path runs with the corner's FO4 slews at its input. Errors are STA over ngspice, less one,
+on the delay from each stage's input to its output and on the whole path.
+
+.. list-table:: Choosing paths, STA against ngspice, extracted view (reports/pin_capacitance.md, clean clone of c09aadc)
+   :header-rows: 1
+
+   * - definition
+     - corner
+     - worst stage, rise input
+     - whole paths, rise input
+     - worst stage, fall input
+     - whole paths, fall input
+   * - delay
+     - typ_nom_25
+     - -19.8 %
+     - -4.3 % to -1.9 %
+     - -17.3 %
+     - -4.7 % to -0.2 %
+   * - delay
+     - slow_nom_125
+     - -16.4 %
+     - -2.4 % to -0.2 %
+     - -14.7 %
+     - -3.4 % to +1.1 %
+   * - delay
+     - fast_nom_-40
+     - -21.1 %
+     - -6.8 % to -3.4 %
+     - -18.7 %
+     - -6.9 % to -1.5 %
+   * - delay
+     - slow_0.6_-55
+     - -21.3 %
+     - -0.2 % to +2.8 %
+     - +23.2 %
+     - -1.7 % to +6.9 %
+   * - crossing
+     - typ_nom_25
+     - -15.3 %
+     - -0.9 % to +1.1 %
+     - -16.1 %
+     - -0.4 % to +2.9 %
+   * - crossing
+     - slow_nom_125
+     - -14.2 %
+     - +0.3 % to +2.4 %
+     - +14.7 %
+     - +0.0 % to +4.1 %
+   * - crossing
+     - fast_nom_-40
+     - -19.1 %
+     - -2.2 % to -0.5 %
+     - -16.8 %
+     - -1.7 % to +1.9 %
+   * - crossing
+     - slow_0.6_-55
+     - -21.6 %
+     - -0.7 % to +2.4 %
+     - +22.8 %
+     - -2.3 % to +6.4 %
+   * - slew
+     - typ_nom_25
+     - +16.7 %
+     - +1.2 % to +3.5 %
+     - +15.5 %
+     - +2.2 % to +5.5 %
+   * - slew
+     - slow_nom_125
+     - +15.5 %
+     - +1.8 % to +4.2 %
+     - +15.9 %
+     - +2.2 % to +6.1 %
+   * - slew
+     - fast_nom_-40
+     - -17.0 %
+     - +0.6 % to +2.8 %
+     - +15.5 %
+     - +2.2 % to +5.2 %
+   * - slew
+     - slow_0.6_-55
+     - -22.1 %
+     - -1.5 % to +1.9 %
+     - +22.1 %
+     - -3.4 % to +5.6 %
+   * - two_stage
+     - typ_nom_25
+     - -24.9 %
+     - -8.1 % to -5.6 %
+     - -24.2 %
+     - -7.8 % to -4.0 %
+   * - two_stage
+     - slow_nom_125
+     - -25.6 %
+     - -7.9 % to -5.7 %
+     - -24.0 %
+     - -9.0 % to -3.9 %
+   * - two_stage
+     - fast_nom_-40
+     - -29.4 %
+     - -10.2 % to -7.4 %
+     - -26.6 %
+     - -9.9 % to -5.7 %
+   * - two_stage
+     - slow_0.6_-55
+     - -29.2 %
+     - -9.2 % to -3.2 %
+     - +20.0 %
+     - -8.1 % to +0.2 %
+
+.. list-table:: Over the four corners and both input edges (same run)
+   :header-rows: 1
+
+   * - definition
+     - worst stage
+     - median whole path
+     - median within 2 %
+   * - delay
+     - +23.2 %
+     - -1.8 %
+     - yes
+   * - crossing
+     - +22.8 %
+     - +0.3 %
+     - yes
+   * - slew
+     - -22.1 %
+     - +2.3 %
+     - no
+   * - two_stage
+     - -29.4 %
+     - -7.3 %
+     - no
+
+Crossing matching is written. Its worst stage error is the least of the two definitions whose
+median lies within 2 %, though by only 0.4 points over delay matching. At the three shipped
+corners alone delay matching's median is -2.3 % and it would not be centred.
+
+**Showing paths.** With crossing matching every whole path at the three shipped corners lies
+within 10 % of ngspice, -4.6 to +6.8 %. At slow_0.6_-55 show_1 with a falling input is +10.8 %,
+past the bound (delay matching gives +11.2 % there). That corner is not in CI yet.
+
+.. list-table:: Showing paths and the chain with crossing matching: whole path, rise / fall input (worst stage), same run
+   :header-rows: 1
+
+   * - path
+     - typ_nom_25
+     - slow_nom_125
+     - fast_nom_-40
+     - slow_0.6_-55
+   * - show_1
+     - -2.8 % / +5.8 % (+24.4 %)
+     - -1.8 % / +6.8 % (+26.0 %)
+     - -3.1 % / +4.6 % (-22.6 %)
+     - -3.4 % / +10.8 % (+31.7 %)
+   * - show_2
+     - -2.7 % / +2.8 % (+13.8 %)
+     - -1.5 % / +3.7 % (+15.1 %)
+     - -3.4 % / +1.2 % (+11.5 %)
+     - -0.5 % / +1.9 % (+19.6 %)
+   * - show_3
+     - -0.2 % / +1.9 % (+11.9 %)
+     - +0.4 % / +2.6 % (+12.2 %)
+     - -0.6 % / +0.5 % (+10.9 %)
+     - -2.5 % / +2.0 % (+16.8 %)
+   * - show_4
+     - +0.1 % / +0.3 % (+12.1 %)
+     - +1.5 % / +1.4 % (+13.2 %)
+     - -0.9 % / +0.1 % (+10.5 %)
+     - -0.9 % / +1.0 % (-11.8 %)
+   * - chain
+     - -2.1 % / -4.6 % (-12.6 %)
+     - +1.0 % / -2.1 % (-10.4 %)
+     - -4.2 % / -6.7 % (-14.1 %)
+     - +0.6 % / +2.3 % (-16.0 %)
+
+**Stages.** Stage errors reach -22.6 to +26.0 % at the shipped corners with every definition, so
+no value of the pin capacitance alone brings them within 10 %. Two causes show at typ_nom_25.
+
+- After an xor2 stage, STA's slew is 57 to 73 % over ngspice's (show_1 stages 3 and 6, choose_1
+  stage 5). OpenSTA takes the slew of a disabled ``when`` arc (design review, finding 14), and
+  the next stage is 9 to 24 % slow.
+- After stage 1, ngspice's slew is 24 to 33 % longer than STA's, as the receivers take their
+  Miller charge late in the edge. A nand2_2 A next is 10 to 16 % fast.
+
+The 17 stages past 10 % at a shipped corner stand in ``signoff/pending`` with their figures.
+
+**On its own terms.** ``egcarry paths`` runs stage 1 of each path alone, driven by the same
+source, into seven plain capacitors from 0.5 to 2 times its written fanout. The capacitor that
+gives it the path's own figure of the definition is set against the written sum. Delay-matched
+values add up within 3 % at the shipped corners. Crossing-matched values do not. A net of several
+pins reaches its 80 % crossing only with 3 to 50 % more plain capacitance than their sum, because
+the crossing of one pin on an inv_1 at the FO4 slew does not scale with the net. Each miss past
+5 % stands in ``signoff/pending`` under ``NAME:definition:EDGE``.
+
+.. list-table:: Stage 1 alone against the written fanout, written over matched less one, 18 path edges a corner (same run)
+   :header-rows: 1
+
+   * - definition
+     - corner
+     - range
+     - within 5 %
+   * - delay
+     - typ_nom_25
+     - -1.5 % to +1.2 %
+     - 18 of 18
+   * - delay
+     - slow_nom_125
+     - -1.3 % to +1.3 %
+     - 18 of 18
+   * - delay
+     - fast_nom_-40
+     - -3.0 % to +0.8 %
+     - 18 of 18
+   * - delay
+     - slow_0.6_-55
+     - -0.4 % to +6.6 %
+     - 12 of 18
+   * - crossing
+     - typ_nom_25
+     - -33.5 % to -3.7 %
+     - 1 of 18
+   * - crossing
+     - slow_nom_125
+     - -32.1 % to -3.1 %
+     - 1 of 18
+   * - crossing
+     - fast_nom_-40
+     - -33.2 % to -4.8 %
+     - 1 of 18
+   * - crossing
+     - slow_0.6_-55
+     - -0.3 % to +6.8 %
+     - 11 of 18
+
+**Written values.**
+
+.. list-table:: Crossing-matched rise_capacitance / fall_capacitance in fF, extracted view (clean clone of c09aadc)
    :header-rows: 1
 
    * - pin
-     - corner
-     - first landing, ramp window (CI run of 3cda91e)
-     - shaped window (clean clone of c14cb9f)
-     - delay matching (clean clone of b441e48)
-   * - sg13g2_inv_1 A
      - typ_nom_25
-     - 3.094 / 3.086
-     - 3.089 / 3.092
-     - 2.195 / 2.216
+     - slow_nom_125
+     - fast_nom_-40
+     - slow_0.6_-55
    * - sg13g2_inv_1 A
-     - slow_nom_125
-     - 2.972 / 2.967
-     - 2.977 / 2.976
-     - 2.116 / 2.127
-   * - sg13g2_inv_1 A
-     - fast_nom_-40
-     - 3.211 / 3.210
-     - 3.229 / 3.229
-     - 2.281 / 2.309
+     - 2.301 / 2.261
+     - 2.194 / 2.162
+     - 2.414 / 2.383
+     - 1.932 / 1.921
    * - sg13g2_nand2_2 A
-     - typ_nom_25
-     - 6.174 / 6.179
-     - 6.205 / 6.184
-     - 4.241 / 4.242
-   * - sg13g2_nand2_2 A
-     - slow_nom_125
-     - 5.940 / 5.940
-     - 5.955 / 5.960
-     - 4.088 / 4.073
-   * - sg13g2_nand2_2 A
-     - fast_nom_-40
-     - 6.435 / 6.428
-     - 6.428 / 6.460
-     - 4.397 / 4.419
+     - 4.325 / 4.439
+     - 4.137 / 4.239
+     - 4.517 / 4.710
+     - 3.720 / 3.698
    * - sg13g2_nand2_2 B
-     - typ_nom_25
-     - 5.886 / 5.678
-     - 5.903 / 5.752
-     - 4.104 / 4.198
-   * - sg13g2_nand2_2 B
-     - slow_nom_125
-     - 5.643 / 5.424
-     - 5.652 / 5.501
-     - 3.941 / 4.021
-   * - sg13g2_nand2_2 B
-     - fast_nom_-40
-     - 6.139 / 5.949
-     - 6.134 / 6.021
-     - 4.290 / 4.384
+     - 4.859 / 4.314
+     - 4.588 / 4.113
+     - 5.135 / 4.566
+     - 3.564 / 3.619
+   * - sg13g2_a21oi_1 A1
+     - 2.247 / 2.394
+     - 2.159 / 2.282
+     - 2.336 / 2.563
+     - 2.002 / 1.973
+   * - sg13g2_a21oi_1 A2
+     - 2.590 / 2.425
+     - 2.462 / 2.310
+     - 2.720 / 2.599
+     - 1.965 / 1.986
+   * - sg13g2_a21oi_1 B1
+     - 2.349 / 2.237
+     - 2.240 / 2.148
+     - 2.466 / 2.345
+     - 1.973 / 1.961
+   * - sg13g2_o21ai_1 A1
+     - 2.930 / 2.799
+     - 2.758 / 2.663
+     - 3.115 / 3.015
+     - 2.178 / 2.130
+   * - sg13g2_o21ai_1 A2
+     - 2.965 / 2.571
+     - 2.794 / 2.465
+     - 3.152 / 2.696
+     - 2.226 / 2.222
+   * - sg13g2_o21ai_1 B1
+     - 2.622 / 2.654
+     - 2.510 / 2.533
+     - 2.749 / 2.808
+     - 2.194 / 2.172
+   * - sg13g2_xor2_1 A
+     - 4.368 / 4.492
+     - 4.156 / 4.273
+     - 4.614 / 4.767
+     - 3.592 / 3.558
+   * - sg13g2_xor2_1 B
+     - 4.768 / 3.840
+     - 4.495 / 3.708
+     - 5.034 / 4.012
+     - 3.520 / 3.418
+   * - sg13g2_mux2_1 A0
+     - 2.267 / 2.224
+     - 2.181 / 2.145
+     - 2.354 / 2.325
+     - 1.997 / 1.975
+   * - sg13g2_mux2_1 A1
+     - 2.850 / 2.767
+     - 2.755 / 2.688
+     - 2.940 / 2.880
+     - 2.497 / 2.453
+   * - sg13g2_mux2_1 S
+     - 4.267 / 4.074
+     - 4.029 / 3.862
+     - 4.526 / 4.382
+     - 3.151 / 3.169
+   * - sg13g2_buf_8 A
+     - 7.440 / 6.908
+     - 6.901 / 6.550
+     - 7.997 / 7.455
+     - 5.446 / 5.418
 
-**Measured limitation.** A plain capacitor that matches the delay charges faster in the tail
-than the real fanout, whose Miller charge arrives late. In the chain at typ_nom_25 (run 'pin
-capacitance' of ``reports/chain_stages.md``) STA's slews lie 9 to 28 % under ngspice's, and
-stage 2 (nand2_2 A, driven by stage 1's slew) is 12.1 % (rise) and 13.9 % (fall) fast. Both
-stages stand in ``signoff/pending``. The whole path stays within 10 % (-4.0 and -7.1 %).
 
 Internal energy
 ---------------

@@ -3,9 +3,10 @@ Design review table
 
 This is the project's own table of the design review of the architecture. It follows that review's
 findings 1 to 14, the second review's four cases (issue 3), which the design review numbers 15
-to 18, the review of the changes after the first landing, findings 19 to 27, and two findings of
-our own from building the multi-state cells (issue 5), 28 and 29, and two from building the
-energy tables (issue 6), 30 and 31. For each finding we give the case that fails, our severity,
+to 18, the review of the changes after the first landing, findings 19 to 27, two findings of
+our own from building the multi-state cells (issue 5), 28 and 29, two from building the
+energy tables (issue 6), 30 and 31, and the review of the changes after the second landing,
+findings 32 to 36. For each finding we give the case that fails, our severity,
 the fix that the architecture now carries (for 28 to 31, that the code carries), and what covers
 it today.
 
@@ -216,11 +217,13 @@ it today.
      - high
      - The definition declared in ``[models] differs`` of every configuration. The project's own
        check stands in.
-     - Built at the shipped corners. ``signoff/egcarry.toml`` declares it, and ``signoff run``
-       noted capacitance as not compared. ``tests/test_built.py`` holds the chain's stage-1 fanout
-       within 5 % of the matched capacitor (-0.6 % both edges at typ_nom_25).
-       ``signoff/egcarry_edges.toml`` declares it too, and its run on a clean clone of 8ce6469
-       noted capacitance as not compared. It is not in CI yet (pending row ``plan:corner_grid``).
+     - Built at the shipped corners. ``signoff/egcarry.toml`` and ``signoff/egcarry_edges.toml``
+       declare the chosen definition, crossing matching, and ``signoff run`` notes capacitance as
+       not compared. ``egcarry paths`` holds stage 1 of each path to the definition on its own
+       terms within 5 %. Crossing matching misses that check on 17 of 18 path edges at each
+       shipped corner, by -6.8 to -33.5 % written over matched, and each miss stands in
+       ``signoff/pending`` (``reports/pin_capacitance.md``, clean clone of c09aadc). The edge
+       corner is not in CI yet (pending row ``plan:corner_grid``).
    * - 20
      - ``make test`` runs before the built files exist
      - On a clean clone the chain test finds no build/extracted and no library, and CI stops.
@@ -228,19 +231,18 @@ it today.
      - Tests that need built files carry a mark and run after the CI sample, from a target that
        depends on ``char``. A missing file fails them with the command that makes it.
      - Built. The pytest mark ``built``. ``make test`` runs the rest, ``make test-built`` depends
-       on ``char``, and ``.ci/run`` runs the marked tests after char. ``tests/test_chain.py``
-       covers the messages for a missing netlist and a missing library.
+       on ``char``, and ``.ci/run`` runs the marked tests after char. ``tests/test_paths.py``
+       covers the messages for a missing netlist, library and char record.
    * - 21
      - The energy estimate loses the Miller charge
      - The written capacitance leaves out the charge that a pin takes over the whole event, so
        1/2 C V^2 falls short of what the supply gives.
      - medium
-     - The pin's settled charge is kept, and the rest is booked as the pin's input
-       ``internal_power``.
+     - The pin's settled charge is kept in the char record, and the energy estimate adds the rest
+       per input toggle. It stays out of the Liberty (finding 34).
      - Built in part. The char record keeps ``settled_capacitance`` per edge (inv_1 A at
-       typ_nom_25: 3.09 fF settled, 2.20 fF written). The energy tables are built, but the booking
-       of the rest as the pin's input ``internal_power`` is not (architecture section 5, pending
-       row ``plan:pin_charge_booking``).
+       typ_nom_25: 3.09 fF settled, 2.30 and 2.26 fF written). The energy estimate is not built
+       yet (architecture section 9, pending row ``plan:energy``).
    * - 22
      - The per-corner library is never read by signoff and can drop a cell
      - Two cells finishing together each rebuild the file from a listing that lacks the other.
@@ -275,20 +277,21 @@ it today.
      - The value depends on where the window is cut. With the shaped edge the window gave inv_1 A
        3.09 fF at typ_nom_25, and the chain's stage-1 fanout was 42 % over the matched capacitor.
      - high
-     - Pin capacitance by delay matching.
+     - Pin capacitance by matching a plain capacitor on the driver, first by delay, now by the
+       80 % crossing chosen on the training paths (finding 33).
      - Built. ``egcarry/char/capacitance.py``. ``tests/test_capacitance.py`` covers the edges
-       not swapped, the output load, the bracket and the FO4 count, ``tests/test_chain.py`` the
-       bisection on a made-up curve, and ``tests/test_independent.py`` a second deck. The chain's
-       stage-1 fanout is -0.6 % off (``reports/chain_stages.md``, run at b441e48).
+       not swapped, the output load, the sweep's interpolation and its ends, and the FO4 count.
+       ``tests/test_independent.py`` holds the delay, crossing and slew candidates of inv_1 A to
+       a second deck.
    * - 26
      - The path deck, the chain deck and the energy reference drove straight ramps
      - A deck driven by a ramp times an edge unlike the one the libraries were made with, so its
        first stage's error is the edge's and not the model's.
      - medium
      - One function builds the shaped PWL for every deck that drives a primary input.
-     - Built in part. ``egcarry.waveform.pwl`` drives the char decks and the chain deck, and
-       ``tests/test_chain.py`` holds the chain deck's source to char's. The path deck and the
-       energy reference are not built yet (pending rows ``plan:adders``, ``plan:energy``).
+     - Built in part. ``egcarry.waveform.pwl`` drives the char decks and every path deck of
+       ``egcarry/paths.py``, and ``tests/test_paths.py`` holds the path deck's source to char's.
+       The energy reference is not built yet (pending row ``plan:energy``).
    * - 27
      - A shape normalised to 20-80 % breaks the pads' 10-90 % libraries
      - A real edge's 10-90 % span is 1.85 times its 20-80 % span at typ_nom_25, against 1.33 for a
@@ -350,3 +353,57 @@ it today.
      - Built. ``tests/test_independent.py`` gives 0.14 fJ more over a 2.9 ns half than over a
        0.75 ns one at typ_nom_25 and holds the product to a second deck of the product's windows.
        ``tests/test_energy.py`` covers the tail rule just past each limit.
+   * - 32
+     - The edge corner in CI blows the hour
+     - CI took 41 to 48 minutes on 2 cores for the shipped corners, and the edge corner's char adds
+       about a third. The listed savings gave about 12 of the 31 CPU-minutes the targets need.
+     - high
+     - The edge corner joins CI only once a measured ``.ci/run`` with ``-j 2`` and the edge corner
+       ends within 45 minutes. Until then its char stays outside CI with its cost in
+       ``plan:corner_grid``.
+     - Built in part. The capacitance search now takes one sweep a corner and three pin runs a pin
+       (``egcarry/char/capacitance.py``). The rest of the cost work and the edge corner in CI are
+       issue 22 (pending row ``plan:corner_grid``).
+   * - 33
+     - A 0.5 % rule on every figure cannot pass
+     - Energy at char's step and at a four times shorter one differ by up to 0.28 fJ, 18 % of a
+       1.52 fJ entry, and a change of capacitance definition is meant to move values by 15 to 30 %.
+     - medium
+     - The rule holds only changes made to save cost, each figure within 0.5 % or a tenth of its
+       own bound. A change of definition is judged on the paths.
+     - Built for the pin capacitance. ``reports/pin_capacitance.py`` judges the four definitions
+       on the choosing paths at four corners and ``egcarry/char/capacitance.py`` ``choose`` takes
+       the written one (``tests/test_capacitance.py``). The sweep that replaced the bisection is
+       a change made to save cost. Its delay-matched values equal the bisection's to the printed
+       0.001 fF for the nine pin and corner values of ``doc/char.rst``. The rule for the rows is
+       issue 22.
+   * - 34
+     - Booking the pin's settled charge as ``internal_power`` fails both energy checks
+     - nand2_2 A at typ_nom_25 settles at 6.19 fF against 4.24 fF delay matched, 2.8 fJ a toggle
+       that the driver gives and the cell's supply does not. The switching gate and signoff count
+       the cell's supplies only.
+     - high
+     - The rest stays out of the Liberty. The energy estimate adds it per input toggle from the
+       char record.
+     - Built for char. No booking is written, the record keeps ``settled_capacitance``, and the
+       pending row ``plan:energy`` names the addition. ``egcarry switching`` passed on the CI
+       sample without it.
+   * - 35
+     - Path decks at the edge would take the shipped shape
+     - The chain's builder read ``signoff/egcarry.toml`` at every corner, and at slow_0.6_-55 the
+       typ_nom_25 shape moves inv_1's delay by +22 to +24 %.
+     - high
+     - The path module takes each corner's shape from the configuration that judges it, and
+       refuses an unjudged corner.
+     - Built. ``egcarry.paths.shape_of``. ``tests/test_paths.py`` holds the path deck's PWL at
+       slow_0.6_-55 equal to char's for ``signoff/egcarry_edges.toml`` and refuses typ_0.8_25.
+   * - 36
+     - No configuration reads the edge corner's per-corner library
+     - A per-corner configuration with the typ_nom_25 shape would judge
+       ``egcarry_slow_0.6_-55.lib`` about 22 % off, and left out it is never read by OpenSTA
+       under signoff.
+     - medium
+     - One per-corner configuration for each shape group, run whole in CI beside its per-cell
+       configuration.
+     - Not built yet. The per-corner library itself is not written yet (finding 22, issue 14,
+       pending row ``plan:adders``).
