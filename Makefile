@@ -4,7 +4,8 @@ PYTHON ?= python3
 VENV := .venv
 CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1,sg13g2_buf_8
 CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
-JOBS ?= $(shell nproc)
+# -j takes at most 64 ngspice runs at once.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
 
 .PHONY: venv test test-built extract char switching paths signoff
 

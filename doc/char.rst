@@ -626,15 +626,25 @@ with status 3, naming the deck and its log.
 Job control
 -----------
 
-- **One command a build folder.** ``char`` and ``liberty`` take a lock on ``BUILD/.lock`` and a
-  second command on the same folder is refused with the holder's process number. Two commands
-  sharing ``build/run/workerN`` would overwrite each other's decks.
+- **One command a build folder.** ``char``, ``liberty``, ``switching`` and ``paths`` take a lock
+  on ``BUILD/.lock`` and a second command on the same folder is refused with the holder's process
+  number. Two commands sharing ``build/run/workerN`` would overwrite each other's decks.
+- **One view a build folder.** char refuses a cell and corner whose record or library in the
+  folder holds another view. ``--build`` names another folder to keep both. Each library's
+  ``comment`` names its view and driver shape, and ``switching`` and ``paths`` refuse a library
+  of another view or shape than the one they run.
 - **Whole files.** Records and libraries are written beside their target and renamed into place.
-  ``liberty`` checks every record before it writes any library.
+  ``liberty`` checks every record before it writes any library, with char's rules on delay and
+  slew tables. A failed rerun keeps the last good library and record, writes the failed record
+  beside them as ``CELL.failed.json``, and lists the cell as left out.
+- **Limits.** ``-j`` takes at most 64 runs at once. A driver shape may last at most 20 of its
+  20-80 % spans and have no segment shorter than 0.01 of that span, since a steeper segment
+  makes ngspice's step absurd.
 - **Watchdog.** ngspice has iteration limits but no limit on the steps of a transient, and a hung
-  process never returns. We end a run after 900 s and fail it. The watchdog only fails a run,
-  never shortens or accepts one, so every result stays limited by counts. The longest row deck of
-  the CI sample takes a few seconds, so the limit is far from any real run.
+  process never returns. ``--watchdog SECONDS`` (default 900) ends a run and fails it, and a run
+  still going at half of it prints a line naming its deck. The watchdog only fails a run, never
+  shortens or accepts one, so every result stays limited by counts. The longest row deck of the
+  CI sample takes a few seconds, so the limit is far from any real run.
 - **Cluster.** ``--scheduler ADDRESS`` sends the same units to a dask.distributed scheduler
   (``ClusterRunner`` in ``egcarry/spice/run.py``). Each runs on a worker in a run folder of its
   own beside a copy of the kit's ``.spiceinit``, with the kit at the same ``$PDK_ROOT``.
@@ -642,8 +652,9 @@ Job control
   name. A stop cancels the units not yet started, and one already on a worker ends there, at the
   latest by the watchdog.
 - **Stop.** Ctrl-C and SIGTERM end each running ngspice with its process group, cancel the queued
-  runs and write nothing more. Each run has a session of its own, so a terminal's Ctrl-C reaches
-  ``egcarry`` alone, which then ends the runs itself.
+  runs and write nothing more, in ``char``, ``switching`` and ``paths`` alike. Each run has a
+  session of its own, so a terminal's Ctrl-C reaches ``egcarry`` alone, which then ends the runs
+  itself.
 
 Results
 -------

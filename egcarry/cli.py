@@ -1,4 +1,6 @@
 import argparse
+import json
+import math
 import signal
 import sys
 import time
@@ -8,7 +10,7 @@ from . import char
 from .cells import CellError, cell
 from .char import RecordError
 from .corners import SHIPPED, CornerError, corners, grid
-from .files import BuildError, BuildLock
+from .files import BuildError, BuildLock, check_build
 from .kit import VIEWS, Kit, KitError
 from . import pending
 from .pending import PendingError
@@ -16,7 +18,7 @@ from .liberty import writer
 from .liberty.writer import LibertyError
 from . import waveform
 from .waveform import WaveformError
-from .spice.run import ClusterRunner, RunError, Runner, Stopped, progress, usable_cores
+from .spice.run import MOST_JOBS, WATCHDOG, ClusterRunner, RunError, Runner, Stopped, progress, usable_cores
 from . import switching
 from .switching import GateError
 from . import paths
@@ -48,24 +50,74 @@ def jobs(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value}: the number of ngspice runs at once must be 1 or more")
+    if value > MOST_JOBS:
+        raise argparse.ArgumentTypeError(f"{value}: at most {MOST_JOBS} ngspice runs at once")
     return value
+
+
+def seconds(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number of seconds")
+    if not 0 < value < math.inf:
+        raise argparse.ArgumentTypeError(f"{text}: the watchdog must be a number of seconds above 0")
+    return value
+
+
+def default_jobs():
+    return min(usable_cores(), MOST_JOBS)
+
+
+# OPTION VALUES
+# An empty value is refused, never read as the option left out.
+def _filled(text, option, what, error):
+    """A comma-separated option's text with no name empty."""
+    names = [name.strip() for name in text.split(",")]
+    if not any(names):
+        raise error(f"{option} '{text}' names no {what}")
+    if not all(names):
+        raise error(f"{option} '{text}' has an empty name")
+    return text
+
+
+def check_options(args):
+    """Options that name a file, folder or address, checked before any is touched."""
+    if getattr(args, "scheduler", None) is not None and not args.scheduler.strip():
+        raise RunError(f"--scheduler '{args.scheduler}' names no address: give the scheduler's, such "
+                       "as tcp://10.0.0.5:8786, or leave --scheduler out for the local pool")
+    for option, error in (("waveform", WaveformError), ("pending", PendingError)):
+        value = getattr(args, option, None)
+        if value is not None and not value.strip():
+            raise error(f"--{option} '{value}' names no file")
+    if args.command != "pending":
+        if not args.build.strip():
+            raise BuildError(f"--build '{args.build}' names no folder")
+        check_build(args.build)
 
 
 def chosen_corners_of(args, kit):
     """--corners, or the grid of --process, --vdd and --temp; the shipped corners by default."""
-    gridded = any(value is not None for value in (args.process, args.vdd, args.temp))
+    axes = {"--process": ("process", args.process), "--vdd": ("supply factor", args.vdd),
+            "--temp": ("temperature", args.temp)}
+    for option, (what, value) in axes.items():
+        if value is not None:
+            _filled(value, option, what, CornerError)
+    gridded = any(value is not None for _, value in axes.values())
     if gridded and args.corners is not None:
         raise CornerError("give --corners or the grid's --process, --vdd and --temp, not both")
     if gridded:
         return corners(grid(args.process, args.vdd, args.temp), kit)
-    return corners(args.corners or ",".join(SHIPPED), kit)
+    if args.corners is not None:
+        return corners(_filled(args.corners, "--corners", "corner", CornerError).split(","), kit)
+    return corners(list(SHIPPED), kit)
 
 
 def runner_of(args, kit):
     """The local pool, or the dask.distributed scheduler that --scheduler names."""
-    if args.scheduler:
-        return ClusterRunner(kit, args.scheduler)
-    return Runner(kit, jobs=args.jobs, build=args.build)
+    if args.scheduler is not None:
+        return ClusterRunner(kit, args.scheduler.strip(), watchdog=args.watchdog)
+    return Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
 
 
 def _write(result, kit, build):
@@ -85,16 +137,63 @@ def command_char(args):
                             f"configuration that holds it, whose input edge char must drive")
     for c in chosen:
         kit.netlist(args.view, c.name, args.build)
+    units = [(c, k) for k in chosen_corners for c in chosen]
     with BuildLock(args.build):
-        return _char(args, kit, chosen, chosen_corners, shape)
+        other_views(args.build, units, args.view)
+        return _char(args, kit, units, shape)
 
 
-def _char(args, kit, chosen, chosen_corners, shape):
+# ONE VIEW A BUILD FOLDER
+# A library and its records at a cell and corner hold one view; char refuses to write over another.
+def _record_view(path):
+    try:
+        view = json.loads(path.read_text()).get("view")
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, AttributeError) as error:
+        raise RecordError(f"{path} is not a whole char record, so its view is unknown ({error}): "
+                          "remove it, or give --build another folder")
+    if view not in VIEWS:
+        raise RecordError(f"{path} names no view of {', '.join(VIEWS)}: remove it, or give --build "
+                          "another folder")
+    return view
+
+
+def other_views(build, units, view):
+    """Refuse a unit whose record, failed record or library in the build folder holds another view."""
+    for c, k in units:
+        held = []
+        for path in (char.record_path(k.name, c.name, build), char.failed_path(k.name, c.name, build)):
+            if path.exists():
+                held.append((path, _record_view(path)))
+        library = writer.path_of(build, k.name, c.name, c.family)
+        if library.exists():
+            held.append((library, writer.provenance(library)[0]))
+        for path, found in held:
+            if found != view:
+                raise BuildError(f"{path} holds the {found} view of {c.name} at {k.name}, and char would "
+                                 f"write the {view} view over it: give --build another folder to keep both")
+
+
+# KEEPING THE LAST GOOD LIBRARY
+def keep(result, kit, build):
+    """Write a unit's files: (paths written, last good paths kept beside a failed run)."""
+    cell, corner, family = result["cell"], result["corner"], result["family"]
+    failed = char.failed_path(corner, cell, build)
+    if result["status"] == "passed":
+        written = [_write(result, kit, build), char.save(result, build)]
+        failed.unlink(missing_ok=True)
+        return written, []
+    kept = [path for path in (writer.path_of(build, corner, cell, family), char.record_path(corner, cell, build))
+            if path.exists()]
+    return [char.save(result, build)], kept
+
+
+def _char(args, kit, units, shape):
     runner = runner_of(args, kit)
     started = time.time()
-    units = [(c, k) for k in chosen_corners for c in chosen]
-    progress(f"char: {len(chosen)} cells at {len(chosen_corners)} corners, {args.view} view, "
-             f"-j {runner.jobs}")
+    cells = {c.name for c, _ in units}
+    corner_names = {k.name for _, k in units}
+    progress(f"char: {len(cells)} cells at {len(corner_names)} corners, {args.view} view, "
+             f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
 
     def one(unit):
         c, k = unit
@@ -102,13 +201,9 @@ def _char(args, kit, chosen, chosen_corners, shape):
         result = char.characterise(setup)
         with runner.writing:
             runner.check()
-            char.save(result, args.build)
-            if result["status"] == "passed":
-                _write(result, kit, args.build)
-            else:
-                writer.remove(args.build, k.name, c.name, c.family)
+            files = keep(result, kit, args.build)
         char.report(result)
-        return result
+        return result, files
 
     pool = ThreadPoolExecutor(max_workers=len(units))
     futures = []
@@ -123,10 +218,20 @@ def _char(args, kit, chosen, chosen_corners, shape):
     finally:
         pool.shutdown(wait=True)
         runner.close()
-    transients = sum(r["transients"] for r in results)
+    transients = sum(r["transients"] for r, _ in results)
     progress(f"char: {transients} transients in {runner.count} ngspice runs, "
              f"{time.time() - started:.1f} s wall with -j {runner.jobs}")
-    left_out = [r for r in results if r["status"] != "passed"]
+
+    # CLOSING LINES
+    # One a line: the paths written, the last good files kept beside a failed run, the cells left out.
+    for _, (written, kept) in results:
+        for path in written:
+            print(f"wrote {path}")
+    for r, (written, kept) in results:
+        for path in kept:
+            print(f"kept {path} of the last good run of {r['cell']} at {r['corner']}, beside the failed "
+                  f"record {written[0]}")
+    left_out = [r for r, _ in results if r["status"] != "passed"]
     for r in left_out:
         print(f"left out: {r['cell']} at {r['corner']}: " + "; ".join(r["failures"]))
     return LEFT_OUT if left_out else 0
@@ -159,19 +264,37 @@ def command_switching(args):
     with BuildLock(args.build):
         runner = runner_of(args, kit)
         started = time.time()
-        try:
-            lines, passed = switching.check(kit, args.view, chosen, chosen_corners, runner, shape,
-                                            args.build)
-        finally:
-            runner.close()
+        progress(f"switching: {len(chosen)} cells at {len(chosen_corners)} corners, {args.view} view, "
+                 f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
+        lines, missed, unjudged = until_stopped(runner, lambda: switching.check(
+            kit, args.view, chosen, chosen_corners, runner, shape, args.build))
     for line in lines:
         print(line)
     progress(f"switching: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
-    if not passed:
+    return verdict(missed, unjudged)
+
+
+def verdict(missed, unjudged):
+    """switching's last lines and exit status: a miss, a table or cell it could not judge, or both."""
+    if missed:
         print("switching: the switching-energy gate missed (5 % or 1 fJ, whichever is larger)",
               file=sys.stderr)
-        return 1
-    return 0
+    if unjudged:
+        print("switching: the switching-energy gate could not judge every table (rows marked cannot judge)",
+              file=sys.stderr)
+    return 1 if missed or unjudged else 0
+
+
+def until_stopped(runner, work):
+    """work(), then close the runner. Ctrl-C, SIGTERM or an error ends every run first, so that
+    closing never waits on a hung ngspice."""
+    try:
+        return work()
+    except BaseException:
+        runner.stop()
+        raise
+    finally:
+        runner.close()
 
 
 def _names(text, option, what):
@@ -199,13 +322,12 @@ def command_paths(args):
         raise PathError(f"--paths {', '.join(unknown)}: no such file in {paths.CASES}")
     rows = pending.read(args.pending)
     with BuildLock(args.build):
-        runner = Runner(kit, jobs=args.jobs, build=args.build)
+        runner = Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
         started = time.time()
-        try:
-            lines, passed = paths.check(kit, chosen_corners, [found[name] for name in names], runner,
-                                        rows, args.view, args.build)
-        finally:
-            runner.close()
+        progress(f"paths: {len(names)} paths at {len(chosen_corners)} corners, {args.view} view, "
+                 f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
+        lines, passed = until_stopped(runner, lambda: paths.check(
+            kit, chosen_corners, [found[name] for name in names], runner, rows, args.view, args.build))
     for line in lines:
         print(line)
     progress(f"paths: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
@@ -240,6 +362,15 @@ def scheduler_option(command):
                          "run the ngspice units instead of the local pool; -j is then the cluster's")
 
 
+def run_options(command):
+    command.add_argument("-j", "--jobs", type=jobs, default=default_jobs(),
+                         help=f"ngspice runs at once, at most {MOST_JOBS} (default: the cores this "
+                              f"process may use, at most {MOST_JOBS})")
+    command.add_argument("--watchdog", type=seconds, default=WATCHDOG, metavar="SECONDS",
+                         help="end and fail a run that has not returned after this many seconds, with "
+                              f"a line at half of it (default: {WATCHDOG})")
+
+
 def negative_values(argv):
     """--temp -55,-40 as --temp=-55,-40, since argparse takes '-55,-40' for an option."""
     joined = []
@@ -265,8 +396,7 @@ def parser():
     c.add_argument("--waveform", default="signoff/egcarry.toml",
                    help="signoff configuration whose [models] waveform drives every input "
                         "(default: signoff/egcarry.toml)")
-    c.add_argument("-j", "--jobs", type=jobs, default=usable_cores(),
-                   help="ngspice runs at once (default: the cores this process may use)")
+    run_options(c)
     scheduler_option(c)
     c.set_defaults(run=command_char)
 
@@ -281,7 +411,7 @@ def parser():
     corner_options(e)
     e.add_argument("--view", default="extracted", choices=VIEWS)
     e.add_argument("--waveform", default="signoff/egcarry.toml")
-    e.add_argument("-j", "--jobs", type=jobs, default=usable_cores())
+    run_options(e)
     scheduler_option(e)
     e.set_defaults(run=command_switching)
 
@@ -291,7 +421,7 @@ def parser():
     t.add_argument("--paths", help="comma-separated path names (default: every path)")
     t.add_argument("--view", default="extracted", choices=VIEWS)
     t.add_argument("--pending", default="signoff/pending", help="the pending list whose stage rows are checked")
-    t.add_argument("-j", "--jobs", type=jobs, default=usable_cores())
+    run_options(t)
     t.set_defaults(run=command_paths)
 
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
@@ -306,9 +436,11 @@ def _terminate(number, frame):
 
 def main(argv=None):
     args = parser().parse_args(negative_values(sys.argv[1:] if argv is None else argv))
-    # SIGTERM stops a command as Ctrl-C does: no new run, no file written after it.
-    signal.signal(signal.SIGTERM, _terminate)
+    # SIGTERM stops a command as Ctrl-C does: no new run, no file written after it. The caller's
+    # handler comes back when the command ends.
+    previous = signal.signal(signal.SIGTERM, _terminate)
     try:
+        check_options(args)
         return args.run(args)
     except (KeyboardInterrupt, Stopped):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
@@ -317,6 +449,8 @@ def main(argv=None):
             RecordError, LibertyError, WaveformError, GateError, PathError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

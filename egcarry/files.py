@@ -26,6 +26,18 @@ def write_whole(path, text):
     return path
 
 
+# BUILD FOLDER
+def check_build(build):
+    """Refuse a --build that names a file or lies under one, before anything is made in it."""
+    build = Path(build)
+    for folder in (build, *build.parents):
+        if folder.exists() and not folder.is_dir():
+            where = "names" if folder == build else "lies under"
+            raise BuildError(f"--build {build} {where} the file {folder}, not a folder: "
+                             "give --build a folder or a path where one can be made")
+    return build
+
+
 # BUILD FOLDER LOCK
 class BuildLock:
     """One egcarry command at a time owns a build folder; a second is refused, not queued.
@@ -37,8 +49,13 @@ class BuildLock:
         self.handle = None
 
     def __enter__(self):
-        self.build.mkdir(parents=True, exist_ok=True)
-        handle = open(self.path, "a+")
+        check_build(self.build)
+        try:
+            self.build.mkdir(parents=True, exist_ok=True)
+            handle = open(self.path, "a+")
+        except OSError as error:
+            raise BuildError(f"build folder {self.build} cannot be made or locked: "
+                             f"{error.strerror or error}")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:

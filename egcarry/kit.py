@@ -1,5 +1,6 @@
 import os
 import re
+import shlex
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -45,8 +46,27 @@ class Header:
     voltage_map: dict
 
 
+def _read(path):
+    """The text of a shipped Liberty, or KitError naming it."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise KitError(f"shipped Liberty missing: {path}")
+    except OSError as error:
+        raise KitError(f"{path}: cannot be read ({error.strerror or error})")
+    except UnicodeDecodeError:
+        raise KitError(f"{path}: not UTF-8 text")
+
+
+def _parsed(text, path):
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise KitError(f"{path} does not parse: {error}")
+
+
 def _header_text(path):
-    text = path.read_text()
+    text = _read(path)
     cut = re.search(r"^\s*cell\s*\(", text, re.M)
     if cut is None:
         raise KitError(f"{path}: no cell group after the header")
@@ -54,7 +74,7 @@ def _header_text(path):
 
 
 def _cell_text(path, cell):
-    text = path.read_text()
+    text = _read(path)
     match = re.search(r"^\s*cell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(cell), text, re.M)
     if match is None:
         raise KitError(f"{path}: no cell {cell}")
@@ -132,8 +152,8 @@ class Kit:
         if view == "extracted":
             path = Path(build) / "extracted" / f"{cell}.spice"
             if not path.is_file():
-                raise KitError(
-                    f"netlist {path} missing: run 'signoff extract signoff/egcarry.toml' first")
+                raise KitError(f"netlist {path} missing: run 'signoff extract signoff/egcarry.toml "
+                               f"--to {shlex.quote(str(path.parent))}' first")
             return path.resolve()
         if view == "schematic":
             return self.schematic
@@ -143,7 +163,15 @@ class Kit:
 @lru_cache(maxsize=None)
 def read_header(path):
     path = Path(path)
-    library = parse_liberty(_header_text(path))
+    library = _parsed(_header_text(path), path)
+    # liberty-parser asserts on an attribute that stands twice, so every read stays under this guard.
+    try:
+        return _header(library, path)
+    except (AssertionError, TypeError, ValueError, IndexError) as error:
+        raise KitError(f"{path}: header does not read ({error or type(error).__name__})")
+
+
+def _header(library, path):
     keys = [
         "input_threshold_pct_rise", "input_threshold_pct_fall",
         "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -179,15 +207,22 @@ def read_header(path):
 
 @lru_cache(maxsize=None)
 def read_cell_index(path, cell):
-    group = parse_liberty("library (x) {\n" + _cell_text(Path(path), cell) + "\n}\n")
-    cell_group = group.get_group("cell", cell)
-    for pin in cell_group.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            for table in timing.groups:
-                if table.group_name == "cell_rise":
-                    slews = [float(x) for x in _text(table["index_1"][0]).split(",")]
-                    loads = [float(x) for x in _text(table["index_2"][0]).split(",")]
-                    return tuple(slews), tuple(loads)
+    group = _parsed("library (x) {\n" + _cell_text(Path(path), cell) + "\n}\n", path)
+    # Count the groups here: liberty-parser's get_group asserts on none or two.
+    cells = group.get_groups("cell", cell)
+    if len(cells) != 1:
+        raise KitError(f"{path}: {len(cells)} cells {cell}, one expected")
+    try:
+        for pin in cells[0].get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    if table.group_name == "cell_rise":
+                        slews = [float(x) for x in _text(table["index_1"][0]).split(",")]
+                        loads = [float(x) for x in _text(table["index_2"][0]).split(",")]
+                        return tuple(slews), tuple(loads)
+    except (AssertionError, TypeError, ValueError, IndexError) as error:
+        raise KitError(f"{path}: cell {cell} has a cell_rise index that does not read "
+                       f"({error or type(error).__name__})")
     raise KitError(f"{path}: cell {cell} has no cell_rise table")
 
 

@@ -18,6 +18,7 @@ from .char.setup import pwl_text, subckt_ports
 from .corners import NAME as CORNER_NAME
 from .files import write_whole
 from .kit import KitError
+from .liberty.writer import LibertyError, provenance
 from .spice.measure import check_echo, records
 from .spice.run import RunError, Stopped, render
 
@@ -562,12 +563,22 @@ def run_sta(case, libraries, folder, slews, sta="sta"):
     return parse_sta(done.stdout, case, where), script, log
 
 
-def libraries(folder, case):
-    """The per-cell library in the folder of each cell of the path."""
+def libraries(folder, case, view, shape):
+    """The per-cell library in the folder of each cell of the path, each written from the view's
+    runs with the driver shape given (its source file)."""
     found = [Path(folder) / f"{name}.lib" for name in case.cells()]
     for path in found:
         if not path.is_file():
             raise PathError(f"{path} missing: run 'make char'")
+    for path in found:
+        try:
+            written = provenance(path)
+        except LibertyError as error:
+            raise PathError(str(error))
+        # Shapes are paths from the project's root, so two spellings of one file agree.
+        if written[0] != view or Path(written[1]).resolve() != Path(shape).resolve():
+            raise PathError(f"{path} was written from the {written[0]} view with driver shape "
+                            f"{written[1]}, the path run takes the {view} view with {shape}")
     return found
 
 
@@ -686,7 +697,7 @@ def time_path(kit, corner, case, slews, runner, folder, library_folder, view="ex
     """The path at one corner, STA on the library folder's per-cell files and ngspice on the view's
     netlists, both input edges."""
     s = setting(kit, corner, case.cells(), view, build)
-    found = libraries(library_folder, case)
+    found = libraries(library_folder, case, view, s.shape.source)
     walked, script, log = run_sta(case, found, folder, slews)
     measured, result = spice(s, case, slews, runner)
     return PathRun(case=case, corner=corner.name, view=view, slews=dict(slews),
@@ -857,16 +868,21 @@ def pin_capacitance(path, cell, pin, edge):
         raise PathError(f"{path}: {error}")
     except Exception as error:
         raise PathError(f"{path} does not parse: {error}")
+
+    # Count groups and attributes here: liberty-parser's get_group and get_attribute assert on
+    # none or two.
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise PathError(f"{path}: {len(groups)} cells {cell}, one expected")
     pins = groups[0].get_groups("pin", pin)
     if len(pins) != 1:
         raise PathError(f"{path}: {cell} has {len(pins)} pins {pin}, one expected")
-    pin_group = pins[0]
-    value = pin_group[f"{edge}_capacitance"]
-    if value is None:
+    values = pins[0].get_attributes(f"{edge}_capacitance")
+    if not values:
         raise PathError(f"{path}: {cell} {pin} has no {edge}_capacitance")
+    if len(values) > 1:
+        raise PathError(f"{path}: {cell} {pin} has {len(values)} {edge}_capacitance, one expected")
+    value = values[0]
     try:
         number = float(value)
     except (TypeError, ValueError):

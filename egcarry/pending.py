@@ -12,10 +12,19 @@ class PendingError(ValueError):
 
 def read(path):
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        raise PendingError(f"{path} is a folder, not a pending list")
+    try:
+        content = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
         raise PendingError(f"{path} missing")
+    except OSError as error:
+        raise PendingError(f"{path}: cannot be read ({error.strerror or error})")
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise PendingError(f"{path}:{line}: not UTF-8 text (byte {error.object[error.start]:#04x})")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(content.splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue

@@ -10,8 +10,9 @@ from .char import leakage
 from .char.pin_energy import PinEnergy
 from .char.timing import ArcRun, midpoint
 from .files import write_whole
+from .liberty import writer
 from .liberty.interp import TableError, bilinear, linear
-from .liberty.writer import path_of
+from .liberty.writer import LibertyError, path_of
 from .spice.run import RunError, Stopped, progress
 
 # THE SWITCHING-ENERGY BOUND
@@ -72,6 +73,14 @@ def unseen(index_1, index_2=None):
 
 
 # READING THE LIBRARY
+# Every group and attribute is read through these, so that a garbled library fails the cell's row
+# with the place named, never with a Python error that stops the whole gate.
+def _name(group, where):
+    if len(group.args) != 1:
+        raise GateError(f"{where}: a {group.group_name} group with {len(group.args)} names, one expected")
+    return str(group.args[0]).strip('"')
+
+
 def _numbers(value, where):
     try:
         return [float(x) for x in str(value).strip('"').split(",")]
@@ -79,16 +88,27 @@ def _numbers(value, where):
         raise GateError(f"{where}: '{value}' is not a list of numbers")
 
 
+def _axis(group, key, where):
+    """One index attribute, which Liberty writes as one quoted list: index_1 ("0.1, 0.5")."""
+    value = group.get(key)
+    if value is None:
+        return None
+    if not isinstance(value, list) or len(value) != 1:
+        raise GateError(f"{where}: {key} is not one quoted list of numbers")
+    return _numbers(value[0], f"{where} {key}")
+
+
 def _table(group, name, templates, where):
     tables = group.get_groups(name)
     if len(tables) != 1:
         raise GateError(f"{where}: {len(tables)} {name} tables, one expected")
     table = tables[0]
-    template = templates.get(str(table.args[0]).strip('"')) if table.args else None
+    template = templates.get(str(table.args[0]).strip('"')) if len(table.args) == 1 else None
     axes = []
     for key in ("index_1", "index_2"):
-        if table.get(key) is not None:
-            axes.append(_numbers(table[key][0], f"{where} {name} {key}"))
+        axis = _axis(table, key, f"{where} {name}")
+        if axis is not None:
+            axes.append(axis)
         elif template is not None and key in template:
             axes.append(template[key])
     if not axes:
@@ -96,6 +116,8 @@ def _table(group, name, templates, where):
     rows = table.get("values")
     if rows is None:
         raise GateError(f"{where}: {name} has no values")
+    if not isinstance(rows, list):
+        raise GateError(f"{where}: {name} values are not a list of quoted rows")
     values = [_numbers(row, f"{where} {name} values") for row in rows]
     if len(axes) == 1:
         if len(values) != 1 or len(values[0]) != len(axes[0]):
@@ -129,18 +151,18 @@ def read(path, cell_name):
         raise GateError(f"{path}: not a Liberty file that parses ({error})")
     templates = {}
     for template in library.get_groups("power_lut_template"):
-        axes = {key: _numbers(template[key][0], f"{path} template {template.args[0]}")
-                for key in ("index_1", "index_2") if template.get(key) is not None}
-        templates[str(template.args[0]).strip('"')] = axes
-    try:
-        cell = library.get_group("cell", cell_name)
-    except Exception:
-        cell = None
-    if cell is None:
-        raise GateError(f"{path}: no cell {cell_name}")
+        where = f"{path} power_lut_template"
+        name = _name(template, where)
+        axes = {key: _axis(template, key, f"{where} {name}") for key in ("index_1", "index_2")}
+        templates[name] = {key: axis for key, axis in axes.items() if axis is not None}
+    cells = [cell for cell in library.get_groups("cell") if cell.args and
+             str(cell.args[0]).strip('"') == cell_name]
+    if len(cells) != 1:
+        raise GateError(f"{path}: no cell {cell_name}" if not cells else
+                        f"{path}: {len(cells)} cells {cell_name}, one expected")
     found = {"arcs": {}, "pins": {}}
-    for pin in cell.get_groups("pin"):
-        name = str(pin.args[0]).strip('"')
+    for pin in cells[0].get_groups("pin"):
+        name = _name(pin, f"{path} {cell_name}")
         for group in pin.get_groups("internal_power"):
             related = group.get("related_pin")
             when = str(group["when"]).strip('"') if group.get("when") is not None else ""
@@ -159,6 +181,26 @@ def read(path, cell_name):
                 raise GateError(f"{where}: a table of the wrong number of axes")
             found[kind][key] = table
     return found
+
+
+def origin(path, view, shape):
+    """Refuse a library whose ngspice runs were of another view or another driver shape than
+    the ones asked for, as its comment names them."""
+    try:
+        written_view, written_shape = writer.provenance(path)
+    except (LibertyError, OSError) as error:
+        raise GateError(f"the view and driver shape of the library cannot be read: {error}")
+    if written_view != view:
+        raise GateError(f"{path} holds ngspice runs of the {written_view} view, not of the {view} "
+                        f"view asked for: run 'egcarry char --view {view}' first")
+    if not same_file(written_shape, shape.source):
+        raise GateError(f"{path} was made with driver shape {written_shape}, not with "
+                        f"{shape.source} of {shape.configuration}: run 'egcarry char --waveform "
+                        f"{shape.configuration}' first")
+
+
+def same_file(first, second):
+    return first == second or Path(first).resolve() == Path(second).resolve()
 
 
 def expected(cell_name, found, where):
@@ -200,6 +242,7 @@ def judge_cell(setup, library):
     """Every internal_power group of one cell at one corner against direct runs."""
     cell_name = setup.cell.name
     found = read(library, cell_name)
+    origin(library, setup.view, setup.shape)
     arc_keys, pin_keys = expected(cell_name, found, library)
     values, _ = leakage.collect(setup, leakage.submit(setup))
     setup.leakage = {state["when"]: state["supply"] for state in values["states"]}
@@ -248,12 +291,19 @@ def record_path(corner, cell, build="build"):
 
 
 def check(kit, view, cells, corners, runner, shape, build="build"):
-    """Judge every cell at every corner; return the report lines and whether all passed."""
-    units = [(c, k) for k in corners for c in cells]
+    """Judge every cell at every corner: the report lines, whether some table missed the gate,
+    and whether some table or cell could not be judged."""
+    refused = [k.name for k in corners if k.name not in shape.corners]
+    if refused:
+        raise GateError(f"{shape.configuration} judges no corner {', '.join(refused)} (its corners: "
+                        f"{', '.join(shape.corners) or 'none'}): give --waveform the configuration "
+                        f"that holds it, whose input edge its libraries were made with")
+
+    # Every netlist is read before the first run.
+    units = [(c, k, char.setup_for(kit, k, view, c, runner, shape, build)) for k in corners for c in cells]
 
     def one(unit):
-        c, k = unit
-        setup = char.setup_for(kit, k, view, c, runner, shape, build)
+        c, k, setup = unit
         library = path_of(build, k.name, c.name, c.family)
         try:
             items = judge_cell(setup, library)
@@ -262,36 +312,55 @@ def check(kit, view, cells, corners, runner, shape, build="build"):
             raise
         except (GateError, RunError) as failure:
             items, error = [], str(failure)
-        write_whole(record_path(k.name, c.name, build),
-                    json.dumps({"cell": c.name, "corner": k.name, "view": view,
-                                "library": str(library), "error": error, "items": items}, indent=1))
+        with runner.writing:
+            runner.check()
+            write_whole(record_path(k.name, c.name, build),
+                        json.dumps({"cell": c.name, "corner": k.name, "view": view,
+                                    "library": str(library), "error": error, "items": items}, indent=1))
         progress(f"switching: {c.name} at {k.name}: " + (error or f"{len(items)} points"))
         # Mark a corner outside the kit's shipped temperatures in every report row.
         label = k.name + (" (extrapolated)" if k.extrapolated else "")
         return c.name, label, items, error
 
-    with ThreadPoolExecutor(max_workers=len(units)) as pool:
-        results = list(pool.map(one, units))
+    # A stop ends the running decks before the pool is waited on, as char does, so that a hung
+    # run neither holds the command nor outlives it.
+    pool = ThreadPoolExecutor(max_workers=len(units))
+    futures = []
+    try:
+        futures = [pool.submit(one, unit) for unit in units]
+        results = [future.result() for future in futures]
+    except BaseException:
+        runner.stop()
+        for future in futures:
+            future.cancel()
+        raise
+    finally:
+        pool.shutdown(wait=True)
     return report(results)
 
 
+def row_label(item):
+    """Pin, state and point of one item; an input toggle's marked (pin)."""
+    return f"{item['pin']}" + (f" when {item['when']}" if item["when"] else "") + \
+        f" at {'/'.join(f'{x:g}' for x in item['point'])}" + (" (pin)" if item["kind"] == "pin" else "")
+
+
 def report(results):
-    """Lines for each cell and corner, worst item first, and whether every item passed."""
+    """Lines for each cell and corner, worst item first, whether some item missed the bound and
+    whether some cell could not be judged."""
     lines = [f"{'cell':<16} {'corner':<27} {'points':>6} {'worst':<34} {'table fJ':>9} "
              f"{'direct fJ':>9} {'error':>8} verdict"]
-    passed = True
+    missed = unjudged = False
     for cell_name, corner, items, error in results:
-        if error:
-            passed = False
-            lines.append(f"{cell_name:<16} {corner:<27} {'-':>6} cannot judge: {error}")
+        if error or not items:
+            unjudged = True
+            lines.append(f"{cell_name:<16} {corner:<27} {'-':>6} cannot judge: {error or 'no point judged'}")
             continue
         top = worst(items)
         misses = [item for item in items if not item["passed"]]
-        passed = passed and not misses
-        label = f"{top['pin']}" + (f" when {top['when']}" if top["when"] else "") + \
-            f" at {'/'.join(f'{x:g}' for x in top['point'])}" + (" (pin)" if top["kind"] == "pin" else "")
+        missed = missed or bool(misses)
         share = 100 * top["error"] / abs(top["direct"]) if top["direct"] else float("inf")
-        lines.append(f"{cell_name:<16} {corner:<27} {len(items):>6} {label:<34} "
+        lines.append(f"{cell_name:<16} {corner:<27} {len(items):>6} {row_label(top):<34} "
                      f"{1e3 * top['table']:>9.3f} {1e3 * top['direct']:>9.3f} {share:>+7.2f}% "
                      + ("pass" if not misses else f"MISS ({len(misses)} of {len(items)})"))
-    return lines, passed
+    return lines, missed, unjudged

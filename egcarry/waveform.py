@@ -72,6 +72,15 @@ def _documents(path, seen):
     return documents
 
 
+# LIMITS OF A SHAPE
+# The decks stretch the shape's 20-80 % span to the slew, and their window and time step follow
+# the slew. A shape many spans long makes a window of millions of steps, and a segment far shorter
+# than the span puts breakpoints well inside one step. Both are refused as ratios to the span.
+SPAN = (0.2, 0.8)
+LONGEST = 20          # the whole shape, in spans
+SHORTEST = 0.01       # a segment, in spans
+
+
 def _number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -94,6 +103,22 @@ def check(table, source):
         raise WaveformError(f"{source}: waveform starts at share {points[0][1]:g}, not 0")
     if points[-1][1] != 1:
         raise WaveformError(f"{source}: waveform ends at share {points[-1][1]:g}, not 1")
+
+    # SPAN LIMITS
+    low, high = SPAN
+    span = crossing(points, high) - crossing(points, low)
+    length = points[-1][0] - points[0][0]
+    if length > LONGEST * span:
+        raise WaveformError(
+            f"{source}: waveform lasts {length / span:.8g} times its {100 * low:g}-{100 * high:g} % "
+            f"span ({length:g} against {span:g}), more than {LONGEST}: its steepest part would make "
+            "the decks' time step absurd")
+    for index, ((t0, _), (t1, _)) in enumerate(zip(points, points[1:]), start=1):
+        if t1 - t0 < SHORTEST * span:
+            raise WaveformError(
+                f"{source}: waveform segment before point {index} lasts {(t1 - t0) / span:.8g} of its "
+                f"{100 * low:g}-{100 * high:g} % span ({t1 - t0:g} against {span:g}), less than "
+                f"{SHORTEST:g}: its breakpoints would lie well inside one time step of the decks")
     return tuple(points)
 
 

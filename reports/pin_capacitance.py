@@ -47,7 +47,7 @@ def time_case(kit, build, study, corner, case, folders, runner):
     rows, checks = {}, {}
     for definition, folder in folders.items():
         sta = study / "sta" / definition / corner.name
-        walked, _, _ = paths.run_sta(case, paths.libraries(folder, case), sta, slews)
+        walked, _, _ = paths.run_sta(case, paths.libraries(folder, case, "extracted", s.shape.source), sta, slews)
         rows[definition] = paths.stage_table(case, corner.name, walked, measured)
         if definition in paths.PLACE and len(case.stages) > 1:
             found = SimpleNamespace(case=case, rows=rows[definition], slews=slews)

@@ -19,6 +19,29 @@ def label(item):
     return f"{kind} {where} at " + ", ".join(f"{x:g}" for x in item["point"])
 
 
+def row(cell, corner, items):
+    """One cell at one corner: its worst item in fJ, and the verdict over every item."""
+    top = worst(items)
+    share = abs(top["error"]) / bound(top["direct"])
+    return [cell, corner, len(items), label(top), f"{1e3 * top['table']:.3f}",
+            f"{1e3 * top['direct']:.3f}", f"{1e3 * top['error']:+.3f}",
+            f"{100 * top['error'] / abs(top['direct']):+.2f} %", f"{share:.2f}",
+            "pass" if all(i["passed"] for i in items) else "MISS"]
+
+
+def view_of(records):
+    """The one netlist view of every record."""
+    for record in records:
+        if not record.get("view"):
+            raise SystemExit(f"the record of {record['cell']} at {record['corner']} names no view: "
+                             f"run 'egcarry switching' again")
+    views = {record["view"] for record in records}
+    if len(views) != 1:
+        raise SystemExit("the build folder holds records of the " + " and ".join(sorted(views)) +
+                         " views: run 'egcarry switching' on one view")
+    return views.pop()
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="the switching-energy gate's figures per cell and corner")
     parser.add_argument("--build", default="build")
@@ -26,7 +49,7 @@ def main(argv):
     parser.add_argument("--out", default=str(ROOT / "reports" / "switching.md"))
     args = parser.parse_args(argv)
     command, commit, day = identity(ROOT, SCRIPT, argv)
-    rows, errors = [], {}
+    rows, errors, records = [], {}, []
     for corner in SHIPPED:
         for cell in CELLS:
             path = Path(args.build) / "switching" / corner / f"{cell}.json"
@@ -35,14 +58,10 @@ def main(argv):
             record = json.loads(path.read_text())
             if record["error"]:
                 raise SystemExit(f"{path}: the gate could not judge ({record['error']})")
-            items = record["items"]
-            errors.setdefault(corner, []).extend(items)
-            top = worst(items)
-            share = abs(top["error"]) / bound(top["direct"])
-            rows.append([cell, corner, len(items), label(top), f"{1e3 * top['table']:.3f}",
-                         f"{1e3 * top['direct']:.3f}", f"{1e3 * top['error']:+.3f}",
-                         f"{100 * top['error'] / abs(top['direct']):+.2f} %", f"{share:.2f}",
-                         "pass" if all(i["passed"] for i in items) else "MISS"])
+            records.append(record)
+            errors.setdefault(corner, []).extend(record["items"])
+            rows.append(row(cell, corner, record["items"]))
+    view = view_of(records)
     medians = []
     for corner, items in errors.items():
         arcs = [abs(i["error"]) / abs(i["direct"]) for i in items if i["kind"] == "arc"]
@@ -54,7 +73,7 @@ def main(argv):
         "# Switching energy at unseen points",
         "",
         f"Made by `{command}` at commit {commit} on {day} from the build folder of {args.run},",
-        "extracted view.",
+        f"{view} view.",
         "",
         "`egcarry switching` reads rise plus fall internal energy from each written table at three",
         "points per table that char never ran, and runs ngspice there. The bound is 5 % or 1 fJ,",

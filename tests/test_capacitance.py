@@ -261,10 +261,24 @@ def test_unsettled(tmp_path, header):
 
 
 # FO4 SLEW
-# An output slew that keeps growing with the input's never settles, and fails at the count.
+# An output slew that keeps growing with the input's never settles, and fails at the count with
+# the match in percent. An output 1.01 % over its input misses FO4_MATCH, 0.99 % over meets it.
 def test_fo4_never_settles(tmp_path, header):
-    with pytest.raises(CapacitanceError, match=f"in {capacitance.FO4_TRIES} runs"):
+    with pytest.raises(CapacitanceError, match=f"within 1 % in {capacitance.FO4_TRIES} runs"):
         measure(tmp_path, header, pin_of(0.003, 0.002), {"rise": 0.004, "fall": 0.004}, grow=1.5)
+
+
+def test_fo4_match_met(tmp_path, header):
+    runner = FakeRunner(pin_of(0.003, 0.002), {"rise": 0.004, "fall": 0.004}, tmp_path, grow=1.0099)
+    assert capacitance.fo4(setup_of(runner, header), capacitance.Record()).slews == {"rise": 0.05, "fall": 0.05}
+    assert len(runner.decks) == 1
+
+
+def test_fo4_match_missed(tmp_path, header):
+    runner = FakeRunner(pin_of(0.003, 0.002), {"rise": 0.004, "fall": 0.004}, tmp_path, grow=1.0101)
+    with pytest.raises(CapacitanceError, match="the FO4 slew does not settle within 1 % in 8 runs"):
+        capacitance.fo4(setup_of(runner, header), capacitance.Record())
+    assert len(runner.decks) == capacitance.FO4_TRIES
 
 
 # FO4 DELAY

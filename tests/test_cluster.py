@@ -7,7 +7,7 @@ from egcarry import char, cli, waveform
 from egcarry.cells import cell
 from egcarry.char import leakage
 from egcarry.corners import corner
-from egcarry.spice.run import ClusterRunner, RunError
+from egcarry.spice.run import ClusterRunner, RunError, check_address
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -74,3 +74,23 @@ def test_command_with_scheduler(kit, cluster, tmp_path, capsys):
     captured = capsys.readouterr()
     assert code == 1
     assert "cannot judge" in captured.out and "sg13g2_inv_1.lib missing" in captured.out
+
+
+# A BAD ADDRESS
+# Refused by name before any client is made, as is a watchdog of no time.
+@pytest.mark.parametrize("address", ["not an address", "127.0.0.1", "localhost:", "tcp://", "host:0",
+                                     "host:65536", "inproc://", ""])
+def test_bad_address(kit, address):
+    with pytest.raises(RunError, match=f"--scheduler {address}: not the address of a dask.distributed scheduler"):
+        ClusterRunner(kit, address, timeout="2s")
+
+
+@pytest.mark.parametrize("address", ["host:1", "host:65535", "tcp://10.0.0.5:8786", "tls://[::1]:8786",
+                                     "inproc://192.0.2.2/25393/1"])
+def test_good_address(address):
+    assert check_address(address) == address
+
+
+def test_cluster_watchdog_refused(kit, cluster):
+    with pytest.raises(RunError, match="watchdog 0"):
+        ClusterRunner(kit, cluster.scheduler_address, watchdog=0)

@@ -42,18 +42,22 @@ def second_input(slew, vdd=1.2, fall_slew=None):
 
 
 # SECOND DECKS
-# Each runs in its own folder beside a copy of the kit's .spiceinit, with PDK_ROOT and PDK set
-# as the runner sets them.
+# Each runs in its own folder beside a copy of the kit's .spiceinit, with PDK_ROOT, PDK and
+# OMP_NUM_THREADS set as the runner sets them.
+def second_environment(kit):
+    return dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+
+
 def run_case(kit, folder, case, **values):
     text = (CASES / case).read_text()
     for name, value in values.items():
         text = text.replace("{{%s}}" % name, str(value))
     assert "{{" not in text, case
+    assert one_thread(text), case
     folder.mkdir()
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     (folder / case).write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name)
-    done = subprocess.run(["ngspice", "-b", case], cwd=folder, env=environment,
+    done = subprocess.run(["ngspice", "-b", case], cwd=folder, env=second_environment(kit),
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     (folder / f"{case}.log").write_text(output)
@@ -61,6 +65,38 @@ def run_case(kit, folder, case, **values):
     assert not re.search(r"^Error|failed", output, re.M), output
     return {name: float(value)
             for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)(?:\s|$)", output, re.M)}
+
+
+# ONE THREAD A RUN
+# ngspice takes two threads unless num_threads is set before the analysis. Each second deck sets
+# it in a .control block, which batch mode runs before the deck's analysis.
+DECKS = sorted(CASES.glob("*.sp")) + sorted((CASES / "paths").glob("*.sp"))
+
+
+def one_thread(text):
+    blocks = re.findall(r"^\.control$(.*?)^\.endc$", text, re.M | re.S)
+    return any(re.search(r"^set num_threads=1$", block, re.M) for block in blocks)
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
+def test_deck_takes_one_thread(deck):
+    assert one_thread(deck.read_text())
+
+
+@pytest.mark.parametrize("text, found", [
+    (".control\nset num_threads=1\n.endc\n", True),
+    (".control\nset num_threads=2\n.endc\n", False),
+    ("set num_threads=1\n.control\nop\n.endc\n", False),
+    (".control\nset num_threads=1\n", False),
+    ("* set num_threads=1\n", False),
+    ("", False),
+])
+def test_one_thread_check(text, found):
+    assert one_thread(text) is found
+
+
+def test_second_environment(kit):
+    assert second_environment(kit)["OMP_NUM_THREADS"] == "1"
 
 
 def make_setup(kit, tmp_path, name):

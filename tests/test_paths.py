@@ -522,7 +522,43 @@ def test_libraries_missing(tmp_path):
     folder.mkdir(parents=True)
     (folder / "sg13g2_inv_1.lib").write_text("library (x) {}\n")
     with pytest.raises(paths.PathError, match="sg13g2_nand2_2.lib missing: run 'make char'"):
-        paths.libraries(folder, CASE)
+        paths.libraries(folder, CASE, "schematic", SHAPE)
+
+
+# VIEW AND SHAPE OF THE LIBRARIES
+# Each library's comment must give the path run's view and the corner's driver shape.
+SHAPE = "signoff/waveform_typ_nom_25.toml"
+
+
+def library_with_comment(folder, name, view="schematic", shape=SHAPE):
+    path = folder / f"{name}.lib"
+    path.write_text(f'library (egcarry_{name}_typ_nom_25) {{\n  comment : "egcarry: {name} at corner typ_nom_25 '
+                    f'(1.2 V, 25 C), ngspice runs of the {view} view, driver shape {shape}";\n}}\n')
+    return path
+
+
+def test_libraries_of_view_and_shape(kit, tmp_path):
+    found = [library_with_comment(tmp_path, name) for name in ("sg13g2_inv_1", "sg13g2_nand2_2")]
+    assert paths.libraries(tmp_path, CASE, "schematic", SHAPE) == found
+    assert paths.libraries(tmp_path, CASE, "schematic", f"./{SHAPE}") == found
+    assert paths.shape_of(corner("typ_nom_25", kit)).source == SHAPE
+
+
+@pytest.mark.parametrize("view, shape", [("extracted", SHAPE), ("schematic", "signoff/waveform_slow_0.6_-55.toml")])
+def test_libraries_of_another_view_or_shape(tmp_path, view, shape):
+    library_with_comment(tmp_path, "sg13g2_inv_1")
+    other = library_with_comment(tmp_path, "sg13g2_nand2_2", view, shape)
+    with pytest.raises(paths.PathError) as error:
+        paths.libraries(tmp_path, CASE, "schematic", SHAPE)
+    assert str(error.value) == (f"{other} was written from the {view} view with driver shape {shape}, the path "
+                                f"run takes the schematic view with {SHAPE}")
+
+
+def test_libraries_without_provenance(tmp_path):
+    library_with_comment(tmp_path, "sg13g2_inv_1")
+    (tmp_path / "sg13g2_nand2_2.lib").write_text('library (x) {\n  comment : "made up";\n}\n')
+    with pytest.raises(paths.PathError, match="sg13g2_nand2_2.lib: comment 'made up' does not give the view"):
+        paths.libraries(tmp_path, CASE, "schematic", SHAPE)
 
 
 # FO4 SLEWS FROM THE CHAR RECORD
@@ -594,6 +630,15 @@ def test_stage_table_rejects_sta_zero():
         paths.stage_table(CASE, "typ_nom_25", paths.parse_sta(text, CASE), measured_of(0.04, 0.05, 0.25))
 
 
+# PATH ROWS
+# The whole path's row is the one of stage 0.
+def test_path_rows():
+    rows = [paths.Row("chain", "typ_nom_25", "rise", stage, "sg13g2_inv_1", "A", "fall", 0.05 * (stage + 1), 0.05,
+                      0.04, 0.04, 0.07) for stage in (0, 1, 2)]
+    assert paths.path_rows(rows) == [rows[0]]
+    assert paths.stage_rows(rows) == rows[1:]
+
+
 # PENDING ROWS
 def rows_with(errors, corner_name="typ_nom_25", name="chain"):
     """Stage rows of both input edges, every delay error 0 unless given as {(stage, edge): error}."""
@@ -622,12 +667,28 @@ def test_pending_stage_past_bound(error, figure):
     assert len(problems) == 1 and f"does not give the {figure} at typ_nom_25" in problems[0]
 
 
-@pytest.mark.parametrize("error", [0.099, -0.099])
-def test_pending_row_for_stage_within(error):
+# The message gives the stage's error in percent.
+@pytest.mark.parametrize("error, figure", [(0.101, "+10.1 %"), (-0.101, "-10.1 %")])
+def test_pending_message_figure(error, figure):
+    problems = paths.check_pending(rows_with({(1, "rise"): error}), [])
+    assert problems == [f"stage 1 of chain (sg13g2_inv_1 A, rise input, at typ_nom_25) is {figure} off ngspice "
+                        f"and has no pending row chain:stage:1_rise"]
+
+
+@pytest.mark.parametrize("error, figure", [(0.051, "+5.1 %"), (-0.051, "-5.1 %")])
+def test_pending_message_figure_of_definition(error, figure):
+    comparison = paths.compare("chain", "typ_nom_25", "rise", 0.0086 * (1 + error), 0.0086)
+    problems = paths.check_pending(rows_with({}), [], [comparison])
+    assert problems == [f"the written fanout of chain stage 1 (rise out, at typ_nom_25) is {figure} off its "
+                        f"{paths.DEFINITION} match and has no pending row chain:definition:rise"]
+
+
+@pytest.mark.parametrize("error, figure", [(0.099, "+9.9 %"), (-0.099, "-9.9 %")])
+def test_pending_row_for_stage_within(error, figure):
     rows = rows_with({(6, "fall"): error})
     assert paths.check_pending(rows, []) == []
     problems = paths.check_pending(rows, [("chain:stage:6_fall", "STA 9.9 % against ngspice at typ_nom_25")])
-    assert len(problems) == 1 and "within 10 %" in problems[0]
+    assert problems == [f"pending row chain:stage:6_fall names typ_nom_25, where it is within 10 % ({figure})"]
 
 
 def test_pending_rows_across_corners():
@@ -827,6 +888,33 @@ def test_written_fanout_garbled(tmp_path, attributes, says):
     made_up_library(tmp_path, "sg13g2_nand2_2", "rise_capacitance : 0.0065;")
     with pytest.raises(paths.PathError, match=says):
         paths.written_fanout(CASE, tmp_path, "rise")
+
+
+# liberty-parser asserts on a cell, pin or attribute it does not find once; each fails naming the
+# library.
+@pytest.mark.parametrize("cell_name, pin, attributes, says", [
+    ("sg13g2_inv_2", "A", "rise_capacitance : 0.0031;", "0 cells sg13g2_inv_1, one expected"),
+    ("sg13g2_inv_1", "B", "rise_capacitance : 0.0031;", "sg13g2_inv_1 has 0 pins A, one expected"),
+    ("sg13g2_inv_1", "A", "rise_capacitance : 0.0031; rise_capacitance : 0.0032;",
+     "sg13g2_inv_1 A has 2 rise_capacitance, one expected"),
+])
+def test_pin_capacitance_not_found_once(tmp_path, cell_name, pin, attributes, says):
+    path = tmp_path / "sg13g2_inv_1.lib"
+    path.write_text(LIBRARY.format(cell=cell_name, pin=pin, attributes=attributes))
+    with pytest.raises(paths.PathError) as error:
+        paths.pin_capacitance(path, "sg13g2_inv_1", "A", "rise")
+    assert str(error.value) == f"{path}: {says}"
+
+
+def test_pin_capacitance_twice(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.lib"
+    text = LIBRARY.format(cell="sg13g2_inv_1", pin="A", attributes="rise_capacitance : 0.0031;")
+    path.write_text(text.replace("  cell (", "  cell (sg13g2_inv_1) {\n  }\n  cell (", 1))
+    with pytest.raises(paths.PathError, match="2 cells sg13g2_inv_1, one expected"):
+        paths.pin_capacitance(path, "sg13g2_inv_1", "A", "rise")
+    path.write_text(text.replace("    pin (A) {", "    pin (A) {\n    }\n    pin (A) {", 1))
+    with pytest.raises(paths.PathError, match="sg13g2_inv_1 has 2 pins A, one expected"):
+        paths.pin_capacitance(path, "sg13g2_inv_1", "A", "rise")
 
 
 def test_written_fanout_missing(tmp_path):

@@ -53,6 +53,20 @@ def test_missing_file(tmp_path):
         read(tmp_path / "pending")
 
 
+def test_folder(tmp_path):
+    (tmp_path / "pending").mkdir()
+    with pytest.raises(PendingError, match=f"{tmp_path}/pending is a folder, not a pending list"):
+        read(tmp_path / "pending")
+
+
+# A Latin-1 byte on the fourth line.
+def test_not_utf8(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(OPEN_ROWS.encode() + "plan:caf\xe9    not built yet\n".encode("latin-1"))
+    with pytest.raises(PendingError, match=f"{path}:4: not UTF-8 text \\(byte 0xe9\\)"):
+        read(path)
+
+
 # THE COMMAND (design review, finding 11)
 def pending_command(path):
     return subprocess.run([sys.executable, "-m", "egcarry", "pending", str(path)],
@@ -73,3 +87,13 @@ def test_command_passes_open_rows(tmp_path):
 
 def test_command_fails_on_missing_file(tmp_path):
     assert pending_command(tmp_path / "pending").returncode == 1
+
+
+def test_command_fails_on_folder_or_bytes(tmp_path):
+    done = pending_command(tmp_path)
+    assert done.returncode == 1 and "is a folder" in done.stderr
+    path = tmp_path / "pending"
+    path.write_bytes(b"plan:effort  \xff\n")
+    done = pending_command(path)
+    assert done.returncode == 1 and f"{path}:1: not UTF-8 text" in done.stderr
+    assert "Traceback" not in done.stderr

@@ -551,3 +551,19 @@ def test_fine_step_runs_once(tmp_path, header):
         return 0.01 + 0.2 * math.sqrt(slew) + 6 * load
     run, _, _ = stepped_run(output, tmp_path, header)
     assert all(len(steps) == 1 for steps in run.setup.runner.steps.values())
+
+
+# DELAY NOT POSITIVE
+# A straight delay whose value at the smallest slew and load lies just under or just over zero.
+# Interpolation meets every check, so only the positive rule tells them apart.
+@pytest.mark.parametrize("first, fails", [(-1e-6, True), (0.0, True), (1e-6, False)])
+def test_delay_not_positive(tmp_path, header, first, fails):
+    def model(edge, slew, load):
+        delay = first + 0.1 * (slew - AXIS_SLEWS[0]) + (load - AXIS_LOADS[0])
+        return delay, output_slew(slew, load)
+    run = arc_run(model, tmp_path, header)
+    if fails:
+        with pytest.raises(ArcFailure, match=r"cell_\w+ is \S+ ns at slew 0\.02 ns, load 0\.001 pF, not positive"):
+            run.characterise(AXIS_SLEWS, AXIS_LOADS)
+    else:
+        run.characterise(AXIS_SLEWS, AXIS_LOADS)

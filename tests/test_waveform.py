@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from egcarry.waveform import Shape, WaveformError, duration, pwl, read, stretch
+from egcarry.waveform import LONGEST, SHORTEST, Shape, WaveformError, check, duration, pwl, read, stretch
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -117,9 +117,16 @@ def test_bad_edge(header):
         pwl(SHAPE, 0.1, "rising", header, 1.2, 0.0)
 
 
-def test_thresholds_out_of_order(header):
-    with pytest.raises(WaveformError):
-        stretch(SHAPE, 0.1, "rise", with_slews(header, 80.0, 20.0))
+@pytest.mark.parametrize("lower, upper, says", [
+    (80.0, 20.0, "slew thresholds 80 and 20 % of rise"),
+    (30.0, 30.0, "slew thresholds 30 and 30 % of rise"),
+    (0.0, 80.0, "slew thresholds 0 and 80 % of rise"),
+    (20.0, 100.0, "slew thresholds 20 and 100 % of rise"),
+])
+def test_thresholds_out_of_order(header, lower, upper, says):
+    with pytest.raises(WaveformError) as error:
+        stretch(SHAPE, 0.1, "rise", with_slews(header, lower, upper))
+    assert f"header fixed: {says} do not lie in order inside the swing" in str(error.value)
 
 
 # READING
@@ -228,6 +235,41 @@ def test_garbled_table(tmp_path, monkeypatch, table):
     write(tmp_path, "wave.toml", f"[models]\nwaveform = {table}\n")
     with pytest.raises(WaveformError):
         read("wave.toml")
+
+
+# SHAPES THAT WOULD MAKE AN ABSURD TIME STEP
+# The whole shape may last at most 20 of its 20-80 % spans, and no segment less than 0.01 of it.
+# These shapes span 100 units from 0.2 at 100 to 0.8 at 200, so each limit falls on a whole
+# number of units.
+def test_span_limits():
+    assert LONGEST == 20 and SHORTEST == 0.01
+
+
+@pytest.mark.parametrize("table", [
+    [[0, 0], [100, 0.2], [200, 0.8], [2000, 1]],                  # 20 spans long
+    [[0, 0], [100, 0.2], [200, 0.8], [201, 0.9], [300, 1]],      # a segment of 0.01 span
+    [[0, 0], [1, 0.1], [100, 0.2], [200, 0.8], [300, 1]],
+])
+def test_shape_inside_limits(table):
+    assert len(check(table, "test")) == len(table)
+
+
+@pytest.mark.parametrize("table, says", [
+    ([[0, 0], [1, 0], [1.0000001, 1]], "waveform lasts 16666668 times its 20-80 % span"),
+    ([[0, 0], [100, 0.2], [200, 0.8], [2000.001, 1]], "waveform lasts 20.00001 times its 20-80 % span"),
+    ([[0, 0], [100, 0.2], [200, 0.8], [200.99, 0.9], [300, 1]],
+     "waveform segment before point 3 lasts 0.0099 of its 20-80 % span"),
+    ([[0, 0], [0.99, 0.1], [100, 0.2], [200, 0.8], [300, 1]],
+     "waveform segment before point 1 lasts 0.0099 of its 20-80 % span"),
+    ([[0, 0], [100, 0.2], [200, 0.8], [299.01, 0.9], [300, 1]],
+     "waveform segment before point 4 lasts 0.0099 of its 20-80 % span"),
+])
+def test_shape_past_limits(tmp_path, monkeypatch, table, says):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, "wave.toml", f"[models]\nwaveform = {table}\n")
+    with pytest.raises(WaveformError) as error:
+        read("wave.toml")
+    assert str(error.value).startswith(f"wave.toml: {says}")
 
 
 # Flat stretches are allowed: share only may not fall.

@@ -1,11 +1,13 @@
 import copy
+import json
 import math
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from egcarry.liberty.writer import LibertyError, check, liberty
+from egcarry import cli
+from egcarry.liberty.writer import LibertyError, check, liberty, provenance
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 
@@ -44,11 +46,16 @@ S_QUIET = {
 }
 
 
+SHAPE = "signoff/waveform_typ_nom_25.toml"
+
+
 def result(arcs, corner="typ_nom_25", vdd=1.2, temp=25, extrapolated=False, status="passed",
            pin_energy=(A0_QUIET, S_QUIET)):
     return {
         "cell": "sg13g2_mux2_1", "corner": corner, "view": "schematic", "family": "core",
         "process": corner.split("_")[0], "vdd": vdd, "temp": temp, "extrapolated": extrapolated,
+        "waveform": {"configuration": "signoff/egcarry.toml", "source": SHAPE,
+                     "points": [[0.0, 0.0], [1.0, 1.0]]},
         "status": status, "failures": [], "arcs": copy.deepcopy(arcs),
         "pin_energy": copy.deepcopy(list(pin_energy)),
         "capacitance": {pin: {"capacitance": 0.002 + k * 0.001, "rise_capacitance": 0.0021 + k * 0.001,
@@ -256,3 +263,141 @@ def test_broken_energy_refused(damage, says):
     with pytest.raises(LibertyError) as error:
         check(record)
     assert says in str(error.value)
+
+
+# PROVENANCE
+# The comment names the view and the driver shape, and provenance() reads them back, with the
+# extrapolation clause at the end or not.
+@pytest.mark.parametrize("view, corner, vdd, temp, extrapolated", [
+    ("schematic", "typ_nom_25", 1.2, 25, False),
+    ("extracted", "slow_0.6_-55", 0.648, -55, True),
+])
+def test_provenance(header, tmp_path, view, corner, vdd, temp, extrapolated):
+    record = dict(result([A0_ARC, S_ARC], corner, vdd, temp, extrapolated), view=view)
+    text = liberty(record, header, 7.2576)
+    library, _ = parsed(text)
+    assert unquoted(library["comment"]) == (
+        f"egcarry: sg13g2_mux2_1 at corner {corner} ({vdd:g} V, {temp} C), ngspice runs of the {view} view, "
+        f"driver shape {SHAPE}"
+        + ("; the temperature lies outside the kit's shipped corners, an extrapolation of the models"
+           if extrapolated else ""))
+    path = tmp_path / "x.lib"
+    path.write_text(text)
+    assert provenance(path) == (view, SHAPE)
+
+
+def comment_of(tmp_path, header, old, new):
+    path = tmp_path / "x.lib"
+    text = liberty(result([A0_ARC, S_ARC]), header, 7.2576)
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (f", driver shape {SHAPE}", "", "does not give the view and driver shape"),
+    ("the schematic view", "the layout view", "does not give the view and driver shape"),
+    ("egcarry: ", "", "does not give the view and driver shape"),
+    ("  comment :", "  comments :", "no comment at the head"),
+    ('library ("egcarry_sg13g2_mux2_1_typ_nom_25") {', 'library ("egcarry_sg13g2_mux2_1_typ_nom_25") {\n  delay_model : table_lookup;',
+     "no comment at the head"),
+])
+def test_provenance_garbled(tmp_path, header, old, new, says):
+    path = comment_of(tmp_path, header, old, new)
+    with pytest.raises(LibertyError, match=says) as error:
+        provenance(path)
+    assert str(path) in str(error.value)
+
+
+def test_provenance_missing_or_not_text(tmp_path):
+    with pytest.raises(LibertyError, match="none.lib: cannot be read"):
+        provenance(tmp_path / "none.lib")
+    with pytest.raises(LibertyError, match="cannot be read"):
+        provenance(tmp_path)
+    path = tmp_path / "x.lib"
+    path.write_bytes(b'library (x) {\n  comment : "\xff";\n}\n')
+    with pytest.raises(LibertyError, match="x.lib: not UTF-8"):
+        provenance(path)
+
+
+# The kit's shipped library has a comment of its own that names no view.
+def test_provenance_of_shipped_library(kit):
+    with pytest.raises(LibertyError):
+        provenance(kit.core_liberty("typ"))
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"view": "layout"}, "view 'layout' is not one of extracted, schematic"),
+    ({"waveform": {"source": "signoff/wave form.toml"}}, "waveform source 'signoff/wave form.toml'"),
+    ({"waveform": {"source": 'a"b.toml'}}, "waveform source"),
+    ({"waveform": {"source": None}}, "waveform source None"),
+    ({"waveform": {}}, "field 'source' missing"),
+])
+def test_provenance_fields_refused(change, says):
+    with pytest.raises(LibertyError, match=says):
+        check(dict(result([A0_ARC, S_ARC]), **change))
+
+
+def test_no_waveform_refused():
+    record = result([A0_ARC, S_ARC])
+    del record["waveform"]
+    with pytest.raises(LibertyError, match="field 'waveform' missing"):
+        check(record)
+
+
+# DELAY AND SLEW AS CHAR TAKES THEM
+# A delay or slew must be positive and rise strictly with load along each slew row, as in
+# egcarry.char.timing; the energy tables are not held to it. The fixture's rows rise by 0.01 ns a
+# load step, row 1 of the S arc's cell_fall from 2.3 ns.
+def set_value(record, arc, table, row, column, value):
+    record["arcs"][arc]["tables"][table][row][column] = value
+
+
+@pytest.mark.parametrize("arc, table, row, column, value, says", [
+    (0, "cell_rise", 1, 0, -0.01, "arc A0->X: cell_rise is -0.01 ns at slew 0.2 ns, load 0.001 pF, not positive"),
+    (0, "cell_fall", 0, 0, 0.0, "arc A0->X: cell_fall is 0 ns at slew 0.02 ns, load 0.001 pF, not positive"),
+    (1, "rise_transition", 3, 2, -1e-9, "arc S->X when !A0&A1: rise_transition is -1e-09 ns at slew 0.8 ns"),
+    (1, "fall_transition", 0, 1, 0.0, "fall_transition is 0 ns at slew 0.02 ns, load 0.02 pF, not positive"),
+    # The second load's value equal to the first, then just under it.
+    (0, "cell_rise", 2, 1, 0.3, "arc A0->X: cell_rise does not rise with load at slew 1 ns "
+                                "(0.3 ns at 0.001 pF, 0.3 ns at 0.05 pF)"),
+    (1, "cell_fall", 1, 1, 2.3 - 1e-6, "arc S->X when !A0&A1: cell_fall does not rise with load at slew 0.1 ns"),
+    # The last load falls back.
+    (0, "fall_transition", 0, 2, 3.105, "fall_transition does not rise with load at slew 0.02 ns "
+                                        "(3.11 ns at 0.05 pF, 3.105 ns at 0.2 pF)"),
+])
+def test_timing_tables_refused(arc, table, row, column, value, says):
+    record = result([A0_ARC, S_ARC])
+    check(record)
+    set_value(record, arc, table, row, column, value)
+    with pytest.raises(LibertyError) as error:
+        check(record)
+    assert says in str(error.value)
+
+
+@pytest.mark.parametrize("arc, table, row, column, value", [
+    (0, "cell_rise", 0, 0, 1e-9),              # just above zero
+    (1, "cell_fall", 1, 1, 2.3 + 1e-6),        # just above the first load's 2.3
+    (0, "rise_power", 1, 2, -0.5),             # energy may be negative
+    (1, "fall_power", 2, 1, 6.0),              # and need not rise with load
+])
+def test_timing_tables_taken(header, arc, table, row, column, value):
+    record = result([A0_ARC, S_ARC])
+    set_value(record, arc, table, row, column, value)
+    check(record)
+    liberty(record, header, 7.2576)
+
+
+# THE COMMAND
+# egcarry liberty reads the record, refuses it naming the record and the table, and writes nothing.
+def test_command_refuses_falling_delay(kit, tmp_path, capsys):
+    record = result([A0_ARC, S_ARC])
+    set_value(record, 1, "cell_rise", 2, 2, 0.2)
+    path = tmp_path / "char" / "typ_nom_25" / "sg13g2_mux2_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+    code = cli.main(["--build", str(tmp_path), "liberty", "--cells", "sg13g2_mux2_1", "--corners", "typ_nom_25"])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert f"{path}: arc S->X when !A0&A1: cell_rise does not rise with load at slew 0.4 ns" in error
+    assert not (tmp_path / "lib").exists()

@@ -232,16 +232,28 @@ def characterise(setup):
     return result
 
 
+# RECORDS
+# A passed run's record is CELL.json. A failed run's goes beside it as CELL.failed.json, so that
+# the last good record and its library stay until a new run passes and replaces them.
 def record_path(corner, cell, build="build"):
     return Path(build) / "char" / corner / f"{cell}.json"
 
 
+def failed_path(corner, cell, build="build"):
+    return Path(build) / "char" / corner / f"{cell}.failed.json"
+
+
 def save(result, build="build"):
-    return write_whole(record_path(result["corner"], result["cell"], build), json.dumps(result, indent=1))
+    """The record, written whole where its status puts it: its path."""
+    where = record_path if result["status"] == "passed" else failed_path
+    return write_whole(where(result["corner"], result["cell"], build), json.dumps(result, indent=1))
 
 
 def load(corner, cell, build="build"):
+    """The last good record, or the failed one where no run has passed."""
     path = record_path(corner, cell, build)
+    if not path.is_file() and failed_path(corner, cell, build).is_file():
+        path = failed_path(corner, cell, build)
     if not path.is_file():
         raise FileNotFoundError(f"{path} missing: run 'egcarry char' for {cell} at {corner}")
     try:

@@ -2,6 +2,7 @@ from collections import defaultdict
 
 from ..cells import when_of
 from ..liberty.interp import bilinear
+from ..liberty.writer import timing_fault
 from ..spice.measure import check_echo, records
 from ..spice.run import RunError, progress, render
 from .setup import START
@@ -369,13 +370,11 @@ class ArcRun:
         return slews, loads, passes
 
     def monotonic(self, slews, loads):
+        """Every delay and slew positive and rising strictly with load, the writer's own rule."""
         for name in TABLES:
-            for s, row in zip(slews, self.table(name, slews, loads)):
-                for (l0, a), (l1, b) in zip(zip(loads, row), zip(loads[1:], row[1:])):
-                    if not b > a:
-                        raise ArcFailure(
-                            f"{self.arc.key}: {name} does not rise with load at slew {s:g} ns "
-                            f"({a:.6g} ns at {l0:g} pF, {b:.6g} ns at {l1:g} pF)")
+            fault = timing_fault(name, slews, loads, self.table(name, slews, loads))
+            if fault:
+                raise ArcFailure(f"{self.arc.key}: {fault}")
 
     def summary(self, slews, loads, passes):
         arc = self.arc

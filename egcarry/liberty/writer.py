@@ -1,8 +1,10 @@
 import math
+import re
 from pathlib import Path
 
 from ..cells import cell as cell_of
 from ..files import write_whole
+from ..kit import VIEWS
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_ORDER = ("rise_power", "fall_power")
@@ -12,9 +14,39 @@ class LibertyError(ValueError):
     pass
 
 
+# PROVENANCE
+# The library's comment names the view and the driver shape of the runs that made it, so that a
+# later reader can refuse a library of another view or shape.
+EXTRAPOLATED = "; the temperature lies outside the kit's shipped corners, an extrapolation of the models"
+SOURCE = re.compile(r"[^\s\";\\]+")
+COMMENT = re.compile(r"egcarry: \S+ at corner \S+ \(\S+ V, \S+ C\), ngspice runs of the (?P<view>\S+) view, "
+                     r"driver shape (?P<shape>%s)(?:%s)?" % (SOURCE.pattern, re.escape(EXTRAPOLATED)))
+LIBRARY_COMMENT = re.compile(r'\A[^{]*\{\s*comment\s*:\s*"(?P<text>[^"]*)"\s*;')
+
+
+def provenance(path):
+    """(view, shape) of a written library, from its comment."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot be read ({error.strerror or error})")
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: not UTF-8 text, not a library egcarry wrote")
+    found = LIBRARY_COMMENT.match(text)
+    if found is None:
+        raise LibertyError(f"{path}: no comment at the head of the library, so its view and driver "
+                           f"shape are unknown: write it again with 'egcarry liberty'")
+    fields = COMMENT.fullmatch(found.group("text"))
+    if fields is None or fields.group("view") not in VIEWS:
+        raise LibertyError(f"{path}: comment '{found.group('text')}' does not give the view and "
+                           f"driver shape: write it again with 'egcarry liberty'")
+    return fields.group("view"), fields.group("shape")
+
+
 # RECORD CHECKS
 # Every table must match its index and every figure be finite before a file is written; OpenSTA
-# only warns on a table with a row too few.
+# only warns on a table with a row too few. Delay and slew tables take char's rules as well
+# (egcarry.char.timing), energy tables do not.
 def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -24,11 +56,30 @@ def _axis(values):
             and all(b > a for a, b in zip(values, values[1:])))
 
 
+def timing_fault(table, rows, columns, values):
+    """The first value of a delay or slew table that char would refuse: one that is not positive,
+    or one that does not rise over its left neighbour along the load axis."""
+    for slew, row in zip(rows, values):
+        for load, value in zip(columns, row):
+            if not value > 0:
+                return f"{table} is {value:.6g} ns at slew {slew:g} ns, load {load:g} pF, not positive"
+        for (l0, a), (l1, b) in zip(zip(columns, row), zip(columns[1:], row[1:])):
+            if not b > a:
+                return (f"{table} does not rise with load at slew {slew:g} ns "
+                        f"({a:.6g} ns at {l0:g} pF, {b:.6g} ns at {l1:g} pF)")
+    return None
+
+
 def check(result):
     """Raise LibertyError naming the record and the first fault that would make a broken library."""
     where = result.get("record") or f"the char record of {result.get('cell')} at {result.get('corner')}"
     faults = []
     try:
+        if result["view"] not in VIEWS:
+            faults.append(f"view {result['view']!r} is not one of {', '.join(VIEWS)}")
+        source = result["waveform"]["source"]
+        if not isinstance(source, str) or not SOURCE.fullmatch(source):
+            faults.append(f"waveform source {source!r} is not a file name the comment can hold")
         if not result["arcs"]:
             faults.append("no arc")
         for arc in result["arcs"]:
@@ -45,6 +96,10 @@ def check(result):
                                   f"{len(rows)}x{len(columns)} index")
                 elif not all(_finite(v) for row in values for v in row):
                     faults.append(f"{name}: {table} holds a value that is not a finite number")
+                elif table in TABLE_ORDER:
+                    fault = timing_fault(table, rows, columns, values)
+                    if fault:
+                        faults.append(f"{name}: {fault}")
         for energy in result["pin_energy"]:
             name = f"pin {energy['pin']} when {energy['when']}"
             if not _axis(energy["index_1"]):
@@ -135,9 +190,9 @@ def liberty(result, header, area):
     # HEADER
     w.open("library", f'"{library_name(cell.name, corner)}"')
     comment = (f"egcarry: {cell.name} at corner {corner} ({vdd:g} V, {temp} C), "
-               f"ngspice runs of the {result['view']} view")
+               f"ngspice runs of the {result['view']} view, driver shape {result['waveform']['source']}")
     if result["extrapolated"]:
-        comment += "; the temperature lies outside the kit's shipped corners, an extrapolation of the models"
+        comment += EXTRAPOLATED
     w.attribute("comment", f'"{comment}"')
     w.attribute("delay_model", "table_lookup")
     w.attribute("time_unit", f'"{header.time_unit}"')

@@ -18,8 +18,13 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 # WATCHDOG
 # A run that has not returned after this many seconds is ended and fails; it never yields a
 # result. The longest row deck of the CI sample takes a few seconds, so this only catches a hung
-# ngspice, which has no step or iteration limit that would end such a run itself.
+# ngspice, which has no step or iteration limit that would end such a run itself. A run still
+# going at NOTICE of the watchdog prints a line, so that a hang shows before it ends.
 WATCHDOG = 900
+NOTICE = 0.5
+
+# Each ngspice run at once has a worker folder of its own, so -j is bounded.
+MOST_JOBS = 64
 
 
 class RunError(Exception):
@@ -28,6 +33,13 @@ class RunError(Exception):
 
 class Stopped(RunError):
     """The command was stopped (Ctrl-C or SIGTERM): no run starts and nothing more is written."""
+
+
+def check_watchdog(seconds):
+    """The watchdog in seconds, a finite number above 0."""
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not 0 < seconds < float("inf"):
+        raise RunError(f"watchdog {seconds!r}: seconds a run may take must be a number above 0")
+    return seconds
 
 
 def usable_cores():
@@ -66,10 +78,12 @@ class Runner:
 
     def __init__(self, kit, jobs=None, build="build", ngspice="ngspice", watchdog=WATCHDOG):
         self.kit = kit
-        self.jobs = usable_cores() if jobs is None else jobs
+        self.jobs = min(usable_cores(), MOST_JOBS) if jobs is None else jobs
         if not isinstance(self.jobs, int) or self.jobs < 1:
             raise RunError(f"-j {jobs}: the number of ngspice runs at once must be 1 or more")
-        self.watchdog = watchdog
+        if self.jobs > MOST_JOBS:
+            raise RunError(f"-j {jobs}: at most {MOST_JOBS} ngspice runs at once")
+        self.watchdog = check_watchdog(watchdog)
         self.ngspice = shutil.which(ngspice)
         if self.ngspice is None:
             raise RunError(f"{ngspice} not found on PATH")
@@ -172,10 +186,15 @@ def execute(folder, name, text, ngspice, environment, watchdog, started=None, fi
         if started:
             started(process)
         try:
-            process.wait(timeout=watchdog)
+            try:
+                process.wait(timeout=NOTICE * watchdog)
+            except subprocess.TimeoutExpired:
+                progress(f"ngspice has run {NOTICE * watchdog:g} s, {100 * NOTICE:g} % of the "
+                         f"watchdog's {watchdog:g} s, on deck {deck}; the watchdog ends it at {watchdog:g} s")
+                process.wait(timeout=watchdog - NOTICE * watchdog)
         except subprocess.TimeoutExpired:
             _end(process)
-            raise RunError(f"ngspice did not return within the watchdog's {watchdog} s "
+            raise RunError(f"ngspice did not return within the watchdog's {watchdog:g} s "
                            f"and was ended: deck {deck}, log {log}")
         finally:
             if finished:
@@ -222,6 +241,21 @@ def run_on_worker(name, text, spiceinit, environment, watchdog):
     return check_result(result, returncode)
 
 
+# An address of a scheduler: HOST:PORT with an optional scheme, or an in-process inproc:// one.
+ADDRESS = re.compile(r"(?:[a-z]+://)?(?:\[[0-9A-Fa-f:.]+\]|[^\s:/\[\]]+):(?P<port>[0-9]+)|inproc://\S+")
+
+
+def check_address(address):
+    """Refuse an address that names no host and port before a client is made for it. distributed
+    raises deep inside the client on one, and in a process that runs a cluster of its own the
+    half-made client hung when it was collected."""
+    found = ADDRESS.fullmatch(address)
+    if found is None or (found["port"] is not None and not 0 < int(found["port"]) < 65536):
+        raise RunError(f"--scheduler {address}: not the address of a dask.distributed scheduler, "
+                       "such as tcp://10.0.0.5:8786")
+    return address
+
+
 class ClusterRunner(Runner):
     """A Runner whose units go to a dask.distributed scheduler. A stop cancels the units not yet
     started; one already on a worker ends there, at the latest by the watchdog."""
@@ -230,14 +264,18 @@ class ClusterRunner(Runner):
         from distributed import Client
 
         self.kit = kit
+        self.watchdog = check_watchdog(watchdog)
+        check_address(address)
         try:
             self.client = Client(address, timeout=timeout)
+        except ValueError as error:
+            raise RunError(f"--scheduler {address}: not the address of a dask.distributed scheduler, "
+                           f"such as tcp://10.0.0.5:8786 ({error})")
         except (OSError, TimeoutError) as error:
             raise RunError(f"no dask.distributed scheduler answers at {address}: {error}")
         self.jobs = sum(self.client.nthreads().values())
         if self.jobs < 1:
             raise RunError(f"the scheduler at {address} has no worker thread")
-        self.watchdog = watchdog
         self.spiceinit = Path(kit.spiceinit).read_text()
         self.environment = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name, "OMP_NUM_THREADS": "1"}
         self.count = 0

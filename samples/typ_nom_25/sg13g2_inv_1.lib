@@ -1,5 +1,5 @@
 library ("egcarry_sg13g2_inv_1_typ_nom_25") {
-  comment : "egcarry: sg13g2_inv_1 at corner typ_nom_25 (1.2 V, 25 C), ngspice runs of the extracted view";
+  comment : "egcarry: sg13g2_inv_1 at corner typ_nom_25 (1.2 V, 25 C), ngspice runs of the extracted view, driver shape signoff/waveform_typ_nom_25.toml";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -64,9 +64,9 @@ library ("egcarry_sg13g2_inv_1_typ_nom_25") {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00220574;
-      rise_capacitance : 0.0021954;
-      fall_capacitance : 0.00221608;
+      capacitance : 0.00228065;
+      rise_capacitance : 0.00230071;
+      fall_capacitance : 0.00226058;
       max_transition : 2.5074;
     }
     pin (Y) {

@@ -26,6 +26,12 @@ CRISE plain_rise 0 {{c_rise}}
 XDRIVE_FALL plain_fall in VDD VSS sg13g2_inv_1
 CFALL plain_fall 0 {{c_fall}}
 
+* ONE THREAD
+* In batch mode ngspice runs this block before the .tran, whose run then takes one thread.
+.control
+set num_threads=1
+.endc
+
 .tran 1p 6n 0 1p
 
 * IN RISES, THE DRIVEN NODES FALL

@@ -18,6 +18,12 @@ VA A 0 PWL({{input}})
 XINV Y A VDD VSS sg13g2_inv_1
 CL Y 0 {load}
 
+* ONE THREAD
+* In batch mode ngspice runs this block before the .tran, whose run then takes one thread.
+.control
+set num_threads=1
+.endc
+
 .tran 1p 6n 0 1p
 
 * INPUT SLEW

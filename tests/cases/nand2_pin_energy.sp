@@ -19,6 +19,12 @@ VA A 0 PWL({{input}})
 XNAND Y A B VDD VSS sg13g2_nand2_2
 CL Y 0 {load}
 
+* ONE THREAD
+* In batch mode ngspice runs this block before the .tran, whose run then takes one thread.
+.control
+set num_threads=1
+.endc
+
 .tran 0.5p 4n 0 0.5p
 
 * INPUT SLEW

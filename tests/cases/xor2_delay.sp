@@ -19,6 +19,12 @@ VB B 0 {b*vdd}
 XXOR X A B VDD VSS sg13g2_xor2_1
 CL X 0 {load}
 
+* ONE THREAD
+* In batch mode ngspice runs this block before the .tran, whose run then takes one thread.
+.control
+set num_threads=1
+.endc
+
 .tran 1p 6n 0 1p
 
 * OUTPUT AFTER EACH INPUT EDGE

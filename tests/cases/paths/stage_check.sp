@@ -26,6 +26,12 @@ XLOAD2A y2a n2 VDD VSS sg13g2_inv_1
 XLOAD2B y2b n2 VDD VSS sg13g2_inv_1
 XSTAGE3 n3 n2 VDD VSS sg13g2_inv_1
 
+* ONE THREAD
+* In batch mode ngspice runs this block before the .tran, whose run then takes one thread.
+.control
+set num_threads=1
+.endc
+
 .tran 1p 6n 0 1p
 
 * INPUT SLEW

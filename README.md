@@ -25,6 +25,10 @@ on what `make char` built. `make test-built` runs char and then the tests that r
 tied a21oi case). `.ci/run` does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use).
 
+Run egcarry itself with `.venv/bin/python -m egcarry`, or with `.venv/bin` first on `PATH`, once
+`make venv` (or either target above) has made the environment. The system's Python lacks the
+packages egcarry imports, so `python -m egcarry --help` there ends in ModuleNotFoundError.
+
 ## Tools the project needs
 
 | tool | use |
@@ -43,7 +47,7 @@ stand whatever its verdict, and no release is cut while the list holds a row.
 ## char
 
 ```
-python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_xor2_1 \
+.venv/bin/python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_xor2_1 \
     --corners typ_nom_25,slow_nom_125,fast_nom_-40 --view extracted -j 8
 ```
 
@@ -64,6 +68,8 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
   state.
 - Every input is driven by the driver shape that the signoff configuration declares in
   `[models] waveform`, stretched to the slew and mirrored for a falling input, as signoff does.
+  A shape longer than 20 of its 20-80 % spans, or with a segment shorter than 0.01 of that span,
+  is refused, as its decks would take an absurd number of steps.
   `--waveform CONFIG` names the configuration (default `signoff/egcarry.toml`, whose shape is
   `signoff/waveform_typ_nom_25.toml`, made by `reports/driver_waveform.py`). A corner that the
   configuration does not judge is refused.
@@ -87,36 +93,52 @@ python -m egcarry char --cells sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2
   differs from the corner, or delay or slew row that does not rise with load leaves the cell out
   at that corner. Nothing is filled in. The command then exits 3 and prints why.
 - Output: `build/lib/CORNER/CELL.lib` and `build/char/CORNER/CELL.json`, which holds every
-  measurement and the deck that made it. `python -m egcarry liberty` writes the libraries again
-  from the JSON without simulating. It checks every record first (each table against its index,
-  every figure finite) and writes nothing if one is broken.
+  measurement and the deck that made it. `.venv/bin/python -m egcarry liberty` writes the
+  libraries again from the JSON without simulating. It checks every record first (each table
+  against its index, every figure finite) and writes nothing if one is broken.
+- A cell left out writes its record as `build/char/CORNER/CELL.failed.json`. The last good
+  library and `CELL.json` of an earlier run stay until a run of the cell passes, which writes
+  both whole and drops the failed record. char's closing lines name, one a line, each path it
+  wrote, each last good file it kept and each cell it left out.
+- A library and its records hold one view. char refuses a cell and corner whose record, failed
+  record or library in the build folder holds another view. Give each view its own `--build`.
 - `--build DIR` (default `build`) comes before the command, as in
-  `python -m egcarry --build build_schematic char ...`. One command at a time owns a build
-  folder, and a second is refused. Each file is written whole or not at all.
+  `.venv/bin/python -m egcarry --build build_schematic char ...`. One command at a time owns a
+  build folder, and a second is refused. Each file is written whole or not at all.
 - `--scheduler ADDRESS` sends the ngspice runs to a dask.distributed cluster instead of the
-  local pool, for char and switching alike.
-- `-j N` (default: the cores this process may use) sets the ngspice runs at once. Progress goes to
-  stderr, a line per refinement pass and per arc.
-- Ctrl-C or SIGTERM ends every ngspice run, starts no other and writes nothing more. The command
-  then exits 130. A run that has not returned after 900 s is ended by a watchdog and fails (the reason
-  is in `doc/char.rst`).
+  local pool, for char and switching alike. The address is `HOST:PORT`, with a scheme if need
+  be, as in `tcp://10.0.0.5:8786`.
+- `-j N` sets the ngspice runs at once, at most 64, as each has a worker folder of its own. The
+  default is the cores this process may use, at most 64. Progress goes to stderr, a line per
+  refinement pass and per arc.
+- `--watchdog SECONDS` (default 900) ends a run that has not returned after that long, and the
+  run fails. It never passes a run (the reason for the watchdog is in `doc/char.rst`). A run
+  still going at half the watchdog prints a line on stderr naming its deck. char, switching and
+  paths all take it.
+- Ctrl-C or SIGTERM ends every ngspice run, starts no other and writes nothing more, in char,
+  switching and paths alike. The command then exits 130.
+- An option given an empty value is refused by name, as `--corners ""`, `--corners typ_nom_25,`,
+  `--process ""` or `--scheduler ""`. None of them stands for the option left out.
 
 ## switching
 
 ```
-python -m egcarry switching --cells sg13g2_inv_1,sg13g2_a21oi_1 --corners typ_nom_25 -j 8
+.venv/bin/python -m egcarry switching --cells sg13g2_inv_1,sg13g2_a21oi_1 --corners typ_nom_25 -j 8
 ```
 
 It reads each written library again and runs ngspice at three points a table that char never
 ran. Rise plus fall internal energy from the table must lie within 5 % or 1 fJ of the direct run,
 whichever is larger. A miss, a missing or garbled table, or a group missing for an arc or state
 fails the command with exit 1. It prints the worst point of each cell and corner and keeps every
-point in `build/switching/CORNER/CELL.json`. CI runs it on the seven cells at the three corners.
+point in `build/switching/CORNER/CELL.json`. Its last line on stderr says "the switching-energy
+gate missed" on a miss and "the switching-energy gate could not judge" where a table or cell
+could not be judged, both lines when both hold. CI runs it on the seven cells at the three
+corners.
 
 ## paths
 
 ```
-python -m egcarry paths --corners typ_nom_25,slow_nom_125,fast_nom_-40 -j 8
+.venv/bin/python -m egcarry paths --corners typ_nom_25,slow_nom_125,fast_nom_-40 -j 8
 ```
 
 It times every path of `tests/cases/paths/` (four choosing paths, four showing paths and the
