@@ -4,7 +4,6 @@ import math
 import signal
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 from . import char
 from .cells import CellError, cell
@@ -18,7 +17,8 @@ from .liberty import writer
 from .liberty.writer import LibertyError
 from . import waveform
 from .waveform import WaveformError
-from .spice.run import MOST_JOBS, WATCHDOG, ClusterRunner, RunError, Runner, Stopped, progress, usable_cores
+from .spice.run import (MOST_JOBS, WATCHDOG, ClusterRunner, RunError, Runner, Stopped, progress, run_all,
+                        usable_cores)
 from . import switching
 from .switching import GateError
 from . import paths
@@ -205,18 +205,9 @@ def _char(args, kit, units, shape):
         char.report(result)
         return result, files
 
-    pool = ThreadPoolExecutor(max_workers=len(units))
-    futures = []
     try:
-        futures = [pool.submit(one, unit) for unit in units]
-        results = [future.result() for future in futures]
-    except BaseException:
-        runner.stop()
-        for future in futures:
-            future.cancel()
-        raise
+        results = run_all(runner, one, units)
     finally:
-        pool.shutdown(wait=True)
         runner.close()
     transients = sum(r["transients"] for r, _ in results)
     progress(f"char: {transients} transients in {runner.count} ngspice runs, "

@@ -20,7 +20,7 @@ from .files import write_whole
 from .kit import KitError
 from .liberty.writer import LibertyError, provenance
 from .spice.measure import check_echo, records
-from .spice.run import RunError, Stopped, render
+from .spice.run import RunError, Stopped, render, run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
@@ -823,19 +823,7 @@ def check(kit, corners, chosen, runner, pending, view="extracted", build="build"
         return (found, list(comparisons.values())), None
 
     units = [(corner, case) for corner in corners for case in chosen]
-    pool = ThreadPoolExecutor(max_workers=max(1, min(runner.jobs, len(units))))
-    futures = []
-    try:
-        futures = [pool.submit(one, unit) for unit in units]
-        outcomes = [future.result() for future in futures]
-    except BaseException:
-        # A stop ends the running decks and starts no other unit.
-        runner.stop()
-        for future in futures:
-            future.cancel()
-        raise
-    finally:
-        pool.shutdown(wait=True)
+    outcomes = run_all(runner, one, units, min(runner.jobs, len(units)))
     lines, rows, checked, passed = [], [], [], True
     for outcome, failure in outcomes:
         if failure:

@@ -13,7 +13,7 @@ from .files import write_whole
 from .liberty import writer
 from .liberty.interp import TableError, bilinear, linear
 from .liberty.writer import LibertyError, path_of
-from .spice.run import RunError, Stopped, progress
+from .spice.run import RunError, Stopped, progress, run_all
 
 # THE SWITCHING-ENERGY BOUND
 # Rise plus fall internal energy, table against a direct run, within 5 % or 1 fJ, whichever is
@@ -322,21 +322,7 @@ def check(kit, view, cells, corners, runner, shape, build="build"):
         label = k.name + (" (extrapolated)" if k.extrapolated else "")
         return c.name, label, items, error
 
-    # A stop ends the running decks before the pool is waited on, as char does, so that a hung
-    # run neither holds the command nor outlives it.
-    pool = ThreadPoolExecutor(max_workers=len(units))
-    futures = []
-    try:
-        futures = [pool.submit(one, unit) for unit in units]
-        results = [future.result() for future in futures]
-    except BaseException:
-        runner.stop()
-        for future in futures:
-            future.cancel()
-        raise
-    finally:
-        pool.shutdown(wait=True)
-    return report(results)
+    return report(run_all(runner, one, units))
 
 
 def row_label(item):

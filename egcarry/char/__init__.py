@@ -44,20 +44,25 @@ def _arc(setup, arc, slews, loads, quiet):
     return run.summary(*grid), None, run, energies, summaries
 
 
-def _fo4(setup):
-    """The FO4 stage at the setup's corner, run once a command for all cells there: (FO4, failure,
-    record, the cell whose run it was)."""
+def _once(setup, kind, measure):
+    """measure(record) at the setup's corner, run once a command for all cells there: (result,
+    failure, record, the cell whose run it was)."""
     def make():
         record = capacitance.Record()
         try:
-            return capacitance.fo4(setup, record), None, record, setup.cell.name
+            return measure(record), None, record, setup.cell.name
         except Stopped:
             raise
         except RunError as error:
             return None, str(error), record, setup.cell.name
 
-    key = ("fo4", setup.corner.name, setup.view, setup.shape.source, str(setup.driver))
+    key = (kind, setup.corner.name, setup.view, setup.shape.source, str(setup.driver))
     return setup.runner.once(key, make)
+
+
+def _fo4(setup):
+    """The FO4 stage at the setup's corner."""
+    return _once(setup, "fo4", lambda record: capacitance.fo4(setup, record))
 
 
 # SLEW INDEX STRETCH (architecture section 5)
@@ -86,23 +91,11 @@ def stretch(setup):
 
 
 def _sweep(setup, fo4_job):
-    """The plain-capacitor sweep at the setup's corner, run once a command for all cells there:
-    (Sweep, failure, record, the cell whose run it was)."""
+    """The plain-capacitor sweep at the setup's corner, at its FO4 slews."""
     found, failure, _, _ = fo4_job.result()
     if failure:
         return None, failure, capacitance.Record(), None
-
-    def make():
-        record = capacitance.Record()
-        try:
-            return capacitance.sweep(setup, found.slews, record), None, record, setup.cell.name
-        except Stopped:
-            raise
-        except RunError as error:
-            return None, str(error), record, setup.cell.name
-
-    key = ("sweep", setup.corner.name, setup.view, setup.shape.source, str(setup.driver))
-    return setup.runner.once(key, make)
+    return _once(setup, "sweep", lambda record: capacitance.sweep(setup, found.slews, record))
 
 
 def _pin(setup, arc, fo4_job, sweep_job):

@@ -322,3 +322,22 @@ class ClusterRunner(Runner):
             pending = list(self.pending)
         if pending:
             self.client.cancel(pending)
+
+
+# UNITS OF A COMMAND
+def run_all(runner, function, units, workers=None):
+    """function(unit) for every unit, in threads. On a stop or an error the runner stops first,
+    ending the running decks before the threads are waited on, so that a hung run neither holds
+    the command nor outlives it."""
+    pool = ThreadPoolExecutor(max_workers=max(1, workers or len(units)))
+    futures = []
+    try:
+        futures = [pool.submit(function, unit) for unit in units]
+        return [future.result() for future in futures]
+    except BaseException:
+        runner.stop()
+        for future in futures:
+            future.cancel()
+        raise
+    finally:
+        pool.shutdown(wait=True)
