@@ -25,10 +25,10 @@ Design
   input free. signoff times the slowest state that a ``when`` allows, so we run both values of
   the free input and each table keeps the slower at each point. The record keeps both.
 - **Decks.** Templates in ``egcarry/spice/decks/``. A timing deck (``timing_row.sp``) holds up to
-  24 blocks (``timing_point.sp``), each with its own input slew, load, hold time and time step,
-  both output edges from one transient. One ngspice start costs about 0.3 s, so a refinement
-  pass that adds a few points to many slew rows packs them into few decks. Pin capacitance takes three decks (``fo4.sp``, ``capacitance.sp``,
-  ``capacitor.sp``, below). The leakage deck takes one operating point per input state and counts
+  48 blocks (``timing_point.sp``), each with its own input slew, load, hold time and time step,
+  both output edges from one transient. One ngspice start costs about as much CPU as one point,
+  so a refinement pass that adds a few points to many slew rows packs them into few decks. Pin
+  capacitance takes three decks (``fo4.sp``, ``capacitor.sp`` and ``capacitance.sp``, below). The leakage deck takes one operating point per input state and counts
   the power of every source. Each deck echoes ``temper`` and ``v(VDD)``.
 - **Input edge.** Every deck that drives an input takes the driver shape that the signoff
   configuration declares in ``[models] waveform`` (``--waveform``, default

@@ -85,7 +85,7 @@ it today.
      - high
      - One deck a slew row that sweeps the loads in a ``.control`` loop. A smaller CI sample, a
        budget in counts, and the sample measured with ``-j 2`` in each issue.
-     - Built in part. A timing deck takes up to 24 points of any slews in a ``.control`` loop
+     - Built in part. A timing deck takes up to 48 points of any slews in a ``.control`` loop
        (finding 29), and ``egcarry char`` prints its transient count and wall time. CI runs the
        seven cells at the three shipped corners, char in 1846 s and the whole ``.ci/run`` in
        1988 s with ``-j 2`` on 2 cores (CI run of 85198c1, ``doc/char.rst``). The energy tables
@@ -321,7 +321,7 @@ it today.
      - The longest step is the output slew expected at that point (from a pilot at the four
        corners of the grid) over 15. The input edge's PWL corners are breakpoints, at which
        ngspice cuts its step. A point whose output slew comes out under 0.75 of the expected one
-       runs again with its own. A deck takes up to 24 points of any slews, so a refinement pass
+       runs again with its own. A deck takes up to 48 points of any slews, so a refinement pass
        starts fewer ngspice runs.
      - Built. ``tests/test_refinement.py`` covers the rerun just past the 0.75 bound on each side
        and on a model whose slew bends up. ``reports/time_step.md`` (run at b71c4a1) holds the step

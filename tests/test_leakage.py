@@ -40,7 +40,7 @@ def second_currents(kit, folder):
     folder.mkdir()
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     (folder / "inv_1_leakage.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name)
+    environment = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "inv_1_leakage.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr

@@ -10,7 +10,7 @@ import pytest
 
 from egcarry.cells import CELLS, arcs, leakage_states, when_of
 from egcarry.char.setup import Setup
-from egcarry.char.timing import (COARSE, STEPS_PER_SLEW, ArcFailure, ArcRun, additions,
+from egcarry.char.timing import (COARSE, POINTS_PER_DECK, STEPS_PER_SLEW, ArcFailure, ArcRun, additions,
                                  check_points, miss, slowest, start_grid, too_coarse)
 from egcarry.corners import Corner
 from egcarry.liberty.interp import bilinear
@@ -567,3 +567,39 @@ def test_delay_not_positive(tmp_path, header, first, fails):
             run.characterise(AXIS_SLEWS, AXIS_LOADS)
     else:
         run.characterise(AXIS_SLEWS, AXIS_LOADS)
+
+
+# POINTS A DECK
+# 48 points go to one deck and come back whole; a deck that prints one point fewer fails.
+class DropLast(FakeRunner):
+    def submit(self, name, text):
+        result = super().submit(name, text).result()
+        future = Future()
+        future.set_result(Result(result.deck, result.log, "\n".join(result.text.splitlines()[:-1]) + "\n"))
+        return future
+
+
+def forty_eight():
+    assert POINTS_PER_DECK == 48
+    return [(slew, load) for slew in (0.02, 0.05, 0.1, 0.2, 0.4, 0.8) for load in
+            (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)]
+
+
+def test_deck_of_48_points(tmp_path, header):
+    run = arc_run(smooth, tmp_path, header)
+    run.pilot([0.02, 0.8], [0.001, 0.2])
+    run.ensure(forty_eight())
+    assert len(run.points) == 48
+    assert len([name for name in run.setup.runner.names if "pilot" not in name]) == 1
+
+
+def test_deck_of_48_prints_47(tmp_path, header):
+    setup = fake_setup("sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), DropLast(smooth, tmp_path), header)
+    run = ArcRun(setup, arcs("sg13g2_inv_1")[0])
+    with pytest.raises(RunError, match="points printed for"):
+        run.pilot([0.02, 0.8], [0.001, 0.2])
+    setup.runner = FakeRunner(smooth, tmp_path)
+    run.pilot([0.02, 0.8], [0.001, 0.2])
+    setup.runner = DropLast(smooth, tmp_path)
+    with pytest.raises(RunError, match="47 points printed for 48 in the deck"):
+        run.ensure(forty_eight())

@@ -21,7 +21,7 @@ SETTLE_TRIES = 3          # a point whose output has not settled runs again with
 SETTLED = 0.02            # of the supply, at the end of each half
 STEPS_PER_SLEW = 15       # longest time step: the expected output slew over this
 COARSE = 0.75             # a point whose output slew is under this share of the expected one runs again
-POINTS_PER_DECK = 24      # points a deck, since each ngspice start costs about 0.3 s
+POINTS_PER_DECK = 48      # points a deck, since each ngspice start costs about one point (issue 22)
 
 # The longest step follows the output edge only. The input's PWL corners are breakpoints, at which
 # ngspice cuts its step, so the input edge needs no step of its own (reports/time_step.md).

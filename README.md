@@ -84,7 +84,7 @@ stand whatever its verdict, and no release is cut while the list holds a row.
   delay matching, slew matching and two-stage matching on the training paths of
   `tests/cases/paths/` (`doc/char.rst`). signoff counts charge instead, so the configuration
   declares it in `[models] differs`.
-- One ngspice run takes up to 24 points in `.control`, a block a point with its own slew, load,
+- One ngspice run takes up to 48 points in `.control`, a block a point with its own slew, load,
   window and time step. The longest time step is the expected output slew over 15. The grid starts
   from the kit's index plus two loads in the first load interval and gains midpoints where a
   direct run and bilinear interpolation differ by more than 3 % or 1.5 ps, up to 20 points an
