@@ -20,6 +20,7 @@ PILOT_TRIES = 4           # each four times longer
 SETTLE_TRIES = 3          # a point whose output has not settled runs again with twice the window
 SETTLED = 0.02            # of the supply, at the end of each half
 STEPS_PER_SLEW = 15       # longest time step: the expected output slew over this
+HOLD_SPANS = 3            # each half holds this many expected output spans past the input edge
 COARSE = 0.75             # a point whose output slew is under this share of the expected one runs again
 POINTS_PER_DECK = 48      # points a deck, since each ngspice start costs about one point (issue 22)
 
@@ -129,9 +130,11 @@ def miss(direct, interpolated, absolute=ABSOLUTE):
 
 
 class ArcRun:
-    def __init__(self, setup, arc, steps_per_slew=STEPS_PER_SLEW):
+    def __init__(self, setup, arc, steps_per_slew=STEPS_PER_SLEW, hold_spans=HOLD_SPANS):
         self.setup = setup
-        self.steps_per_slew = steps_per_slew    # reports/time_step.py sets a finer one
+        # reports/time_step.py and reports/step_hold.py set other ones
+        self.steps_per_slew = steps_per_slew
+        self.hold_spans = hold_spans
         self.arc = arc
         self.sides = arc.side_states()
         self.points = {}          # (slew, load) -> dict of the four tables' values, ns
@@ -247,7 +250,7 @@ class ArcRun:
     def _window(self, slew, load, output_slew=None):
         expected_span, expected_slew = self.expected(slew, load)
         ramp = max(self.setup.ramp(slew, "rise"), self.setup.ramp(slew, "fall"))
-        high = 3 * expected_span + 0.5 * ramp + 20e-12
+        high = self.hold_spans * expected_span + 0.5 * ramp + 20e-12
         step = max((expected_slew if output_slew is None else output_slew) / self.steps_per_slew, 1e-14)
         return high, step
 
