@@ -6,9 +6,10 @@ compare a sparse-tree adder with Kogge-Stone at the edges of a mission's supply 
 range. What is built today is the first step of that plan: `egcarry char` for the seven cells of the
 specification (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1,
 sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners, with timing, pin capacitance,
-leakage and internal energy, and `egcarry switching`, the gate that holds the energy tables to
-ngspice at points they never saw. Every part not built yet stands in `signoff/pending` with its
-reason.
+leakage and internal energy, `egcarry switching`, the gate that holds the energy tables to
+ngspice at points they never saw, and `egcarry paths`, the gate that holds OpenSTA on our
+libraries to ngspice over whole paths. Every part not built yet stands in `signoff/pending` with
+its reason.
 
 ## Set-up and commands
 
@@ -23,7 +24,7 @@ Both create `.venv` with the packages of `pyproject.toml` on the first call. `ma
 runs the switching-energy gate, `make paths` the timed-path gate and `make signoff` the sign-off
 on what `make char` built. `make test-built` runs char and then the tests that read its files (the
 tied a21oi case). `.ci/run` does all of these and checks the pending list.
-`make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use).
+`make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use, at most 64).
 
 Run egcarry itself with `.venv/bin/python -m egcarry`, or with `.venv/bin` first on `PATH`, once
 `make venv` (or either target above) has made the environment. The system's Python lacks the
