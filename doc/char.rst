@@ -846,17 +846,87 @@ and 4.59 % in the CI run of f87caf0).
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 6ceebc7, beside another CI run)
      -
      - 2508 s
+   * - char of 7 cells, pin capacitance from one sweep a corner and three pin runs a pin (CI run of
+       28bb42f)
+     - 28215, 1522
+     - 1675 s
+   * - ``egcarry paths``, the nine paths at 3 corners with the definition check (CI run of 28bb42f)
+     - 216 ngspice runs
+     - 101 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 28bb42f)
+     -
+     - 2016 s
 
 char took 366 s longer at d9e1552 than at 85198c1 for 2 % more transients and runs. The supply
 and load integrals, the load's source and the machine's load share that, and we have not split
 them. An arc's transients include its pilot runs, and a mux2 data arc's both values of the free
 input. The total also counts the FO4, pin and plain capacitor runs, 55 a pin and 3 a cell. Of the
 3847 ngspice runs of 85198c1, 2340 are plain capacitor runs of the bisection, one ngspice start a
-step. The leakage decks are operating points and are not counted.
+step. The leakage decks are operating points and are not counted. From 28bb42f on, the pin
+capacitance takes one sweep deck a corner and three pin runs a pin.
+
+We measured the CPU of char's ngspice children on the CI sample for two commits at once on this
+machine, each with ``-j 3`` on three cores of its own, from clean clones (the children's user and
+system time that the char process reaped).
+
+.. list-table:: ngspice CPU of the CI sample's char
+   :header-rows: 1
+
+   * - commit
+     - transients, ngspice runs
+     - ngspice CPU
+     - wall time
+   * - 308d078, bisection of the pin capacitance, 24 points a deck
+     - 30192, 3859
+     - 3764 s
+     - 1299 s
+   * - edf5c23, one sweep a corner, 48 points a deck
+     - 28215, 950
+     - 3264 s
+     - 1106 s
+
+The ratio is 0.87, short of issue 22's target of 0.6. The two commits ran side by side, not the
+old and new rules at one commit.
+
+The rows cost the rest. ``reports/step_hold.py`` reruns every point of the CI sample's final grids
+at input slews of 0.3 ns or more (4000 points, records of the CI run of 28bb42f) under char's rule
+and two cheaper ones, and a reference with a four times shorter step and twice the hold. A rule is
+kept only if every figure stays within 0.5 % of char's or a tenth of its bound (0.2 ps, 0.1 fJ).
+
+.. list-table:: Step and hold at slow input slews (``reports/step_hold.md``, run at 6d0c487)
+   :header-rows: 1
+
+   * - rule
+     - ngspice CPU
+     - figures past the rule
+     - worst change
+   * - char, output slew over 15, 3 spans of hold
+     - 726 s
+     -
+     -
+   * - output slew over 10
+     - 498 s
+     - 60
+     - mux2 S fall_power +5.15 % at fast_nom_-40
+   * - 2 spans of hold
+     - 694 s
+     - 1
+     - mux2 S rise_power +0.67 % (0.107 fJ) at typ_nom_25
+   * - reference, over 60 and 6 spans
+     - 2657 s
+     - 30
+     - mux2 S fall_power +3.14 % at typ_nom_25
+
+Neither cheaper rule is kept. Char's own rule lies more than a tenth of the energy bound off the
+reference at 30 of the 24000 figures, all of them energies.
+
+The switching gate's worst points at fast_nom_-40 lie 0.4 to 4.3 % above their direct runs, all of
+one sign. The reference moves those direct runs by at most 0.25 %, so neither the step nor the
+hold explains the bias. It is the table's own interpolation in the last slew interval, where
+energy bends.
 
 Not built yet
 -------------
 
 The whole corner grid in one run, a driver shape for each corner that no configuration judges,
-the ``slow_0.6_-55`` edge corner in CI, and the booking of a pin's settled charge. Each stands in
-``signoff/pending``.
+and the ``slow_0.6_-55`` edge corner in CI. Each stands in ``signoff/pending``.

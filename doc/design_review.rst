@@ -361,9 +361,10 @@ it today.
      - The edge corner joins CI only once a measured ``.ci/run`` with ``-j 2`` and the edge corner
        ends within 45 minutes. Until then its char stays outside CI with its cost in
        ``plan:corner_grid``.
-     - Built in part. The capacitance search now takes one sweep a corner and three pin runs a pin
-       (``egcarry/char/capacitance.py``). The rest of the cost work and the edge corner in CI are
-       issue 22 (pending row ``plan:corner_grid``).
+     - Built in part. The capacitance search takes one sweep a corner and three pin runs a pin,
+       and a timing deck 48 points. char's ngspice CPU on the CI sample fell to 0.87 of 308d078's,
+       and the whole ``.ci/run`` took 2016 s (CI run of 28bb42f). The edge corner stays out of CI
+       (pending rows ``plan:corner_grid`` and ``plan:char_cost``).
    * - 33
      - A 0.5 % rule on every figure cannot pass
      - Energy at char's step and at a four times shorter one differ by up to 0.28 fJ, 18 % of a
@@ -375,8 +376,8 @@ it today.
        on the choosing paths at four corners and ``egcarry/char/capacitance.py`` ``choose`` takes
        the written one (``tests/test_capacitance.py``). The sweep that replaced the bisection is
        a change made to save cost. Its delay-matched values equal the bisection's to the printed
-       0.001 fF for the nine pin and corner values of ``doc/char.rst``. The rule for the rows is
-       issue 22.
+       0.001 fF for the nine pin and corner values of ``doc/char.rst``. ``reports/step_hold.py``
+       holds two cheaper row rules to it, and both miss (``reports/step_hold.md``, run at 6d0c487).
    * - 34
      - Booking the pin's settled charge as ``internal_power`` fails both energy checks
      - nand2_2 A at typ_nom_25 settles at 6.19 fF against 4.24 fF delay matched, 2.8 fJ a toggle
