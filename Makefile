@@ -7,7 +7,7 @@ CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
 # -j takes at most 64 ngspice runs at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
 
-.PHONY: venv test test-built extract char switching paths signoff
+.PHONY: venv test test-built extract char switching paths effort signoff
 
 venv: $(VENV)/installed
 
@@ -39,6 +39,10 @@ switching:
 # whole path, and the stages past 10 % against signoff/pending.
 paths:
 	$(VENV)/bin/python -m egcarry paths --corners $(CORNERS) -j $(JOBS)
+
+# Logical effort g and p from what 'char' built, build/effort/CORNER.csv.
+effort:
+	$(VENV)/bin/python -m egcarry effort --corners $(CORNERS) -j $(JOBS)
 
 signoff:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml

@@ -23,6 +23,8 @@ from . import switching
 from .switching import GateError
 from . import paths
 from .paths import PathError
+from . import effort
+from .effort import EffortError
 
 # Exit status of char: 0 every library written, 3 some cell left out (printed, and judged by
 # signoff against signoff/pending), 1 an error that stopped the command, 130 stopped by Ctrl-C or
@@ -329,6 +331,28 @@ def command_paths(args):
     return 0
 
 
+def command_effort(args):
+    kit = Kit(args.kit)
+    chosen_corners = corners(_names(args.corners, "--corners", "corner"), kit)
+    for k in chosen_corners:
+        paths.shape_of(k)
+    rows = pending.read(args.pending)
+    with BuildLock(args.build):
+        runner = Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
+        started = time.time()
+        progress(f"effort: {len(effort.units())} arcs at {len(chosen_corners)} corners, {args.view} view, "
+                 f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
+        lines, passed = until_stopped(runner, lambda: effort.check(
+            kit, chosen_corners, runner, rows, args.view, args.build))
+    for line in lines:
+        print(line)
+    progress(f"effort: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
+    if not passed:
+        print("effort: a run failed, a table was not written or a pending row is wrong", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_pending(args):
     rows = pending.read(args.file)
     print(f"{args.file}: {len(rows)} rows")
@@ -415,6 +439,14 @@ def parser():
     run_options(t)
     t.set_defaults(run=command_paths)
 
+    f = commands.add_parser("effort", help="logical effort g and p of every arc and output edge into "
+                            "build/effort/CORNER.csv; lines past 5 %% stand in the pending list")
+    f.add_argument("--corners", required=True, help="comma-separated corner names")
+    f.add_argument("--view", default="extracted", choices=VIEWS)
+    f.add_argument("--pending", default="signoff/pending", help="the pending list whose effort rows are checked")
+    run_options(f)
+    f.set_defaults(run=command_effort)
+
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     p.add_argument("file", nargs="?", default="signoff/pending")
     p.set_defaults(run=command_pending)
@@ -437,7 +469,7 @@ def main(argv=None):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
-            RecordError, LibertyError, WaveformError, GateError, PathError) as error:
+            RecordError, LibertyError, WaveformError, GateError, PathError, EffortError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
     finally:

@@ -66,7 +66,7 @@ class StaError(PathError):
 # PATH DESCRIPTIONS
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 # Keys of signoff/pending that a path's rows must not take (egcarry.pending).
-RESERVED = ("plan", "gate")
+RESERVED = ("plan", "gate", "effort")
 USES = ("choose", "show", "case")
 RECEIVERS = 3             # off-path receivers a stage output may drive
 

@@ -8,8 +8,8 @@ specification (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg1
 sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners, with timing, pin capacitance,
 leakage and internal energy, `egcarry switching`, the gate that holds the energy tables to
 ngspice at points they never saw, and `egcarry paths`, the gate that holds OpenSTA on our
-libraries to ngspice over whole paths. Every part not built yet stands in `signoff/pending` with
-its reason.
+libraries to ngspice over whole paths, and `egcarry effort`, logical effort g and p from our own
+runs. Every part not built yet stands in `signoff/pending` with its reason.
 
 ## Set-up and commands
 
@@ -149,6 +149,19 @@ corner. Each whole path must lie within 10 % of ngspice, an accuracy gate. A sta
 a stage-1 fanout whose written capacitance lies more than 5 % off the plain capacitor that gives
 stage 1 the path's own 80 % crossing, must stand in `signoff/pending` with its figure at that
 corner. It prints every stage and keeps each path in `build/paths/CORNER/NAME.json`.
+
+## effort
+
+```
+.venv/bin/python -m egcarry effort --corners typ_nom_25,slow_nom_125,fast_nom_-40 -j 8
+```
+
+It fits logical effort with the tutorial's setup (architecture section 6). A shaping stage, a
+copy of the gate under test, drives the gate, which drives h = 1, 2, 3, 4, 6 and 8 times its pin's
+written capacitance in loaded sg13g2_inv_1 inputs. For each arc and output edge it fits d = a h + b
+and gives g and p in units of the inverter's own line of that edge, with p / p_inv, in
+`build/effort/CORNER.csv`. A line whose worst residual passes 5 % of d is left out and must stand
+in `signoff/pending`. It reads the char records for the pin capacitances (`doc/effort.rst`).
 
 The edge corner takes its own configuration, `--waveform signoff/egcarry_edges.toml`, for char
 and switching alike, and `signoff run signoff/egcarry_edges.toml` judges it. CI does not run it
