@@ -17,9 +17,11 @@ it today.
   yet" names the architecture section that will build the part and its row in the pending list.
 - **Figures.** Those of findings 3, 15 and 16 come from our own ngspice runs and those of 17 and
   18 from our own calculation, all in the report "Second review: the shortest run for each case".
-  Those of findings 19 and 23 to 27 come from our own runs named in the row (reports
-  ``driver_waveform.md`` and ``chain_stages.md``, and ``doc/char.rst``). The other cases are told
-  without the design review's probe figures, which we have not run again.
+  Those of findings 19, 23 to 27 and 32 to 36 come from our own runs named in the row (reports
+  ``driver_waveform.md``, ``pin_capacitance.md`` and ``step_hold.md``, and ``doc/char.rst``).
+  ``reports/chain_stages.md``, which held the chain's runs up to b441e48, was removed at c09aadc
+  when the chain moved onto ``egcarry paths``. The other cases are told without the design
+  review's probe figures, which we have not run again.
 
 .. list-table::
    :header-rows: 1
