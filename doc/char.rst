@@ -307,7 +307,7 @@ median lies within 2 %, though by only 0.4 points over delay matching. At the th
 corners alone delay matching's median is -2.3 % and it would not be centred.
 
 **Showing paths.** With crossing matching every whole path at the three shipped corners lies
-within 10 % of ngspice, -4.6 to +6.8 %. At slow_0.6_-55 show_1 with a falling input is +10.8 %,
+within 10 % of ngspice, -6.7 to +6.8 % with the chain and the choosing paths. At slow_0.6_-55 show_1 with a falling input is +10.8 %,
 past the bound (delay matching gives +11.2 % there). That corner is not in CI yet.
 
 .. list-table:: Showing paths and the chain with crossing matching: whole path, rise / fall input (worst stage), same run
@@ -344,24 +344,25 @@ past the bound (delay matching gives +11.2 % there). That corner is not in CI ye
      - -4.2 % / -6.7 % (-14.1 %)
      - +0.6 % / +2.3 % (-16.0 %)
 
-**Stages.** Stage errors reach -22.6 to +26.0 % at the shipped corners with every definition, so
-no value of the pin capacitance alone brings them within 10 %. Two causes show at typ_nom_25.
+**Stages.** With crossing matching, stage errors reach -23.3 to +26.0 % at the shipped corners.
+Each of the four definitions has a stage past 20 % there, so none brings the stages within 10 %.
+Two causes show at typ_nom_25.
 
 - After an xor2 stage, STA's slew is 57 to 73 % over ngspice's (show_1 stages 3 and 6, choose_1
-  stage 5). OpenSTA takes the slew of a disabled ``when`` arc (design review, finding 14), and
-  the next stage is 9 to 24 % slow.
+  stage 5), while the xor2 stage's own delay lies within 3 %. The next stage is 9 to 24 % slow.
+  This matches design review finding 14: OpenSTA takes the largest slew of all the arcs of a
+  graph edge, disabled ``when`` states included. We did not check it arc by arc.
 - After stage 1, ngspice's slew is 24 to 33 % longer than STA's, as the receivers take their
   Miller charge late in the edge. A nand2_2 A next is 10 to 16 % fast.
 
-The 17 stages past 10 % at a shipped corner stand in ``signoff/pending`` with their figures.
+The 19 stages past 10 % at a shipped corner stand in ``signoff/pending`` with their figures.
 
 **On its own terms.** ``egcarry paths`` runs stage 1 of each path alone, driven by the same
 source, into seven plain capacitors from 0.5 to 2 times its written fanout. The capacitor that
 gives it the path's own figure of the definition is set against the written sum. Delay-matched
 values add up within 3 % at the shipped corners. Crossing-matched values do not. A net of several
-pins reaches its 80 % crossing only with 3 to 50 % more plain capacitance than their sum, because
-the crossing of one pin on an inv_1 at the FO4 slew does not scale with the net. Each miss past
-5 % stands in ``signoff/pending`` under ``NAME:definition:EDGE``.
+pins reaches its 80 % crossing only with 3 to 50 % more plain capacitance than their sum. We have
+not found why. Each miss past 5 % stands in ``signoff/pending`` under ``NAME:definition:EDGE``.
 
 .. list-table:: Stage 1 alone against the written fanout, written over matched less one, 18 path edges a corner (same run)
    :header-rows: 1
