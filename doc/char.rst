@@ -890,11 +890,11 @@ The ratio is 0.87, short of issue 22's target of 0.6. The two commits ran side b
 old and new rules at one commit.
 
 The rows cost the rest. ``reports/step_hold.py`` reruns every point of the CI sample's final grids
-at input slews of 0.3 ns or more (4000 points, records of the CI run of 28bb42f) under char's rule
+at input slews of 0.3 ns or more (4000 points, records of the CI run of a6743e4) under char's rule
 and two cheaper ones, and a reference with a four times shorter step and twice the hold. A rule is
 kept only if every figure stays within 0.5 % of char's or a tenth of its bound (0.2 ps, 0.1 fJ).
 
-.. list-table:: Step and hold at slow input slews (``reports/step_hold.md``, run at 6d0c487)
+.. list-table:: Step and hold at slow input slews (``reports/step_hold.md``, run at a6743e4)
    :header-rows: 1
 
    * - rule
@@ -902,19 +902,19 @@ kept only if every figure stays within 0.5 % of char's or a tenth of its bound (
      - figures past the rule
      - worst change
    * - char, output slew over 15, 3 spans of hold
-     - 726 s
+     - 737 s
      -
      -
    * - output slew over 10
-     - 498 s
+     - 471 s
      - 60
      - mux2 S fall_power +5.15 % at fast_nom_-40
    * - 2 spans of hold
-     - 694 s
+     - 622 s
      - 1
      - mux2 S rise_power +0.67 % (0.107 fJ) at typ_nom_25
    * - reference, over 60 and 6 spans
-     - 2657 s
+     - 2386 s
      - 30
      - mux2 S fall_power +3.14 % at typ_nom_25
 

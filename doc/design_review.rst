@@ -379,7 +379,7 @@ it today.
        the written one (``tests/test_capacitance.py``). The sweep that replaced the bisection is
        a change made to save cost. Its delay-matched values equal the bisection's to the printed
        0.001 fF for the nine pin and corner values of ``doc/char.rst``. ``reports/step_hold.py``
-       holds two cheaper row rules to it, and both miss (``reports/step_hold.md``, run at 6d0c487).
+       holds two cheaper row rules to it, and both miss (``reports/step_hold.md``, run at a6743e4).
    * - 34
      - Booking the pin's settled charge as ``internal_power`` fails both energy checks
      - nand2_2 A at typ_nom_25 settles at 6.19 fF against 4.24 fF delay matched, 2.8 fJ a toggle

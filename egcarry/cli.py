@@ -303,54 +303,44 @@ def _names(text, option, what):
     return names
 
 
-def command_paths(args):
+def _gate(args, name, what, check, missed):
+    """A gate command under the build lock: its lines, then exit 1 with missed when it fails."""
     kit = Kit(args.kit)
     chosen_corners = corners(_names(args.corners, "--corners", "corner"), kit)
     for k in chosen_corners:
         paths.shape_of(k)
+    rows = pending.read(args.pending)
+    with BuildLock(args.build):
+        runner = Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
+        started = time.time()
+        progress(f"{name}: {what} at {len(chosen_corners)} corners, {args.view} view, "
+                 f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
+        lines, passed = until_stopped(runner, lambda: check(kit, chosen_corners, runner, rows))
+    for line in lines:
+        print(line)
+    progress(f"{name}: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
+    if not passed:
+        print(f"{name}: {missed}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_paths(args):
     found = {case.name: case for case in paths.cases()}
     names = _names(args.paths, "--paths", "path") if args.paths is not None else sorted(found)
     unknown = [name for name in names if name not in found]
     if unknown:
         raise PathError(f"--paths {', '.join(unknown)}: no such file in {paths.CASES}")
-    rows = pending.read(args.pending)
-    with BuildLock(args.build):
-        runner = Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
-        started = time.time()
-        progress(f"paths: {len(names)} paths at {len(chosen_corners)} corners, {args.view} view, "
-                 f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
-        lines, passed = until_stopped(runner, lambda: paths.check(
-            kit, chosen_corners, [found[name] for name in names], runner, rows, args.view, args.build))
-    for line in lines:
-        print(line)
-    progress(f"paths: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
-    if not passed:
-        print(f"paths: a whole path missed {100 * paths.PATH_BOUND:.0f} %, a pending row is wrong or a "
-              "case could not be judged", file=sys.stderr)
-        return 1
-    return 0
+    return _gate(args, "paths", f"{len(names)} paths", lambda kit, chosen, runner, rows: paths.check(
+        kit, chosen, [found[name] for name in names], runner, rows, args.view, args.build),
+        f"a whole path missed {100 * paths.PATH_BOUND:.0f} %, a pending row is wrong or a case could "
+        f"not be judged")
 
 
 def command_effort(args):
-    kit = Kit(args.kit)
-    chosen_corners = corners(_names(args.corners, "--corners", "corner"), kit)
-    for k in chosen_corners:
-        paths.shape_of(k)
-    rows = pending.read(args.pending)
-    with BuildLock(args.build):
-        runner = Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
-        started = time.time()
-        progress(f"effort: {len(effort.units())} arcs at {len(chosen_corners)} corners, {args.view} view, "
-                 f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
-        lines, passed = until_stopped(runner, lambda: effort.check(
-            kit, chosen_corners, runner, rows, args.view, args.build))
-    for line in lines:
-        print(line)
-    progress(f"effort: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
-    if not passed:
-        print("effort: a run failed, a table was not written or a pending row is wrong", file=sys.stderr)
-        return 1
-    return 0
+    return _gate(args, "effort", f"{len(effort.units())} arcs", lambda kit, chosen, runner, rows: effort.check(
+        kit, chosen, runner, rows, args.view, args.build),
+        "a run failed, a table was not written or a pending row is wrong")
 
 
 def command_pending(args):

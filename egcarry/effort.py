@@ -11,6 +11,7 @@ from . import waveform as waveforms
 from .cells import CELLS, CellError, arcs
 from .char.setup import pwl_text
 from .files import write_whole
+from .pending import Item, check_items
 from .kit import KitError
 from .spice.measure import check_echo, records
 from .spice.run import RunError, Stopped, render, run_all
@@ -262,36 +263,14 @@ def csv_text(rows, corner, view, shape):
 
 # PENDING ROWS
 # A line past RESIDUAL_LIMIT stands in signoff/pending as 'effort:CELL:PIN_WHEN_EDGE  REASON', the
-# reason naming each corner where it misses with its residual in percent, as paths.check_pending.
+# reason naming each corner where it misses with its residual in percent (egcarry.pending.check_items).
 def check_pending(items, pending):
     """items: (key, corner, residual) of every line fitted. What the pending rows miss or hold wrongly."""
-    found = {}
-    for name, corner, residual in items:
-        found.setdefault(name, {})[corner] = residual
-    listed, problems = {}, []
-    for name, reason in pending:
-        if not name.startswith("effort:"):
-            continue
-        if KEY.fullmatch(name) is None:
-            problems.append(f"pending row '{name}' is not effort:CELL:PIN_WHEN_EDGE with EDGE rise or fall")
-        elif name in listed:
-            problems.append(f"pending row '{name}' stands twice")
-        elif not paths.corners_named(reason):
-            problems.append(f"pending row '{name}' names no corner")
-        listed.setdefault(name, reason)
-    for name, by_corner in sorted(found.items()):
-        reason = listed.get(name)
-        for corner, residual in sorted(by_corner.items()):
-            named = reason is not None and corner in paths.corners_named(reason)
-            figure = f"{100 * residual:.1f} %"
-            if residual > RESIDUAL_LIMIT and reason is None:
-                problems.append(f"{name} at {corner} misses by {figure} and has no pending row")
-            elif residual > RESIDUAL_LIMIT and not (named and paths.figure_given(reason, residual)):
-                problems.append(f"pending row {name} does not give the {figure} at {corner}")
-            elif residual <= RESIDUAL_LIMIT and named:
-                problems.append(f"pending row {name} names {corner}, where its line is within "
-                                f"{100 * RESIDUAL_LIMIT:.0f} % ({figure})")
-    return problems
+    found = [Item(name, corner, residual, residual > RESIDUAL_LIMIT, f"{name} at {corner} misses by {{}}",
+                  f"{100 * RESIDUAL_LIMIT:.0f} %", f"{100 * residual:.1f} %")
+             for name, corner, residual in items]
+    return check_items(found, pending, lambda name: name.startswith("effort:"), (KEY,),
+                       "effort:CELL:PIN_WHEN_EDGE with EDGE rise or fall")
 
 
 # THE COMMAND

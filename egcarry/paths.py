@@ -15,10 +15,10 @@ from . import waveform as waveforms
 from .cells import CELLS, CellError, arcs, cell as cell_named
 from .char.capacitance import DEFINITION, CapacitanceError, solve
 from .char.setup import pwl_text, subckt_ports
-from .corners import NAME as CORNER_NAME
 from .files import write_whole
+from .pending import Item, check_items
 from .kit import KitError
-from .liberty.writer import LibertyError, provenance
+from .liberty.writer import LibertyError, check_provenance
 from .spice.measure import check_echo, records
 from .spice.run import RunError, Stopped, render, run_all
 
@@ -572,13 +572,9 @@ def libraries(folder, case, view, shape):
             raise PathError(f"{path} missing: run 'make char'")
     for path in found:
         try:
-            written = provenance(path)
+            check_provenance(path, view, shape)
         except LibertyError as error:
             raise PathError(str(error))
-        # Shapes are paths from the project's root, so two spellings of one file agree.
-        if written[0] != view or Path(written[1]).resolve() != Path(shape).resolve():
-            raise PathError(f"{path} was written from the {written[0]} view with driver shape "
-                            f"{written[1]}, the path run takes the {view} view with {shape}")
     return found
 
 
@@ -713,38 +709,15 @@ def time_path(kit, corner, case, slews, runner, folder, library_folder, view="ex
 # corner where the stage is past the bound with its error in percent.
 STAGE_KEY = re.compile(r"(?P<path>[a-z][a-z0-9_]*):stage:(?P<stage>[1-9][0-9]*)_(?P<edge>rise|fall)")
 DEFINITION_KEY = re.compile(r"(?P<path>[a-z][a-z0-9_]*):definition:(?P<edge>rise|fall)")
-FIGURE = re.compile(r"([0-9]+(?:\.[0-9]+)?)\s*%")
-
-
-def figure_given(reason, error):
-    """The reason states the error in percent to one decimal or finer."""
-    return any(abs(float(number) - 100 * abs(error)) <= 0.05 + 1e-9 for number in FIGURE.findall(reason))
-
-
-def corners_named(reason):
-    return {match.group(0) for match in re.finditer(rf"(?<![\w.-]){CORNER_NAME.pattern}(?![\w.])", reason)}
-
-
-@dataclass(frozen=True)
-class Item:
-    """One figure that a pending row may have to carry: a stage's delay error, or the written
-    fanout's error against the definition's match at stage 1."""
-    key: str
-    corner: str
-    error: float
-    over: bool
-    what: str                 # the item and what its error is taken against
-    within: str               # the bound, as the message gives it
-
-
 def items_of(rows, comparisons=()):
     items = [Item(row.key, row.corner, row.delay_error, abs(row.delay_error) > STAGE_BOUND,
                   f"stage {row.stage} of {row.path} ({row.cell} {row.pin}, {row.input_edge} input, at "
-                  f"{row.corner}) is {{}} off ngspice", f"{100 * STAGE_BOUND:.0f} %")
+                  f"{row.corner}) is {{}} off ngspice", f"{100 * STAGE_BOUND:.0f} %",
+                  f"{100 * row.delay_error:+.1f} %")
              for row in stage_rows(rows)]
     items += [Item(c.key, c.corner, c.error, not c.passed,
                    f"the written fanout of {c.path} stage 1 ({c.edge} out, at {c.corner}) is {{}} off "
-                   f"its {DEFINITION} match", f"{100 * DEFINITION_BOUND:.0f} %")
+                   f"its {DEFINITION} match", f"{100 * DEFINITION_BOUND:.0f} %", f"{100 * c.error:+.1f} %")
               for c in comparisons]
     return items
 
@@ -753,38 +726,10 @@ def check_pending(rows, pending, comparisons=()):
     """What the pending rows (key, reason) miss or hold wrongly for the paths and corners run. Every
     stage past STAGE_BOUND, and every stage-1 fanout past DEFINITION_BOUND, needs its row naming
     the corner with the figure, and no row may name a corner where its item is within the bound."""
-    found = {}
-    for item in items_of(rows, comparisons):
-        found.setdefault(item.key, {})[item.corner] = item
     names = {row.path for row in rows} | {c.path for c in comparisons}
-    listed = {}
-    problems = []
-    for key, reason in pending:
-        if key.split(":")[0] not in names:
-            continue
-        if STAGE_KEY.fullmatch(key) is None and DEFINITION_KEY.fullmatch(key) is None:
-            problems.append(f"pending row '{key}' is not NAME:stage:N_EDGE or NAME:definition:EDGE "
-                            f"with EDGE rise or fall")
-        elif key not in found:
-            problems.append(f"pending row '{key}' names nothing of path {key.split(':')[0]}")
-        elif key in listed:
-            problems.append(f"pending row '{key}' stands twice")
-        elif not corners_named(reason):
-            problems.append(f"pending row '{key}' names no corner")
-        listed.setdefault(key, reason)
-    for key, by_corner in sorted(found.items()):
-        reason = listed.get(key)
-        for corner, item in sorted(by_corner.items()):
-            named = reason is not None and corner in corners_named(reason)
-            figure = f"{100 * item.error:+.1f} %"
-            if item.over and reason is None:
-                problems.append(item.what.format(figure) + f" and has no pending row {key}")
-            elif item.over and not (named and figure_given(reason, item.error)):
-                problems.append(f"pending row {key} does not give the {figure} at {corner}")
-            elif not item.over and named:
-                problems.append(f"pending row {key} names {corner}, where it is within {item.within} "
-                                f"({figure})")
-    return problems
+    return check_items(items_of(rows, comparisons), pending, lambda key: key.split(":")[0] in names,
+                       (STAGE_KEY, DEFINITION_KEY),
+                       "NAME:stage:N_EDGE or NAME:definition:EDGE with EDGE rise or fall")
 
 
 # THE COMMAND

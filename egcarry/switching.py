@@ -187,20 +187,13 @@ def origin(path, view, shape):
     """Refuse a library whose ngspice runs were of another view or another driver shape than
     the ones asked for, as its comment names them."""
     try:
-        written_view, written_shape = writer.provenance(path)
+        writer.provenance(path)
     except (LibertyError, OSError) as error:
         raise GateError(f"the view and driver shape of the library cannot be read: {error}")
-    if written_view != view:
-        raise GateError(f"{path} holds ngspice runs of the {written_view} view, not of the {view} "
-                        f"view asked for: run 'egcarry char --view {view}' first")
-    if not same_file(written_shape, shape.source):
-        raise GateError(f"{path} was made with driver shape {written_shape}, not with "
-                        f"{shape.source} of {shape.configuration}: run 'egcarry char --waveform "
-                        f"{shape.configuration}' first")
-
-
-def same_file(first, second):
-    return first == second or Path(first).resolve() == Path(second).resolve()
+    try:
+        writer.check_provenance(path, view, shape.source)
+    except LibertyError as error:
+        raise GateError(f"{error}: run 'egcarry char --view {view} --waveform {shape.configuration}' first")
 
 
 def expected(cell_name, found, where):

@@ -392,12 +392,14 @@ def test_pending_right(tmp_path):
     ("", "misses by 5.0 % and has no pending row"),
     ("effort:sg13g2_a21oi_1:B1_!A1&!A2_fall  worst residual 5.3 % at typ_nom_25\n", "does not give the 5.0 %"),
     ("effort:sg13g2_a21oi_1:B1_!A1&!A2_fall  worst residual 5.0 % at typ_nom_25 and 5.0 % at slow_0.6_-55\n",
-     "names slow_0.6_-55, where its line is within 5 %"),
+     "names slow_0.6_-55, where it is within 5 %"),
     ("effort:sg13g2_a21oi_1:B1_!A1&!A2_fall  worst residual 5.0 % at typ_nom_25\n"
-     "effort:sg13g2_inv_1:A_rise  2.0 % at typ_nom_25\n", "names typ_nom_25, where its line is within 5 %"),
+     "effort:sg13g2_inv_1:A_rise  2.0 % at typ_nom_25\n", "names typ_nom_25, where it is within 5 %"),
     ("effort:sg13g2_a21oi_1:B1_!A1&!A2_fall  worst residual 5.0 % at typ_nom_25\n"
      "effort:sg13g2_inv_1:A_up  at typ_nom_25\n", "is not effort:CELL:PIN_WHEN_EDGE"),
     ("effort:sg13g2_a21oi_1:B1_!A1&!A2_fall  worst residual 5.0 %\n", "names no corner"),
+    ("effort:sg13g2_a21oi_1:B1_!A1&!A2_fall  worst residual 5.0 % at typ_nom_25\n"
+     "effort:sg13g2_nand2_2:C_rise  6.0 % at typ_nom_25\n", "names nothing that was run"),
 ])
 def test_pending_wrong(tmp_path, text, says):
     problems = effort.check_pending(ITEMS, pending_rows(tmp_path, text))

@@ -550,8 +550,9 @@ def test_libraries_of_another_view_or_shape(tmp_path, view, shape):
     other = library_with_comment(tmp_path, "sg13g2_nand2_2", view, shape)
     with pytest.raises(paths.PathError) as error:
         paths.libraries(tmp_path, CASE, "schematic", SHAPE)
-    assert str(error.value) == (f"{other} was written from the {view} view with driver shape {shape}, the path "
-                                f"run takes the schematic view with {SHAPE}")
+    expected = (f"{other} holds ngspice runs of the extracted view, not of the schematic view asked for"
+                if view != "schematic" else f"{other} was made with driver shape {shape}, not with {SHAPE}")
+    assert str(error.value) == expected
 
 
 def test_libraries_without_provenance(tmp_path):
@@ -728,13 +729,13 @@ def test_pending_row_twice():
 
 def test_pending_file_rows_read():
     # The path rows of signoff/pending take the forms the check reads.
-    from egcarry.pending import read
+    from egcarry.pending import corners_named, read
     names = {case.name for case in paths.cases()}
     keys = [key for key, _ in read(ROOT / "signoff" / "pending") if key.split(":")[0] in names]
     for key, reason in read(ROOT / "signoff" / "pending"):
         if key.split(":")[0] in names:
             assert (paths.STAGE_KEY.fullmatch(key) or paths.DEFINITION_KEY.fullmatch(key)), key
-            assert paths.corners_named(reason), key
+            assert corners_named(reason), key
     assert len(keys) == len(set(keys))
 
 

@@ -43,6 +43,17 @@ def provenance(path):
     return fields.group("view"), fields.group("shape")
 
 
+def check_provenance(path, view, shape):
+    """Refuse a library whose ngspice runs were of another view, or of another driver shape (its
+    source file, from the project's root, so that two spellings of one file agree)."""
+    written_view, written_shape = provenance(path)
+    if written_view != view:
+        raise LibertyError(f"{path} holds ngspice runs of the {written_view} view, not of the {view} "
+                           f"view asked for")
+    if written_shape != shape and Path(written_shape).resolve() != Path(shape).resolve():
+        raise LibertyError(f"{path} was made with driver shape {written_shape}, not with {shape}")
+
+
 # RECORD CHECKS
 # Every table must match its index and every figure be finite before a file is written; OpenSTA
 # only warns on a table with a row too few. Delay and slew tables take char's rules as well

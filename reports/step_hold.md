@@ -1,13 +1,13 @@
 # Time step and hold at slow input slews
 
-Made by `python reports/step_hold.py --build /work/study_build --run CI of 28bb42f -j 6 --out /work/logs/step_hold.md` at commit 6d0c487 on 2026-12-23, from the char records of run CI of 28bb42f, extracted view. Every arc of the CI sample at the three shipped corners, at every point of its final grid whose input slew is 0.3 ns or more: 66 arcs and corners, 4000 points. Each rule runs the same points with its own pilot. A figure passes a rule's change when it stays within 0.5 % of char's or a tenth of its own bound (0.2 ps, 0.1 fJ), whichever is larger (architecture section 12).
+Made by `python reports/step_hold.py --run CI of a6743e4 -j 6` at commit a6743e4 on 2026-12-23, from the char records of run CI of a6743e4, extracted view. Every arc of the CI sample at the three shipped corners, at every point of its final grid whose input slew is 0.3 ns or more: 66 arcs and corners, 4000 points. Each rule runs the same points with its own pilot. A figure passes a rule's change when it stays within 0.5 % of char's or a tenth of its own bound (0.2 ps, 0.1 fJ), whichever is larger (architecture section 12).
 
 | rule | steps a slew | spans of hold | transients | ngspice CPU-s | figures past the rule against char | worst delay change | worst slew change | worst energy change |
 |---|---|---|---|---|---|---|---|---|
-| char | 15 | 3 | 4528 | 726 |  |  |  |  |
-| coarser step | 10 | 3 | 4528 | 498 | 60 | +5.160 ps, +0.75 % (1.50 of the rule), sg13g2_mux2_1 S->X when A0&!A1 cell_fall at fast_nom_-40, 1.263 ns, 0.3 pF | +1.065 ps, +0.52 % (1.03 of the rule), sg13g2_o21ai_1 A1->Y rise_transition at fast_nom_-40, 2.5074 ns, 0.001 pF | +1.309 fJ, +5.15 % (10.30 of the rule), sg13g2_mux2_1 S->X when A0&!A1 fall_power at fast_nom_-40, 1.263 ns, 0.3 pF |
-| shorter hold | 15 | 2 | 4528 | 694 | 1 | -0.223 ps, -0.15 % (0.30 of the rule), sg13g2_xor2_1 B->X when A cell_rise at slow_nom_125, 0.3294 ns, 0.001 pF | +0.151 ps, +0.15 % (0.30 of the rule), sg13g2_xor2_1 B->X when A rise_transition at slow_nom_125, 0.4851 ns, 0.001 pF | +0.107 fJ, +0.67 % (1.07 of the rule), sg13g2_mux2_1 S->X when A0&!A1 rise_power at typ_nom_25, 1.263 ns, 0.3 pF |
-| reference | 60 | 6 | 4528 | 2657 | 30 | -0.575 ps, -0.38 % (0.77 of the rule), sg13g2_a21oi_1 B1->Y when A1&!A2 cell_fall at typ_nom_25, 2.5074 ns, 0.001 pF | -0.406 ps, -0.49 % (0.98 of the rule), sg13g2_xor2_1 B->X when A rise_transition at slow_nom_125, 0.3294 ns, 0.001 pF | +0.481 fJ, +3.14 % (4.81 of the rule), sg13g2_mux2_1 S->X when A0&!A1 fall_power at typ_nom_25, 1.263 ns, 0.3 pF |
+| char | 15 | 3 | 4528 | 737 |  |  |  |  |
+| coarser step | 10 | 3 | 4528 | 471 | 60 | +5.160 ps, +0.75 % (1.50 of the rule), sg13g2_mux2_1 S->X when A0&!A1 cell_fall at fast_nom_-40, 1.263 ns, 0.3 pF | +1.065 ps, +0.52 % (1.03 of the rule), sg13g2_o21ai_1 A1->Y rise_transition at fast_nom_-40, 2.5074 ns, 0.001 pF | +1.309 fJ, +5.15 % (10.30 of the rule), sg13g2_mux2_1 S->X when A0&!A1 fall_power at fast_nom_-40, 1.263 ns, 0.3 pF |
+| shorter hold | 15 | 2 | 4528 | 622 | 1 | -0.223 ps, -0.15 % (0.30 of the rule), sg13g2_xor2_1 B->X when A cell_rise at slow_nom_125, 0.3294 ns, 0.001 pF | +0.151 ps, +0.15 % (0.30 of the rule), sg13g2_xor2_1 B->X when A rise_transition at slow_nom_125, 0.4851 ns, 0.001 pF | +0.107 fJ, +0.67 % (1.07 of the rule), sg13g2_mux2_1 S->X when A0&!A1 rise_power at typ_nom_25, 1.263 ns, 0.3 pF |
+| reference | 60 | 6 | 4528 | 2386 | 30 | -0.575 ps, -0.38 % (0.77 of the rule), sg13g2_a21oi_1 B1->Y when A1&!A2 cell_fall at typ_nom_25, 2.5074 ns, 0.001 pF | -0.406 ps, -0.49 % (0.98 of the rule), sg13g2_xor2_1 B->X when A rise_transition at slow_nom_125, 0.3294 ns, 0.001 pF | +0.481 fJ, +3.14 % (4.81 of the rule), sg13g2_mux2_1 S->X when A0&!A1 fall_power at typ_nom_25, 1.263 ns, 0.3 pF |
 
 ## Energy bias at fast_nom_-40
 
