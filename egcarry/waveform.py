@@ -19,6 +19,36 @@ class Shape:
     corners: tuple = ()
 
 
+# CONFIGURATIONS
+# Each corner takes the driver shape of the one configuration that judges it. CI runs the first
+# two. reports/grid_shapes.py writes those of the other grid corners to GRID_FOLDER.
+CONFIGURATIONS = ("signoff/egcarry.toml", "signoff/egcarry_edges.toml")
+GRID_FOLDER = "signoff/grid"
+
+
+def configurations():
+    return [*CONFIGURATIONS, *sorted(str(path) for path in Path(GRID_FOLDER).glob("egcarry_grid_*.toml"))]
+
+
+def judging(names, configuration=None):
+    """Each corner name's shape, from the one configuration given, or else from the one of the
+    project's configurations that judges it."""
+    paths = [configuration] if configuration is not None else configurations()
+    shapes = [read(path) for path in paths]
+    found = {}
+    for name in names:
+        judges = [shape for shape in shapes if name in shape.corners]
+        if not judges:
+            raise WaveformError(f"no configuration judges corner {name} (of {', '.join(paths)}): its "
+                                "driver shape is unknown; give --waveform the configuration that "
+                                "holds it")
+        if len(judges) > 1:
+            raise WaveformError(f"corner {name} is judged by {' and '.join(s.configuration for s in judges)}: "
+                                "its driver shape is not one")
+        found[name] = judges[0]
+    return found
+
+
 # READING A CONFIGURATION
 def read(path):
     """The one [models] waveform of a signoff configuration and the files it includes, with the
