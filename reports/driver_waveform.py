@@ -46,6 +46,7 @@ RAMP_RUNS = 6
 WINDOW = 10               # each half lasts this many times the ramp plus the driver's slew
 SETTLE_TRIES = 3          # a run whose edge has not reached 99.9 % runs again with twice the window
 STEPS_PER_SLEW = 100      # largest time step: the fastest slew in the deck over this
+STEP_MARGIN = 0.9         # a rerun's step against the bar that the last run's edge set
 START = 10e-12            # s, first input edge, after the operating point
 
 # STUDY POINTS
@@ -371,7 +372,9 @@ def inverter(runner, place, rise_shape, fall_shape, slew, load, label):
                     for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}
         if not settled:
             high *= 2
-        step = min(step, fastest / STEPS_PER_SLEW)
+        # Take the step a tenth finer than the edge asks: a finer step makes the edge a little
+        # faster again, and a step set just at the bar chases it run after run.
+        step = min(step, STEP_MARGIN * fastest / STEPS_PER_SLEW)
     raise RunError(f"{INVERTER} at {place.name}, slew {slew:g} ns, load {load:g} pF: output "
                    f"unsettled or time step too coarse after {STUDY_TRIES} runs: deck {result.deck}, "
                    f"log {result.log}")
