@@ -131,18 +131,13 @@ def command_char(args):
     kit = Kit(args.kit)
     chosen = _cells(args.cells)
     chosen_corners = chosen_corners_of(args, kit)
-    shape = waveform.read(args.waveform)
-    unjudged = [k.name for k in chosen_corners if k.name not in shape.corners]
-    if unjudged:
-        raise WaveformError(f"{args.waveform} judges no corner {', '.join(unjudged)} (its corners: "
-                            f"{', '.join(shape.corners) or 'none'}): give --waveform the "
-                            f"configuration that holds it, whose input edge char must drive")
+    shapes = waveform.judging([k.name for k in chosen_corners], args.waveform)
     for c in chosen:
         kit.netlist(args.view, c.name, args.build)
     units = [(c, k) for k in chosen_corners for c in chosen]
     with BuildLock(args.build):
         other_views(args.build, units, args.view)
-        return _char(args, kit, units, shape)
+        return _char(args, kit, units, shapes)
 
 
 # ONE VIEW A BUILD FOLDER
@@ -189,7 +184,7 @@ def keep(result, kit, build):
     return [char.save(result, build)], kept
 
 
-def _char(args, kit, units, shape):
+def _char(args, kit, units, shapes):
     runner = runner_of(args, kit)
     started = time.time()
     cells = {c.name for c, _ in units}
@@ -199,7 +194,7 @@ def _char(args, kit, units, shape):
 
     def one(unit):
         c, k = unit
-        setup = char.setup_for(kit, k, args.view, c, runner, shape, args.build)
+        setup = char.setup_for(kit, k, args.view, c, runner, shapes[k.name], args.build)
         result = char.characterise(setup)
         with runner.writing:
             runner.check()
@@ -253,14 +248,14 @@ def command_switching(args):
     kit = Kit(args.kit)
     chosen = _cells(args.cells)
     chosen_corners = chosen_corners_of(args, kit)
-    shape = waveform.read(args.waveform)
+    shapes = waveform.judging([k.name for k in chosen_corners], args.waveform)
     with BuildLock(args.build):
         runner = runner_of(args, kit)
         started = time.time()
         progress(f"switching: {len(chosen)} cells at {len(chosen_corners)} corners, {args.view} view, "
                  f"-j {runner.jobs}, watchdog {runner.watchdog:g} s")
         lines, missed, unjudged = until_stopped(runner, lambda: switching.check(
-            kit, args.view, chosen, chosen_corners, runner, shape, args.build))
+            kit, args.view, chosen, chosen_corners, runner, shapes, args.build))
     for line in lines:
         print(line)
     progress(f"switching: {runner.count} ngspice runs, {time.time() - started:.1f} s wall with -j {runner.jobs}")
@@ -398,9 +393,9 @@ def parser():
     c.add_argument("--cells", required=True, help="comma-separated cell names")
     corner_options(c)
     c.add_argument("--view", default="extracted", choices=VIEWS)
-    c.add_argument("--waveform", default="signoff/egcarry.toml",
-                   help="signoff configuration whose [models] waveform drives every input "
-                        "(default: signoff/egcarry.toml)")
+    c.add_argument("--waveform",
+                   help="signoff configuration whose [models] waveform drives every input (default: "
+                        "at each corner, that of the one configuration of the project that judges it)")
     run_options(c)
     scheduler_option(c)
     c.set_defaults(run=command_char)
@@ -415,7 +410,7 @@ def parser():
     e.add_argument("--cells", required=True)
     corner_options(e)
     e.add_argument("--view", default="extracted", choices=VIEWS)
-    e.add_argument("--waveform", default="signoff/egcarry.toml")
+    e.add_argument("--waveform", help="as for char")
     run_options(e)
     scheduler_option(e)
     e.set_defaults(run=command_switching)

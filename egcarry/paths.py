@@ -26,10 +26,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
 WALKER = ROOT / "tcl" / "path.tcl"
 
-# Each corner's driver shape comes from the configuration that judges it (design review,
-# finding 35). Paths are relative to the project's root, the current directory.
-CONFIGURATIONS = ("signoff/egcarry.toml", "signoff/egcarry_edges.toml")
-
 # The input slews of the command are this cell's FO4 slews from its char record.
 DRIVER = "sg13g2_inv_1"
 
@@ -280,13 +276,11 @@ class Setting:
 
 
 def shape_of(corner):
-    """The driver shape of the configuration that judges the corner."""
-    for configuration in CONFIGURATIONS:
-        shape = waveforms.read(configuration)
-        if corner.name in shape.corners:
-            return shape
-    raise PathError(f"no configuration judges corner {corner.name} (of {', '.join(CONFIGURATIONS)}): "
-                    f"its driver shape is unknown")
+    """The driver shape of the configuration that judges the corner (design review, finding 35)."""
+    try:
+        return waveforms.judging([corner.name])[corner.name]
+    except waveforms.WaveformError as error:
+        raise PathError(str(error))
 
 
 def setting(kit, corner, cells, view="extracted", build="build"):

@@ -283,17 +283,15 @@ def record_path(corner, cell, build="build"):
     return Path(build) / "switching" / corner / f"{cell}.json"
 
 
-def check(kit, view, cells, corners, runner, shape, build="build"):
-    """Judge every cell at every corner: the report lines, whether some table missed the gate,
-    and whether some table or cell could not be judged."""
-    refused = [k.name for k in corners if k.name not in shape.corners]
+def check(kit, view, cells, corners, runner, shapes, build="build"):
+    """Judge every cell at every corner, each driven by its corner's shape in shapes: the report
+    lines, whether some table missed the gate, and whether some table or cell could not be judged."""
+    refused = [k.name for k in corners if k.name not in shapes]
     if refused:
-        raise GateError(f"{shape.configuration} judges no corner {', '.join(refused)} (its corners: "
-                        f"{', '.join(shape.corners) or 'none'}): give --waveform the configuration "
-                        f"that holds it, whose input edge its libraries were made with")
+        raise GateError(f"no driver shape given for corner {', '.join(refused)}")
 
     # Every netlist is read before the first run.
-    units = [(c, k, char.setup_for(kit, k, view, c, runner, shape, build)) for k in corners for c in cells]
+    units = [(c, k, char.setup_for(kit, k, view, c, runner, shapes[k.name], build)) for k in corners for c in cells]
 
     def one(unit):
         c, k, setup = unit

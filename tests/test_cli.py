@@ -16,7 +16,7 @@ from egcarry.char import RecordError
 from egcarry.corners import corner
 from egcarry.files import BuildError, BuildLock, write_whole
 from egcarry.liberty.writer import LibertyError
-from egcarry import char, switching
+from egcarry import char, switching, waveform
 from egcarry.spice import run as spice_run
 from egcarry.spice.run import MOST_JOBS, WATCHDOG, RunError, Runner, usable_cores
 
@@ -597,11 +597,24 @@ def test_progress_per_arc(tmp_path, header, capsys):
 # char drives the shape of the configuration that judges the corner, and refuses any other.
 def test_corner_not_judged(kit, tmp_path, capsys):
     code = cli.main(["--build", str(tmp_path), "char", "--cells", "sg13g2_inv_1",
-                     "--corners", "typ_nom_25,slow_0.6_-55", "--view", "schematic"])
+                     "--corners", "typ_nom_25,slow_0.6_-55", "--view", "schematic",
+                     "--waveform", "signoff/egcarry.toml"])
     assert code == 1
     error = capsys.readouterr().err
-    assert "signoff/egcarry.toml judges no corner slow_0.6_-55 (its corners: typ_nom_25, " in error
+    assert "no configuration judges corner slow_0.6_-55 (of signoff/egcarry.toml)" in error
     assert not any(tmp_path.iterdir())
+
+
+def test_corner_judged_by_none(kit, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(waveform, "GRID_FOLDER", str(tmp_path / "nogrid"))
+    build = tmp_path / "build"
+    code = cli.main(["--build", str(build), "char", "--cells", "sg13g2_inv_1",
+                     "--corners", "typ_nom_25,typ_0.8_25", "--view", "schematic"])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert ("no configuration judges corner typ_0.8_25 (of signoff/egcarry.toml, "
+            "signoff/egcarry_edges.toml)") in error
+    assert not build.exists()
 
 
 @pytest.mark.parametrize("text, says", [

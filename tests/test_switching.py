@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from egcarry import switching, waveform
+from egcarry import cli, switching, waveform
 from egcarry.cells import arcs, cell, quiet_states, when_of
 from egcarry.char.timing import check_points
 from egcarry.liberty.interp import TableError, linear
@@ -459,8 +459,9 @@ def gate(tmp_path, stand_in, monkeypatch):
             path = path_of(tmp_path, name, "sg13g2_nand2_2")
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
+        shapes = given if given is not None else {name: shape() for name in texts}
         return check(None, view, [cell("sg13g2_nand2_2")], [corner(name) for name in texts], Runner(),
-                     given or shape(), tmp_path)
+                     shapes, tmp_path)
     return run
 
 
@@ -501,13 +502,14 @@ def test_no_record_after_stop(gate, tmp_path):
     runner = Runner()
     runner.stop()
     with pytest.raises(Stopped):
-        check(None, "extracted", [cell("sg13g2_nand2_2")], [corner("typ_nom_25")], runner, shape(), tmp_path)
+        check(None, "extracted", [cell("sg13g2_nand2_2")], [corner("typ_nom_25")], runner,
+              {"typ_nom_25": shape()}, tmp_path)
     assert not (tmp_path / "switching").exists()
 
 
 def test_missing_library_cannot_judge(gate, tmp_path):
     lines, missed, unjudged = check(None, "extracted", [cell("sg13g2_nand2_2")], [corner("typ_nom_25")],
-                                    Runner(), shape(), tmp_path)
+                                    Runner(), {"typ_nom_25": shape()}, tmp_path)
     assert unjudged and not missed and "missing" in lines[1]
 
 
@@ -517,16 +519,19 @@ def test_missing_library_cannot_judge(gate, tmp_path):
     (["fast_nom_-40"], "fast_nom_-40"),
 ])
 def test_corner_not_judged_refused(gate, names, refused):
-    with pytest.raises(GateError, match=f"signoff/egcarry.toml judges no corner {refused} \\("):
-        gate({name: "not read" for name in names})
+    with pytest.raises(GateError, match=f"no driver shape given for corner {refused}$"):
+        gate({name: "not read" for name in names}, given={"typ_nom_25": shape()} if refused != "typ_nom_25" else {})
 
 
-def test_edge_configuration_refuses_typical(monkeypatch, tmp_path):
+def test_edge_configuration_refuses_typical(monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(ROOT)
-    edges = waveform.read("signoff/egcarry_edges.toml")
     monkeypatch.setattr(switching.char, "setup_for", lambda *args: pytest.fail("a netlist was read"))
-    with pytest.raises(GateError, match="signoff/egcarry_edges.toml judges no corner typ_nom_25"):
-        check(None, "extracted", [cell("sg13g2_inv_1")], [corner("typ_nom_25")], Runner(), edges, tmp_path)
+    code = cli.main(["--build", str(tmp_path / "build"), "switching", "--cells", "sg13g2_inv_1",
+                     "--corners", "typ_nom_25", "--waveform", "signoff/egcarry_edges.toml"])
+    assert code == 1
+    assert ("no configuration judges corner typ_nom_25 (of signoff/egcarry_edges.toml)"
+            in capsys.readouterr().err)
+    assert not (tmp_path / "build").exists()
 
 
 # THE REPORT

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from egcarry.waveform import LONGEST, SHORTEST, Shape, WaveformError, check, duration, pwl, read, stretch
+from egcarry.corners import grid
+from egcarry.waveform import (LONGEST, SHORTEST, Shape, WaveformError, check, duration, judging, pwl, read,
+                              stretch)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -315,3 +317,66 @@ def test_committed_configuration(monkeypatch):
     shape = read("signoff/egcarry.toml")
     assert shape.source == "signoff/waveform_typ_nom_25.toml"
     assert shape.corners == ("typ_nom_25", "slow_nom_125", "fast_nom_-40")
+
+
+# THE CONFIGURATION THAT JUDGES A CORNER
+# Each corner takes the shape of the one configuration that lists it, the CI pair first, then the
+# grid folder's, or of the one configuration given.
+def grid_case(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff" / "grid").mkdir(parents=True)
+    write(tmp_path, "signoff/wave.toml", GOOD)
+    write(tmp_path, "signoff/other.toml", GOOD.replace("[3, 1]", "[4, 1]"))
+    write(tmp_path, "signoff/egcarry.toml", 'include = ["signoff/wave.toml"]\n[[corner]]\nname = "typ_nom_25"\n')
+    write(tmp_path, "signoff/egcarry_edges.toml",
+          'include = ["signoff/other.toml"]\n[[corner]]\nname = "slow_0.6_-55"\n')
+    write(tmp_path, "signoff/grid/egcarry_grid_typ_0.8_25.toml",
+          'include = ["signoff/other.toml"]\n[[corner]]\nname = "typ_0.8_25"\n')
+
+
+def test_judging_finds_each_configuration(tmp_path, monkeypatch):
+    grid_case(tmp_path, monkeypatch)
+    found = judging(["typ_0.8_25", "typ_nom_25", "slow_0.6_-55"])
+    assert found["typ_nom_25"].configuration == "signoff/egcarry.toml"
+    assert found["slow_0.6_-55"].configuration == "signoff/egcarry_edges.toml"
+    assert found["typ_0.8_25"].configuration == "signoff/grid/egcarry_grid_typ_0.8_25.toml"
+    assert found["typ_0.8_25"].source == "signoff/other.toml"
+    assert found["typ_nom_25"].points != found["typ_0.8_25"].points
+
+
+def test_judging_given_configuration(tmp_path, monkeypatch):
+    grid_case(tmp_path, monkeypatch)
+    assert judging(["slow_0.6_-55"], "signoff/egcarry_edges.toml")["slow_0.6_-55"].source == "signoff/other.toml"
+    with pytest.raises(WaveformError, match=r"no configuration judges corner typ_nom_25 \(of signoff/egcarry_edges.toml\)"):
+        judging(["slow_0.6_-55", "typ_nom_25"], "signoff/egcarry_edges.toml")
+
+
+def test_judging_refuses_unjudged(tmp_path, monkeypatch):
+    grid_case(tmp_path, monkeypatch)
+    with pytest.raises(WaveformError, match="no configuration judges corner fast_0.6_125"):
+        judging(["typ_nom_25", "fast_0.6_125"])
+
+
+def test_judging_refuses_two(tmp_path, monkeypatch):
+    grid_case(tmp_path, monkeypatch)
+    write(tmp_path, "signoff/grid/egcarry_grid_typ_nom_25.toml",
+          'include = ["signoff/wave.toml"]\n[[corner]]\nname = "typ_nom_25"\n')
+    with pytest.raises(WaveformError, match="corner typ_nom_25 is judged by signoff/egcarry.toml and "
+                                            "signoff/grid/egcarry_grid_typ_nom_25.toml"):
+        judging(["typ_nom_25"])
+
+
+def test_judging_garbled_grid_configuration(tmp_path, monkeypatch):
+    grid_case(tmp_path, monkeypatch)
+    write(tmp_path, "signoff/grid/egcarry_grid_fast_0.6_125.toml", "[[corner]\n")
+    with pytest.raises(WaveformError, match="not TOML"):
+        judging(["typ_nom_25"])
+
+
+def test_committed_grid(monkeypatch):
+    """Every corner of the 36-corner grid is judged by exactly one committed configuration."""
+    monkeypatch.chdir(ROOT)
+    found = judging(grid())
+    assert len(found) == 36
+    assert found["typ_nom_25"].source == "signoff/waveform_typ_nom_25.toml"
+    assert found["slow_0.6_-55"].source == "signoff/waveform_slow_0.6_-55.toml"

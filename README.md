@@ -71,9 +71,13 @@ stand whatever its verdict, and no release is cut while the list holds a row.
   `[models] waveform`, stretched to the slew and mirrored for a falling input, as signoff does.
   A shape longer than 20 of its 20-80 % spans, or with a segment shorter than 0.01 of that span,
   is refused, as its decks would take an absurd number of steps.
-  `--waveform CONFIG` names the configuration (default `signoff/egcarry.toml`, whose shape is
-  `signoff/waveform_typ_nom_25.toml`, made by `reports/driver_waveform.py`). A corner that the
-  configuration does not judge is refused.
+  Each corner takes the shape of the one configuration that judges it: `signoff/egcarry.toml`
+  for the three shipped corners (its shape is `signoff/waveform_typ_nom_25.toml`, made by
+  `reports/driver_waveform.py`), `signoff/egcarry_edges.toml` for `slow_0.6_-55`, and one of
+  `signoff/grid/` for each other corner of the grid (made by `reports/grid_shapes.py`, which
+  lets corners share a shape that moves an inv_1's delay by under 1.5 %). `--waveform CONFIG`
+  names one configuration instead. A corner that no configuration judges, or that two judge,
+  is refused.
 - Internal energy comes from the same transients: the supply's energy over each half, less the
   leakage of the state it ends in, less the load's charge times VDD on an output rise, written as
   `internal_power` with `rise_power` and `fall_power` on each arc's timing index. An input toggle
@@ -163,9 +167,11 @@ and gives g and p in units of the inverter's own line of that edge, with p / p_i
 `build/effort/CORNER.csv`. A line whose worst residual passes 5 % of d is left out and must stand
 in `signoff/pending`. It reads the char records for the pin capacitances (`doc/effort.rst`).
 
-The edge corner takes its own configuration, `--waveform signoff/egcarry_edges.toml`, for char
-and switching alike, and `signoff run signoff/egcarry_edges.toml` judges it. CI does not run it
-yet (`plan:corner_grid` in `signoff/pending`).
+The edge corner takes its own configuration, `signoff/egcarry_edges.toml`, for char and
+switching alike, and `signoff run signoff/egcarry_edges.toml` judges it. CI does not run it yet
+(`plan:corner_grid` in `signoff/pending`). `signoff run` on a configuration of `signoff/grid/`
+judges its corners once char has built them. `reports/corner_grid.py -j N` runs the whole grid
+and every configuration and writes `reports/corner_grid.md`.
 
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
 in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in
