@@ -5,10 +5,10 @@ This is the project's own table of the design review of the architecture. It fol
 findings 1 to 14, the second review's four cases (issue 3), which the design review numbers 15
 to 18, the review of the changes after the first landing, findings 19 to 27, two findings of
 our own from building the multi-state cells (issue 5), 28 and 29, two from building the
-energy tables (issue 6), 30 and 31, and the review of the changes after the second landing,
-findings 32 to 36. For each finding we give the case that fails, our severity,
-the fix that the architecture now carries (for 28 to 31, that the code carries), and what covers
-it today.
+energy tables (issue 6), 30 and 31, the review of the changes after the second landing,
+findings 32 to 36, and one of our own from the paths at the edge corner, 37. For each finding
+we give the case that fails, our severity, the fix that the architecture now carries (for 28 to
+31 and 37, that the code carries), and what covers it today.
 
 - **Severity.** High means a headline result would be wrong or could not be made, or CI could not
   pass. Medium means a wrong figure that stays bounded or a check that could not work. Low means a
@@ -17,7 +17,7 @@ it today.
   yet" names the architecture section that will build the part and its row in the pending list.
 - **Figures.** Those of findings 3, 15 and 16 come from our own ngspice runs and those of 17 and
   18 from our own calculation, all in the report "Second review: the shortest run for each case".
-  Those of findings 19, 23 to 27 and 32 to 36 come from our own runs named in the row (reports
+  Those of findings 19, 23 to 27 and 32 to 37 come from our own runs named in the row (reports
   ``driver_waveform.md``, ``pin_capacitance.md`` and ``step_hold.md``, and ``doc/char.rst``).
   ``reports/chain_stages.md``, which held the chain's runs up to b441e48, was removed at c09aadc
   when the chain moved onto ``egcarry paths``. The other cases are told without the design
@@ -176,7 +176,12 @@ it today.
      - medium
      - A two-stage path-deck test. The walker writes the slew of the arc taken, and the report
        gives the bias per tied NOR2 stage.
-     - Not built yet. Architecture section 8, pending row ``plan:adders``.
+     - Built for the paths in another way (finding 37). The walker disables the edges that the
+       tied inputs disable, so OpenSTA's own slew is that of the arc taken, and each whole path
+       also prints OpenSTA's figure as it is, the bias. ``tests/test_paths.py``
+       ``test_walker_takes_the_tied_state_slew`` holds a tied xor2 between two inverters on a
+       made-up library to a hand calculation. The adders' walker is not built yet (architecture
+       section 8, pending row ``plan:adders``).
    * - 15
      - One tau for both edges
      - inv_1 at ``typ_nom_25``, extracted view, rises at 3.03 ps/fF and falls at 2.50 ps/fF. For eight
@@ -399,7 +404,8 @@ it today.
      - The path module takes each corner's shape from the configuration that judges it, and
        refuses an unjudged corner.
      - Built. ``egcarry.paths.shape_of``. ``tests/test_paths.py`` holds the path deck's PWL at
-       slow_0.6_-55 equal to char's for ``signoff/egcarry_edges.toml`` and refuses typ_0.8_25.
+       slow_0.6_-55 equal to char's for ``signoff/egcarry_edges.toml``, takes typ_0.8_25's shape
+       from its configuration in ``signoff/grid/`` and refuses typ_0.8_25 when that folder is empty.
    * - 36
      - No configuration reads the edge corner's per-corner library
      - A per-corner configuration with the typ_nom_25 shape would judge
@@ -410,3 +416,18 @@ it today.
        configuration.
      - Not built yet. The per-corner library itself is not written yet (finding 22, issue 14,
        pending row ``plan:adders``).
+   * - 37
+     - OpenSTA merges the slew of an edge that the ties disable
+     - show_1 with a falling input at slow_0.6_-55 was +10.8 % off ngspice, past the 10 %
+       timed-path bound, with the xor2 X slews +121 % and +97 % over ngspice's. OpenSTA 3.1.0
+       leaves such an edge out of the arrival search but its delay calculation still merges the
+       edge's slew into the output pin's, so a tied xor2 takes the slew of its other state.
+     - high
+     - The walker disables, as timing constraints, every edge that OpenSTA's own constant
+       analysis disables, then walks the paths. It prints the whole path's arrival from before
+       the disable beside the gated one.
+     - Built. ``tcl/path.tcl``, and ``tests/test_paths.py`` as in finding 14. In ``egcarry
+       paths`` on the work tree of 56570c0 with the walker change (four CI corners), show_1's
+       falling input went from +10.8 to +2.2 % at slow_0.6_-55 and from +5.8 to +0.8 % at
+       typ_nom_25, and every whole path lies within -6.7 to +2.8 % at the shipped corners and
+       -4.1 to +2.4 % at slow_0.6_-55.

@@ -477,15 +477,37 @@ def _words(points):
     return " ".join(f"{pin} {edge}" for pin, edge in points)
 
 
+@dataclass(frozen=True)
+class Walk:
+    points: dict              # input edge -> [Point], with the tied-off edges disabled
+    as_is: dict               # input edge -> arrival at out before they were disabled, ns
+    disabled: int             # timing edges disabled
+
+
+AS_IS = re.compile(rf"path as_is (rise|fall) {NUMBER}")
+DISABLED = re.compile(r"path disabled ([0-9]+)")
+
+
 def parse_sta(text, case, where="sta"):
-    """Parse the walker's lines, a units line and then a section per input edge. Anything else
-    fails, an OpenSTA warning among it."""
+    """Parse the walker's lines: a units line, the arrival at out as OpenSTA gives it per input
+    edge, the count of disabled edges, then a section per input edge. Anything else fails, an
+    OpenSTA warning among it."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != "path units ns":
         raise StaError(f"{where}: first line is not 'path units ns': '{lines[0] if lines else ''}'")
+    as_is = {}
+    for input_edge, line in zip(EDGES, lines[1:3]):
+        match = AS_IS.fullmatch(line)
+        if match is None or match.group(1) != input_edge:
+            raise StaError(f"{where}: line '{line}' where 'path as_is {input_edge} ARRIVAL' belongs")
+        as_is[input_edge] = float(match.group(2))
+    match = DISABLED.fullmatch(lines[3]) if len(lines) > 3 else None
+    if len(as_is) != len(EDGES) or match is None:
+        raise StaError(f"{where}: no 'path as_is' line for each input edge and then 'path disabled N'")
+    disabled = int(match.group(1))
     walked = {}
     current = None
-    for line in lines[1:]:
+    for line in lines[4:]:
         if current is None:
             match = re.fullmatch(r"path begin (rise|fall)", line)
             if match is None or match.group(1) in walked:
@@ -510,7 +532,7 @@ def parse_sta(text, case, where="sta"):
         if found != expected(case, input_edge):
             raise StaError(f"{where}: the {input_edge} path runs {_words(found)}, "
                            f"not {_words(expected(case, input_edge))}")
-    return walked
+    return Walk(points=walked, as_is=as_is, disabled=disabled)
 
 
 def _tcl_word(text):
@@ -602,6 +624,11 @@ class Row:
     sta_slew: float
     spice_slew: float
     spice_cross: float        # to 80 % of the output's swing
+    sta_as_is: float = None   # whole path only: OpenSTA's delay before the tied-off edges were disabled
+
+    @property
+    def as_is_error(self):
+        return self.sta_as_is / self.spice_delay - 1
 
     @property
     def delay_error(self):
@@ -621,7 +648,7 @@ def stage_table(case, corner, walked, measured):
     """Per input edge, a row per stage and one for the whole path. Errors are STA / ngspice - 1."""
     rows = []
     for input_edge in EDGES:
-        points = {p.pin: p for p in walked[input_edge]}
+        points = {p.pin: p for p in walked.points[input_edge]}
         spice = measured[input_edge]
         for stage, _, _ in edges(case, input_edge):
             into = points[f"{stage.instance}/{stage.pin}"]
@@ -632,9 +659,11 @@ def stage_table(case, corner, walked, measured):
         start, end = points["in"], points["out"]
         rows.append(Row(case.name, corner, input_edge, 0, "path", "in to out", end.edge,
                         end.arrival - start.arrival, spice["path"], end.slew,
-                        spice["stages"][len(case.stages)][1], spice["path_cross"]))
+                        spice["stages"][len(case.stages)][1], spice["path_cross"],
+                        walked.as_is[input_edge] - start.arrival))
     for row in rows:
-        for name in ("sta_delay", "spice_delay", "sta_slew", "spice_slew", "spice_cross"):
+        names = ("sta_delay", "spice_delay", "sta_slew", "spice_slew", "spice_cross")
+        for name in names + (("sta_as_is",) if row.stage == 0 else ()):
             value = getattr(row, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise PathError(f"{row.path} at {row.corner}, {row.input_edge} input, stage {row.stage}: "
@@ -729,10 +758,14 @@ def check_pending(rows, pending, comparisons=()):
 # THE COMMAND
 def line(row):
     what = "path in to out" if row.stage == 0 else f"stage {row.stage} {row.cell} {row.pin}"
-    return (f"{row.corner} {row.path} {row.input_edge} input, {what}, {row.output_edge} out: "
+    text = (f"{row.corner} {row.path} {row.input_edge} input, {what}, {row.output_edge} out: "
             f"delay STA {1e3 * row.sta_delay:.2f} ps, ngspice {1e3 * row.spice_delay:.2f} ps, "
             f"{100 * row.delay_error:+.1f} %; slew STA {1e3 * row.sta_slew:.2f} ps, ngspice "
             f"{1e3 * row.spice_slew:.2f} ps, {100 * row.slew_error:+.1f} %")
+    if row.stage == 0:
+        text += (f"; OpenSTA with the tied-off edges' slews {1e3 * row.sta_as_is:.2f} ps, "
+                 f"{100 * row.as_is_error:+.1f} %, not gated")
+    return text
 
 
 def check(kit, corners, chosen, runner, pending, view="extracted", build="build"):

@@ -283,9 +283,16 @@ def test_input_is_char_pwl_at_the_edge_corner(kit):
     assert "VVDD VDD 0 0.648" in deck and ".temp -55" in deck
 
 
-def test_unjudged_corner_refused(kit):
+def test_unjudged_corner_refused(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(paths.waveforms, "GRID_FOLDER", str(tmp_path / "nogrid"))
     with pytest.raises(paths.PathError, match="no configuration judges corner typ_0.8_25"):
         paths.setting(kit, corner("typ_0.8_25", kit), ["sg13g2_inv_1"], "schematic")
+
+
+def test_grid_corner_takes_its_configuration(kit):
+    found = paths.setting(kit, corner("typ_0.8_25", kit), ["sg13g2_inv_1"], "schematic")
+    assert found.shape.configuration == "signoff/grid/egcarry_grid_typ_0.8_25.toml"
+    assert found.shape.source == "signoff/grid/waveform_typ_0.8_25.toml"
 
 
 @pytest.mark.parametrize("slews", [{"rise": 0.05}, {"rise": 0.05, "fall": 0.0}, {"rise": -0.05, "fall": 0.05},
@@ -438,7 +445,7 @@ def test_stage_against_second_deck(kit, schematic, tmp_path):
 
 # STA OUTPUT
 def sta_text(case=CASE, drop=None, change=None):
-    lines = ["path units ns"]
+    lines = ["path units ns", "path as_is rise 0.330000", "path as_is fall 0.310000", "path disabled 4"]
     for input_edge in paths.EDGES:
         lines.append(f"path begin {input_edge}")
         arrival = 0.0
@@ -457,9 +464,11 @@ def sta_text(case=CASE, drop=None, change=None):
 
 def test_sta_parse():
     found = paths.parse_sta(sta_text(), CASE)
-    assert [p.pin for p in found["fall"]][:3] == ["in", "stage1/A", "stage1/Y"]
-    assert [p.edge for p in found["fall"]][:3] == ["fall", "fall", "rise"]
-    assert found["rise"][-1].arrival == pytest.approx(0.30)
+    assert [p.pin for p in found.points["fall"]][:3] == ["in", "stage1/A", "stage1/Y"]
+    assert [p.edge for p in found.points["fall"]][:3] == ["fall", "fall", "rise"]
+    assert found.points["rise"][-1].arrival == pytest.approx(0.30)
+    assert found.as_is == {"rise": pytest.approx(0.33), "fall": pytest.approx(0.31)}
+    assert found.disabled == 4
 
 
 @pytest.mark.parametrize("text", [
@@ -480,7 +489,13 @@ def test_sta_parse():
     sta_text() + "Warning 1140: chain.v line 9, module sg13g2_inv_1 not found.\n",
     "Warning 1140: something\n" + sta_text(),
     sta_text() + "path begin rise\npath end rise\n",
-    "\n".join(sta_text().splitlines()[:17]) + "\n",               # the fall section missing
+    "\n".join(sta_text().splitlines()[:20]) + "\n",               # the fall section missing
+    sta_text(drop="path as_is rise 0.330000"),
+    sta_text(drop="path disabled 4"),
+    sta_text(change=("path as_is rise 0.330000", "path as_is fall 0.330000")),
+    sta_text(change=("path as_is fall 0.310000", "path as_is fall 0.31x")),
+    sta_text(change=("path disabled 4", "path disabled four")),
+    "path units ns\npath as_is rise 0.33\npath as_is fall 0.31\n",
 ])
 def test_sta_parse_garbled(text):
     with pytest.raises(paths.StaError):
@@ -507,9 +522,29 @@ def test_sta_missing(tmp_path):
 # The kit's shipped library only gives OpenSTA tables to walk here; no figure of it is compared.
 def test_walker_runs(kit, tmp_path):
     found, script, log = paths.run_sta(CASE, [kit.core_liberty("typ")], tmp_path, SLEWS)
-    assert [(p.pin, p.edge) for p in found["rise"]] == paths.expected(CASE, "rise")
-    assert all(p.slew > 0 for e in paths.EDGES for p in found[e])
-    assert found["rise"][0].slew == pytest.approx(0.05) and found["fall"][0].slew == pytest.approx(0.07)
+    assert [(p.pin, p.edge) for p in found.points["rise"]] == paths.expected(CASE, "rise")
+    assert all(p.slew > 0 for e in paths.EDGES for p in found.points[e])
+    assert found.points["rise"][0].slew == pytest.approx(0.05) and found.points["fall"][0].slew == pytest.approx(0.07)
+
+
+# TIED-OFF STATES
+# A made-up library: the inverter's delay is 0.010 ns plus 0.1 of its input slew past 0.01 ns, and
+# the xor2's A arc when B makes a 0.05 ns slew where every other arc makes 0.5 ns. With B tied
+# high, the last inverter sees 0.05 ns, 0.014 ns of delay, where OpenSTA as it is merges the
+# tied-off arc's 0.5 ns and gives 0.059 ns. Stage 1 takes 0.014 ns (rise input, 0.05 ns slew) or
+# 0.016 ns (fall, 0.07 ns), the xor2 0.020 ns.
+TIED = Path(__file__).resolve().parent / "cases" / "tied_xor"
+
+
+@pytest.mark.parametrize("input_edge, first", [("rise", 0.014), ("fall", 0.016)])
+def test_walker_takes_the_tied_state_slew(tmp_path, input_edge, first):
+    case = paths.read(TIED / "tied_xor.toml")
+    found, script, log = paths.run_sta(case, [TIED / "tied_xor.lib"], tmp_path, SLEWS)
+    points = {p.pin: p for p in found.points[input_edge]}
+    assert points["stage2/X"].slew == pytest.approx(0.05, abs=1e-6)
+    assert points["out"].arrival == pytest.approx(first + 0.020 + 0.014, abs=1e-6)
+    assert found.as_is[input_edge] == pytest.approx(first + 0.020 + 0.059, abs=1e-6)
+    assert found.disabled > 0
 
 
 def test_sta_fails_on_error(kit, tmp_path):
@@ -750,7 +785,8 @@ def test_pending_file_rows_read():
     (["--corners", "typ_nom_25", "--paths", "chain,"], "--paths 'chain,' has an empty name"),
     (["--corners", "typ_nom_25", "--paths", "chain,nosuch"], "--paths nosuch: no such file in"),
 ])
-def test_command_arguments(kit, tmp_path, capsys, words, says):
+def test_command_arguments(kit, tmp_path, capsys, monkeypatch, words, says):
+    monkeypatch.setattr(paths.waveforms, "GRID_FOLDER", str(tmp_path.parent / "nogrid"))
     code = cli.main(["--build", str(tmp_path), "paths", *words, "--view", "schematic", "-j", "1"])
     assert code == 1
     assert says in capsys.readouterr().err
@@ -769,8 +805,9 @@ def test_command_could_not_judge(kit, tmp_path, capsys):
 # The whole-path gate over made-up runs: every case timed, its record written, the lines printed.
 def made_up_run(case, corner_name, error):
     rows = rows_with({}, corner_name, case.name)
+    # OpenSTA as it is lies 20 % off, which the gate does not judge.
     rows += [paths.Row(case.name, corner_name, e, 0, "path", "in to out", "rise", 0.3 * (1 + error), 0.3,
-                       0.04, 0.04, 0.33) for e in paths.EDGES]
+                       0.04, 0.04, 0.33, 0.36) for e in paths.EDGES]
     return paths.PathRun(case=case, corner=corner_name, view="schematic", slews=SLEWS, input_slews=SLEWS,
                          rows=rows, timing=paths.timing(SLEWS), shape="made up", deck=Path("d.sp"),
                          log=Path("d.log"), sta_script=Path("s.tcl"), sta_log=Path("s.log"), libraries=[],
@@ -789,8 +826,11 @@ def test_check_whole_path(kit, tmp_path, monkeypatch, error, passed):
     assert ok is passed
     assert len([line for line in lines if "path in to out" in line]) == 4
     assert any("chain at typ_nom_25, rise input: the whole path" in line for line in lines) is not passed
+    assert all("OpenSTA with the tied-off edges' slews 360.00 ps, +20.0 %, not gated" in line
+               for line in lines if "path in to out" in line)
     record = json.loads((tmp_path / "paths" / "typ_nom_25" / "chain.json").read_text())
     assert record["rows"][-1]["delay_error"] == pytest.approx(error)
+    assert record["rows"][-1]["sta_as_is"] == pytest.approx(0.36)
 
 
 def test_check_could_not_judge(kit, tmp_path, monkeypatch):

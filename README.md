@@ -5,7 +5,8 @@ and Yosys read. The plan goes on to fit logical effort, find temperature-inversi
 compare a sparse-tree adder with Kogge-Stone at the edges of a mission's supply and temperature
 range. What is built today is the first step of that plan: `egcarry char` for the seven cells of the
 specification (sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_xor2_1,
-sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners, with timing, pin capacitance,
+sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners and the edge corner
+`slow_0.6_-55`, and over the whole 36-corner grid outside CI, with timing, pin capacitance,
 leakage and internal energy, `egcarry switching`, the gate that holds the energy tables to
 ngspice at points they never saw, and `egcarry paths`, the gate that holds OpenSTA on our
 libraries to ngspice over whole paths, and `egcarry effort`, logical effort g and p from our own
@@ -16,13 +17,14 @@ runs. Every part not built yet stands in `signoff/pending` with its reason.
 On a fresh machine, from the repository's root:
 
 ```
-make char     # Python environment, signoff extract, egcarry char at the three shipped corners
+make char     # Python environment, signoff extract, egcarry char at the four CI corners
 make test     # Python environment, then pytest of the fast suite, which needs no built file
 ```
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make switching`
 runs the switching-energy gate, `make paths` the timed-path gate and `make signoff` the sign-off
-on what `make char` built. `make test-built` runs char and then the tests that read its files (the
+of both CI configurations on what `make char` built. The four CI corners are the three shipped
+ones under `signoff/egcarry.toml` and `slow_0.6_-55` under `signoff/egcarry_edges.toml`. `make test-built` runs char and then the tests that read its files (the
 tied a21oi case). `.ci/run` does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use, at most 64).
 
@@ -137,7 +139,7 @@ whichever is larger. A miss, a missing or garbled table, or a group missing for 
 fails the command with exit 1. It prints the worst point of each cell and corner and keeps every
 point in `build/switching/CORNER/CELL.json`. Its last line on stderr says "the switching-energy
 gate missed" on a miss and "the switching-energy gate could not judge" where a table or cell
-could not be judged, both lines when both hold. CI runs it on the seven cells at the three
+could not be judged, both lines when both hold. CI runs it on the seven cells at the four CI
 corners.
 
 ## paths
@@ -154,6 +156,11 @@ a stage-1 fanout whose written capacitance lies more than 5 % off the plain capa
 stage 1 the path's own 80 % crossing, must stand in `signoff/pending` with its figure at that
 corner. It prints every stage and keeps each path in `build/paths/CORNER/NAME.json`.
 
+OpenSTA 3.1.0 leaves an edge that the tied inputs disable out of the arrival search but still
+merges its slew into the output pin's. The walker (`tcl/path.tcl`) therefore disables those
+edges as timing constraints before it walks the paths, and each whole path also prints, not
+gated, the arrival that OpenSTA gives without that step (design review, finding 37).
+
 ## effort
 
 ```
@@ -167,9 +174,8 @@ and gives g and p in units of the inverter's own line of that edge, with p / p_i
 `build/effort/CORNER.csv`. A line whose worst residual passes 5 % of d is left out and must stand
 in `signoff/pending`. It reads the char records for the pin capacitances (`doc/effort.rst`).
 
-The edge corner takes its own configuration, `signoff/egcarry_edges.toml`, for char and
-switching alike, and `signoff run signoff/egcarry_edges.toml` judges it. CI does not run it yet
-(`plan:corner_grid` in `signoff/pending`). `signoff run` on a configuration of `signoff/grid/`
+The edge corner takes its own configuration, `signoff/egcarry_edges.toml`, for char, switching,
+paths and effort alike, and `signoff run signoff/egcarry_edges.toml` judges it in CI. `signoff run` on a configuration of `signoff/grid/`
 judges its corners once char has built them. `reports/corner_grid.py -j N` runs the whole grid
 and every configuration and writes `reports/corner_grid.md`.
 
