@@ -4,7 +4,9 @@ effort: logical effort g and p from our own runs
 ``egcarry effort`` fits logical effort and parasitic delay for every input, side state and output
 edge of the seven cells, with the setup of the tutorial's slides "Characterization Setup" and "LE
 Characterization Setup for Static Gates" (architecture section 6). It writes
-``build/effort/CORNER.csv`` and keeps the raw delays in ``build/effort/CORNER.json``.
+``build/effort/CORNER.csv``, a short table beside the tutorial's figures in
+``build/effort/CORNER.md``, and keeps the raw delays in ``build/effort/CORNER.json``. CI runs it
+at the three shipped corners and ``slow_0.6_-55``.
 
 Design
 ------
@@ -264,13 +266,11 @@ not written.
 
 - At typ_nom_25 nand2_2 gives g 1.27 to 1.37, the a21oi and o21ai A pins 1.79 to 2.75 and their
   B1 pins 1.24 to 1.78.
-- The xor2 and mux2 lines have p of 4 to 12, since each holds more than one stage. The slide
-  "Normalized L.E" lists its own static and dynamic gates, whose rows the text copy runs
-  together, so we compare none of its figures.
+- The xor2 and mux2 lines have p of 4 to 12, since each holds more than one stage.
 - The xor2 falling lines under the inverting state (A when B, B when A) pass 5 % at every
   shipped corner, worst 7.1 % at fast_nom_-40. They stand in ``signoff/pending``.
 - At slow_0.6_-55, eight lines of nand2_2, a21oi B1 and o21ai B1 bend past 5 %, worst 8.8 %.
-  That corner is not in CI yet.
+  They stand in ``signoff/pending``.
 
 Special cases
 -------------
@@ -280,4 +280,32 @@ Special cases
   within 2 to 8 % of each other on the two edges, and pin B has the larger g on the rising output.
   We have not found why. ``tests/test_effort.py`` keeps the case as a listed miss.
 - **The tutorial's table.** The slide "LE Table (Static CMOS)" gives its rows as a figure, which
-  the text copy of the slides lacks, so no comparison with it is written.
+  the text copy of the slides lacks. The slide "Normalized L.E" of the same tutorial gives g and
+  p / p_inv of its own gates. Its text copy runs the rows together, and only the Inverter, Mux
+  and XOR rows read whole (g 1.68 and 1.69, p / p_inv 2.93 and 2.97). ``build/effort/CORNER.md``
+  sets our range over each cell's written lines beside those three rows, for comparison only.
+  Its carry-merge rows are left out, as their figures cannot be told apart in the text copy.
+
+.. list-table:: Our range beside the slide "Normalized L.E", extracted view (egcarry effort on the work tree of 84823ce)
+   :header-rows: 1
+
+   * - gate
+     - tutorial g / p / p_inv
+     - our cell
+     - typ_nom_25 g / p / p_inv
+     - slow_0.6_-55 g / p / p_inv
+   * - Inverter
+     - 1.00 / 1.00
+     - sg13g2_inv_1
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+   * - Mux
+     - 1.68 / 2.93
+     - sg13g2_mux2_1
+     - 0.84 to 1.77 / 4.58 to 8.99
+     - 0.99 to 1.68 / 4.42 to 6.80
+   * - XOR
+     - 1.69 / 2.97
+     - sg13g2_xor2_1
+     - 1.27 to 3.62 / 2.57 to 5.53
+     - 1.73 to 4.49 / 2.02 to 4.83

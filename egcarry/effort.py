@@ -261,6 +261,42 @@ def csv_text(rows, corner, view, shape):
     return stream.getvalue()
 
 
+# BESIDE THE TUTORIAL
+# The static rows of the slide "Normalized L.E" that its text copy gives whole: g and p / p_inv,
+# each normalised to the tutorial's own inverter, in its own process. For comparison only.
+TUTORIAL = (("Inverter", 1.0, 1.0, INVERTER), ("Mux", 1.68, 2.93, "sg13g2_mux2_1"),
+            ("XOR", 1.69, 2.97, "sg13g2_xor2_1"))
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return f"{low:.2f}" if f"{low:.2f}" == f"{high:.2f}" else f"{low:.2f} to {high:.2f}"
+
+
+def markdown_text(rows, corner, view, shape):
+    """Our g and p / p_inv of each cell that the tutorial's slide lists, beside its figures."""
+    mark = ", models extrapolated" if corner.extrapolated else ""
+    lines = [
+        f"# Logical effort at {corner.name} beside the tutorial",
+        "",
+        f"'egcarry effort' at {corner.name}{mark}, {view} view, driver shape {shape}. The tutorial's "
+        "figures are from the slide \"Normalized L.E\" of \"Speed and Power Trade-offs: Applied to "
+        "Adder Design\", in its own process. Ours are the range over every written line of the cell "
+        "(input, side state and output edge). For comparison only.",
+        "",
+        "| gate | tutorial g | tutorial p / p_inv | our cell | our g | our p / p_inv | our lines |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for gate, g, p, cell in TUTORIAL:
+        ours = [r for r in rows if r.cell == cell]
+        if ours:
+            lines.append(f"| {gate} | {g:.2f} | {p:.2f} | {cell} | {span([r.g for r in ours])} | "
+                         f"{span([r.p_over_p_inv for r in ours])} | {len(ours)} |")
+        else:
+            lines.append(f"| {gate} | {g:.2f} | {p:.2f} | {cell} | no line written | no line written | 0 |")
+    return "\n".join(lines) + "\n"
+
+
 # PENDING ROWS
 # A line past RESIDUAL_LIMIT stands in signoff/pending as 'effort:CELL:PIN_WHEN_EDGE  REASON', the
 # reason naming each corner where it misses with its residual in percent (egcarry.pending.check_items).
@@ -345,6 +381,9 @@ def check(kit, corners, runner, pending, view="extracted", build="build"):
             runner.check()
             write_whole(build / "effort" / f"{corner.name}.json", json.dumps(record, indent=1))
             written = write_whole(build / "effort" / f"{corner.name}.csv", csv_text(rows, corner, view, s.shape.source))
+            beside = write_whole(build / "effort" / f"{corner.name}.md",
+                                 markdown_text(rows, corner, view, s.shape.source))
             lines.append(f"wrote {written}")
+            lines.append(f"wrote {beside}")
     problems = check_pending(items, pending)
     return lines + problems, passed and not problems

@@ -404,3 +404,26 @@ def test_pending_right(tmp_path):
 def test_pending_wrong(tmp_path, text, says):
     problems = effort.check_pending(ITEMS, pending_rows(tmp_path, text))
     assert any(says in problem for problem in problems), problems
+
+
+# BESIDE THE TUTORIAL
+# Each cell's range over its written lines, the least and greatest in either order, beside the
+# slide's figures; a cell with no line written says so.
+def made_up_row(cell_name, g, p_over_p_inv, pin="A", edge="rise"):
+    return effort.Row(cell_name, pin, "", edge, g, 2 * p_over_p_inv, p_over_p_inv, 0.012, 0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_markdown_ranges(kit, order):
+    rows = [made_up_row("sg13g2_xor2_1", 1.9, 4.1, "A"), made_up_row("sg13g2_xor2_1", 2.4, 3.2, "B"),
+            made_up_row("sg13g2_inv_1", 1.0, 1.0)][::order]
+    text = effort.markdown_text(rows, corner("slow_0.6_-55", kit), "extracted", "shape.toml")
+    assert "| XOR | 1.69 | 2.97 | sg13g2_xor2_1 | 1.90 to 2.40 | 3.20 to 4.10 | 2 |" in text
+    assert "| Inverter | 1.00 | 1.00 | sg13g2_inv_1 | 1.00 | 1.00 | 1 |" in text
+    assert "| Mux | 1.68 | 2.93 | sg13g2_mux2_1 | no line written | no line written | 0 |" in text
+    assert "slow_0.6_-55, models extrapolated, extracted view" in text
+
+
+def test_markdown_not_extrapolated(kit):
+    text = effort.markdown_text([], corner("typ_nom_25", kit), "extracted", "shape.toml")
+    assert "extrapolated" not in text and text.count("no line written | no line written | 0 |") == 3

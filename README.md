@@ -171,7 +171,8 @@ It fits logical effort with the tutorial's setup (architecture section 6). A sha
 copy of the gate under test, drives the gate, which drives h = 1, 2, 3, 4, 6 and 8 times its pin's
 written capacitance in loaded sg13g2_inv_1 inputs. For each arc and output edge it fits d = a h + b
 and gives g and p in units of the inverter's own line of that edge, with p / p_inv, in
-`build/effort/CORNER.csv`. A line whose worst residual passes 5 % of d is left out and must stand
+`build/effort/CORNER.csv`, and each cell's range beside the tutorial's Inverter, Mux and XOR rows
+in `build/effort/CORNER.md`. A line whose worst residual passes 5 % of d is left out and must stand
 in `signoff/pending`. It reads the char records for the pin capacitances (`doc/effort.rst`).
 
 The edge corner takes its own configuration, `signoff/egcarry_edges.toml`, for char, switching,
