@@ -570,11 +570,19 @@ Corners past the shipped three
 - **Slew index stretch.** At a corner slower than its process's shipped one, the kit's slew index
   is multiplied by the FO4 stage's delay there over its delay at the shipped corner (never under
   1), so that the index covers the slews that the cells make. The pilot's first window grows by
-  the same factor. Both FO4 runs take the configuration's one driver shape. The FO4 stage runs
-  once a command at each corner and serves every cell there.
+  the same factor. Both FO4 runs take the corner's one driver shape. The FO4 stage runs once a
+  command at each corner and serves every cell there.
 - **Edge configuration.** ``signoff/egcarry_edges.toml`` judges the seven cells at
   ``slow_0.6_-55`` with that corner's own driver shape. It includes no locked limits file, since
-  the locked one names the three shipped corners, and signoff notes so.
+  the locked one names the three shipped corners, and signoff notes so. CI runs char, switching,
+  paths and effort at this corner and ``signoff run`` on this configuration.
+- **Grid configurations.** Every other corner of the grid takes the shape of one configuration in
+  ``signoff/grid/``, made by ``reports/grid_shapes.py``. Each corner gets its own loaded driver
+  shape, and takes a shape already held if that moves sg13g2_inv_1's delay by under 1.5 % at three
+  stretched index points (architecture section 2). The 32 corners share 10 shapes, eight of them
+  new (``reports/grid_shapes.md``, run at 174a970). char, switching, paths and effort take each
+  corner's shape from the one configuration that judges it, and refuse a corner that none or two
+  judge. ``--waveform CONFIG`` narrows them to one configuration.
 
 .. list-table:: slow_0.6_-55, extrapolated models, extracted view (clean clone of 8ce6469, outside CI)
    :header-rows: 1
@@ -593,8 +601,36 @@ Corners past the shipped three
      - SIGNOFF PASS, ``liberty`` 25 of 25, ``logic`` 7 of 7, ``arcs`` 217 of 217, ``reference``
        N/A (the kit ships no table at this corner)
 
-CI does not run the edge corner yet. Its char would add about 14 minutes with ``-j 2`` to the
-41 of the CI run of d9e1552, which leaves too little of the hour (``plan:corner_grid``).
+CI runs the edge corner beside the shipped three. The run times are in the CI table of the
+results.
+
+The whole grid
+~~~~~~~~~~~~~~
+
+We ran the seven cells once over all 36 corners with ``reports/corner_grid.py -j 6`` on a clean
+clone of 56570c0, then ``signoff run`` on each of the 12 configurations that judge them
+(``reports/corner_grid.md``).
+
+.. list-table:: The 36-corner run, extracted view (reports/corner_grid.md, run at 56570c0)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - char
+     - 342311 transients in 11465 ngspice runs, 6765 s wall with ``-j 6``, 11.16 CPU-hours
+   * - cells written
+     - 247 of 252, all seven at 32 of the 36 corners
+   * - signoff
+     - ``arcs`` passed on every written cell at every corner. Nine configurations passed whole
+       and three failed ``liberty`` only on the cells left out
+   * - left out
+     - sg13g2_nand2_2 at typ_0.6_25 (ngspice stopped, time step too small), and at
+       fast_nom_125, fast_0.8_125 and fast_0.6_125 sg13g2_nand2_2 (and sg13g2_o21ai_1 at
+       fast_nom_125) whose delay at the slowest stretched input slew and 0.001 pF is negative
+
+At the hot fast corners the stretched index reaches input slews of 2 to 5.5 ns. With the smallest
+load the output then crosses 50 % before the input does, and char refuses a delay that is not
+positive. Each cell left out stands in ``signoff/pending`` by name with its figure.
 
 Index grid and refinement
 -------------------------
@@ -929,5 +965,5 @@ energy bends.
 Not built yet
 -------------
 
-The whole corner grid in one run, a driver shape for each corner that no configuration judges,
-and the ``slow_0.6_-55`` edge corner in CI. Each stands in ``signoff/pending``.
+The five cells that the whole grid left out, and a char that needs 0.6 of the CPU (``plan:char_cost``).
+Each stands in ``signoff/pending``.

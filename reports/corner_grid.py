@@ -166,7 +166,7 @@ def report(command, commit, date, shown, names, shapes, totals, units, reasons, 
     if reasons:
         lines += ["", "## Cells left out by char", ""]
         lines += table(("cell", "corner", "reason"),
-                       [(c, k, reason) for (c, k), reason in sorted(reasons.items())])
+                       [(c, k, reason.replace(f"{ROOT}/", "")) for (c, k), reason in sorted(reasons.items())])
     failed_rows = [(configuration, check, item or "(check)", text[:200])
                    for configuration, (_, _, failed) in verdicts.items() for check, item, text in failed]
     if failed_rows:

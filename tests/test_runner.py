@@ -1,3 +1,4 @@
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -197,3 +198,16 @@ def test_leakage_supply_garbled(kit, tmp_path, first, says):
     with pytest.raises(RunError, match=says) as error:
         collect_two(kit, result)
     assert names_deck_and_log(error.value, result)
+
+
+# ERROR LINES
+# The message names the log's error line, also where a blank line comes before it.
+@pytest.mark.parametrize("text, says", [
+    ("x = 1\n\ndoAnalyses: TRAN:  Timestep too small; time = 3.1e-08\n", "doAnalyses: TRAN:  Timestep too small"),
+    ("x = 1\nError: measure  settle2  find(AT) : out of interval\n", "Error: measure  settle2  find(AT)"),
+    ("x = 1\n meas tran settle2 find v(y) at=4.7e-08 failed!\n", "meas tran settle2 find v(y) at=4.7e-08 failed!"),
+])
+def test_error_line_named(text, says):
+    from egcarry.spice.run import check_result
+    with pytest.raises(RunError, match=re.escape(f"ngspice: {says}")):
+        check_result(Result("d.sp", "d.log", text), 0)

@@ -208,7 +208,11 @@ def check_result(result, returncode):
         raise RunError(f"ngspice exited {returncode}: deck {result.deck}, log {result.log}")
     error = ERROR_LINE.search(result.text)
     if error:
-        line = result.text[error.start():].splitlines()[0].strip()
+        # Name the whole line. The match may start on a blank line before it, as ^\s* spans
+        # newlines, or in its middle, as 'failed!' does.
+        text = result.text
+        at = error.start() + len(text[error.start():]) - len(text[error.start():].lstrip())
+        line = text[text.rfind("\n", 0, at) + 1:].splitlines()[0].strip()
         raise RunError(f"ngspice: {line}: deck {result.deck}, log {result.log}")
     return result
 
