@@ -7,7 +7,7 @@ CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40,slow_0.6_-55
 # -j takes at most 64 ngspice runs at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
 
-.PHONY: venv test test-built extract char switching paths effort signoff
+.PHONY: venv test test-built extract char switching paths effort adders signoff
 
 venv: $(VENV)/installed
 
@@ -47,3 +47,9 @@ effort:
 signoff:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_edges.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_corner_libs.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_edges_corner_libs.toml
+
+# Both adders at every width on what 'char' built: proofs, binding, recount, the small design.
+adders:
+	for width in 8 16 32 64; do $(VENV)/bin/python -m egcarry adders --width $$width --corners $(CORNERS) || exit 1; done

@@ -133,10 +133,12 @@ we give the case that fails, our severity, the fix that the architecture now car
      - ``adders`` checks each cell's library at every declared corner and fails by name.
        Black-box warnings are errors. The worst corner is chosen over the declared list. The edge
        configuration holds all seven cells.
-     - Built in part. ``signoff/egcarry_edges.toml`` holds all seven cells at slow_0.6_-55, and
-       its run on a clean clone of 8ce6469 wrote and passed all seven (``doc/char.rst``). It is
-       not in CI yet, and ``adders`` is not built (architecture sections 8 and 13, pending rows
-       ``plan:adders`` and ``plan:corner_grid``).
+     - Built in part. ``signoff/egcarry_edges.toml`` holds all seven cells at slow_0.6_-55 and
+       runs in CI. ``egcarry adders`` checks every cell's library at every declared corner before
+       it runs and fails by the cell's name (``tests/test_adders_command.py``
+       ``test_corner_missing_a_cell``, either corner lacking it), and its Yosys binding does the
+       same (``tests/test_adders_yosys.py``). The OpenSTA half and the worst corner come with
+       the timing (architecture section 8, pending row ``plan:adders``).
    * - 11
      - Missed accuracy gate passes through the pending list
      - signoff ends OPEN with exit 0 when all that failed is listed, so a listed miss of an
@@ -256,8 +258,10 @@ we give the case that fails, our severity, the fix that the architecture now car
      - medium
      - Written once at the end of each command under the build lock, read under its own
        configuration.
-     - Not built yet (issue 14, pending row ``plan:adders``). The build lock it needs exists
-       (``egcarry/files.py``, ``tests/test_cli.py``).
+     - Built. ``egcarry/liberty/corner_library.py`` writes ``build/lib/egcarry_CORNER.lib`` at
+       the end of char and liberty under the build lock, and ``signoff/egcarry_corner_libs.toml``
+       judges it in CI. ``tests/test_corner_library.py`` and ``tests/test_cli.py`` cover the
+       combination, a header that differs, and the closing lines.
    * - 23
      - Separate rise and fall shapes cannot pass signoff's ``arcs``
      - signoff mirrors one shape for a falling input. The real falling edge moves inv_1's
@@ -414,8 +418,8 @@ we give the case that fails, our severity, the fix that the architecture now car
      - medium
      - One per-corner configuration for each shape group, run whole in CI beside its per-cell
        configuration.
-     - Not built yet. The per-corner library itself is not written yet (finding 22, issue 14,
-       pending row ``plan:adders``).
+     - Built. ``signoff/egcarry_edges_corner_libs.toml`` judges ``egcarry_slow_0.6_-55.lib`` with
+       the edge shape, run whole in CI.
    * - 37
      - OpenSTA merges the slew of an edge that the ties disable
      - show_1 with a falling input at slow_0.6_-55 was +10.8 % off ngspice, past the 10 %

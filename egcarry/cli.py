@@ -4,6 +4,7 @@ import math
 import signal
 import sys
 import time
+from pathlib import Path
 
 from . import char
 from .cells import CellError, cell
@@ -25,6 +26,14 @@ from . import paths
 from .paths import PathError
 from . import effort
 from .effort import EffortError
+from .adders import command as adders
+from .adders.command import AdderError
+from .adders.graph import WidthError
+from .adders.recount import RecountError
+from .adders.simulate import SimulationError
+from .adders.verilog import VerilogError
+from .adders.yosys import YosysError
+from .liberty import corner_library
 
 # Exit status of char: 0 every library written, 3 some cell left out (printed, and judged by
 # signoff against signoff/pending), 1 an error that stopped the command, 130 stopped by Ctrl-C or
@@ -137,7 +146,22 @@ def command_char(args):
     units = [(c, k) for k in chosen_corners for c in chosen]
     with BuildLock(args.build):
         other_views(args.build, units, args.view)
-        return _char(args, kit, units, shapes)
+        code = _char(args, kit, units, shapes)
+        write_corner_libraries(args.build, chosen_corners)
+        return code
+
+
+# ONE LIBRARY A CORNER
+# Written once at the end of char and liberty, under the build folder's lock, from every per-cell
+# file there, so that two cells finishing together cannot drop each other. Yosys's ABC needs at
+# least three cell classes in one file.
+def write_corner_libraries(build, chosen_corners):
+    for k in chosen_corners:
+        if not any((Path(build) / "lib" / k.name).glob("*.lib")):
+            corner_library.path_of(build, k.name).unlink(missing_ok=True)
+            print(f"no library written at {k.name}, so no {corner_library.path_of(build, k.name)}")
+            continue
+        print(f"wrote {corner_library.write(build, k.name)}")
 
 
 # ONE VIEW A BUILD FOLDER
@@ -241,6 +265,7 @@ def command_liberty(args):
                 print(f"left out: {result['cell']} at {result['corner']}: " + "; ".join(result["failures"]))
                 continue
             print(f"wrote {_write(result, kit, args.build)}")
+        write_corner_libraries(args.build, chosen_corners)
     return 0
 
 
@@ -382,6 +407,20 @@ def negative_values(argv):
     return joined
 
 
+def command_adders(args):
+    kit = Kit(args.kit)
+    chosen = corners(_names(args.corners, "--corners", "corner"), kit)
+    try:
+        width = int(args.width)
+    except ValueError:
+        raise AdderError(f"--width '{args.width}' is not a whole number of bits")
+    with BuildLock(args.build):
+        lines = adders.run(width, [k.name for k in chosen], args.build)
+    for line in lines:
+        print(line)
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="egcarry", description="IHP SG13G2 cells with ngspice")
     top.add_argument("--build", default="build",
@@ -432,6 +471,12 @@ def parser():
     run_options(f)
     f.set_defaults(run=command_effort)
 
+    a = commands.add_parser("adders", help="Kogge-Stone and sparse-tree netlists: random vectors, Yosys SAT "
+                            "proof, binding to every corner's libraries, structure recount")
+    a.add_argument("--width", required=True, help="8, 16, 32 or 64")
+    a.add_argument("--corners", required=True, help="comma-separated corner names, each with all seven cells written")
+    a.set_defaults(run=command_adders)
+
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     p.add_argument("file", nargs="?", default="signoff/pending")
     p.set_defaults(run=command_pending)
@@ -454,7 +499,8 @@ def main(argv=None):
         print("egcarry: stopped; no run was started and no file written after the stop", file=sys.stderr)
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
-            RecordError, LibertyError, WaveformError, GateError, PathError, EffortError) as error:
+            RecordError, LibertyError, WaveformError, GateError, PathError, EffortError, AdderError,
+            WidthError, VerilogError, SimulationError, RecountError, YosysError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
     finally:

@@ -713,7 +713,7 @@ def test_failed_rerun_keeps_last_good(written, failing, capsys):
         f"kept {record_path} of the last good run of sg13g2_inv_1 at typ_nom_25, beside the failed record {failed}",
     ]
     assert lines[3].startswith("left out: sg13g2_inv_1 at typ_nom_25: ngspice exited 1")
-    assert len(lines) == 4
+    assert lines[4:] == [f"wrote {build / 'lib' / 'egcarry_typ_nom_25.lib'}"]
 
     # liberty writes the library again from the last good record.
     assert cli.main(["--build", str(build)] + LIBERTY) == 0
@@ -726,8 +726,9 @@ def test_failed_first_run(kit, tmp_path, failing, capsys):
     failed = tmp_path / "char" / "typ_nom_25" / "sg13g2_inv_1.failed.json"
     assert lines[0] == f"wrote {failed}"
     assert lines[1].startswith("left out: sg13g2_inv_1 at typ_nom_25: ")
-    assert len(lines) == 2
+    assert lines[2:] == [f"no library written at typ_nom_25, so no {tmp_path / 'lib' / 'egcarry_typ_nom_25.lib'}"]
     assert not (tmp_path / LIBRARY).exists()
+    assert not (tmp_path / "lib" / "egcarry_typ_nom_25.lib").exists()
     assert not failed.with_name("sg13g2_inv_1.json").exists()
 
     # With no good record, liberty reads the failed one and leaves the cell out.
@@ -754,7 +755,8 @@ def test_closing_lines_passed(kit, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(char, "characterise", characterise)
     assert cli.main(["--build", str(tmp_path)] + CHAR) == 0
     assert capsys.readouterr().out.splitlines() == [
-        f"wrote {tmp_path / LIBRARY}", f"wrote {tmp_path / 'char' / 'typ_nom_25' / 'sg13g2_inv_1.json'}"]
+        f"wrote {tmp_path / LIBRARY}", f"wrote {tmp_path / 'char' / 'typ_nom_25' / 'sg13g2_inv_1.json'}",
+        f"wrote {tmp_path / 'lib' / 'egcarry_typ_nom_25.lib'}"]
 
 
 # ONE VIEW A BUILD FOLDER

@@ -1,0 +1,35 @@
+// A 4-bit ripple-carry adder of the seven cells in the adder netlists' form, for the Yosys tests.
+module ripple_4 (a, b, s, co);
+  input [3:0] a;
+  input [3:0] b;
+  output [3:0] s;
+  output co;
+  wire gn_0_0_y, gn_1_0_y, gn_2_0_y, gn_3_0_y;
+  wire pn_1_0_y, pn_2_0_y, pn_3_0_y;
+  wire h_1_0_y, h_2_0_y, h_3_0_y;
+  wire inv_0_1_y, inv_2_1_y, inv_2_1_1_y, inv_2_3_y;
+  wire gm_1_1_y, gm_2_2_y;
+  wire buf_1_2_x;
+  sg13g2_nand2_2 gn_0_0 (.A(a[0]), .B(b[0]), .Y(gn_0_0_y));
+  sg13g2_nand2_2 gn_1_0 (.A(a[1]), .B(b[1]), .Y(gn_1_0_y));
+  sg13g2_nand2_2 gn_2_0 (.A(a[2]), .B(b[2]), .Y(gn_2_0_y));
+  sg13g2_nand2_2 gn_3_0 (.A(a[3]), .B(b[3]), .Y(gn_3_0_y));
+  sg13g2_a21oi_1 pn_1_0 (.A1(a[1]), .A2(1'b1), .B1(b[1]), .Y(pn_1_0_y));
+  sg13g2_a21oi_1 pn_2_0 (.A1(a[2]), .A2(1'b1), .B1(b[2]), .Y(pn_2_0_y));
+  sg13g2_a21oi_1 pn_3_0 (.A1(a[3]), .A2(1'b1), .B1(b[3]), .Y(pn_3_0_y));
+  sg13g2_xor2_1 h_0_0 (.A(a[0]), .B(b[0]), .X(s[0]));
+  sg13g2_xor2_1 h_1_0 (.A(a[1]), .B(b[1]), .X(h_1_0_y));
+  sg13g2_xor2_1 h_2_0 (.A(a[2]), .B(b[2]), .X(h_2_0_y));
+  sg13g2_xor2_1 h_3_0 (.A(a[3]), .B(b[3]), .X(h_3_0_y));
+  sg13g2_inv_1 inv_0_1 (.A(gn_0_0_y), .Y(inv_0_1_y));
+  sg13g2_o21ai_1 gm_1_1 (.A1(pn_1_0_y), .A2(gn_0_0_y), .B1(gn_1_0_y), .Y(gm_1_1_y));
+  sg13g2_buf_8 buf_1_2 (.A(gm_1_1_y), .X(buf_1_2_x));
+  sg13g2_inv_1 inv_2_1 (.A(pn_2_0_y), .Y(inv_2_1_y));
+  sg13g2_inv_1 inv_2_1_1 (.A(gn_2_0_y), .Y(inv_2_1_1_y));
+  sg13g2_a21oi_1 gm_2_2 (.A1(inv_2_1_y), .A2(gm_1_1_y), .B1(inv_2_1_1_y), .Y(gm_2_2_y));
+  sg13g2_inv_1 inv_2_3 (.A(gm_2_2_y), .Y(inv_2_3_y));
+  sg13g2_o21ai_1 gm_3_3 (.A1(pn_3_0_y), .A2(gm_2_2_y), .B1(gn_3_0_y), .Y(co));
+  sg13g2_mux2_1 sum_1_4 (.A0(inv_0_1_y), .A1(gn_0_0_y), .S(h_1_0_y), .X(s[1]));
+  sg13g2_xor2_1 sum_2_4 (.A(h_2_0_y), .B(buf_1_2_x), .X(s[2]));
+  sg13g2_xor2_1 sum_3_4 (.A(h_3_0_y), .B(inv_2_3_y), .X(s[3]));
+endmodule

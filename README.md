@@ -22,10 +22,13 @@ make test     # Python environment, then pytest of the fast suite, which needs n
 ```
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make switching`
-runs the switching-energy gate, `make paths` the timed-path gate and `make signoff` the sign-off
-of both CI configurations on what `make char` built. The four CI corners are the three shipped
-ones under `signoff/egcarry.toml` and `slow_0.6_-55` under `signoff/egcarry_edges.toml`. `make test-built` runs char and then the tests that read its files (the
-tied a21oi case). `.ci/run` does all of these and checks the pending list.
+runs the switching-energy gate, `make paths` the timed-path gate, `make adders` the adder proofs
+and recount, and `make signoff` the sign-off of the four CI configurations on what `make char`
+built. The four CI corners are the three shipped ones under `signoff/egcarry.toml` and
+`slow_0.6_-55` under `signoff/egcarry_edges.toml`, and their one-library files are judged under
+`signoff/egcarry_corner_libs.toml` and `signoff/egcarry_edges_corner_libs.toml`. `make
+test-built` runs char and then the tests that read its files (the tied a21oi case). `.ci/run`
+does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use, at most 64).
 
 Run egcarry itself with `.venv/bin/python -m egcarry`, or with `.venv/bin` first on `PATH`, once
@@ -180,6 +183,20 @@ paths and effort alike, and `signoff run signoff/egcarry_edges.toml` judges it i
 judges its corners once char has built them. `reports/corner_grid.py -j N` runs the whole grid
 and every configuration and writes `reports/corner_grid.md`.
 
+## adders
+
+```
+.venv/bin/python -m egcarry adders --width 32 --corners typ_nom_25,slow_nom_125,fast_nom_-40,slow_0.6_-55
+```
+
+It writes the Kogge-Stone and sparse-tree adders as structural Verilog of the seven cells in
+`build/adders/W/`, runs 1,000 random vectors through each, proves each equal to a + b with
+Yosys's SAT, binds each to every corner's written libraries, maps a small behavioural adder with
+ABC onto each corner's one-library file `build/lib/egcarry_CORNER.lib` (which char and liberty
+write at the end of each command), and recounts the structure into
+`build/adders/W/structure.csv`. A corner lacking a cell's library fails by that cell's name. The
+timing of the adders is not built yet (`doc/adders.rst`, `plan:adders`).
+
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
 in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in
 `build/run/workerN/` runs on its own with `ngspice -b DECK.sp` in that folder, with `PDK_ROOT` set
@@ -190,10 +207,12 @@ and `PDK=ihp-sg13g2`.
 ```
 egcarry/        package: cli, kit, corners, cells, spice/ (decks, runner, parsing),
                 char/ (timing, energy, capacitance, leakage, refinement), liberty/ (writer,
-                interpolation), switching (the energy gate), waveform (the driver shape), paths
-                (path decks and STA of a path, stage by stage)
+                interpolation, corner_library), switching (the energy gate), waveform (the
+                driver shape), paths (path decks and STA of a path, stage by stage), effort,
+                adders/ (graphs, netlists, reader, simulation, Yosys, recount)
 tcl/            OpenSTA scripts
-signoff/        egcarry.toml, egcarry_edges.toml (slow_0.6_-55), the locked egcarry.limits.toml,
+signoff/        egcarry.toml, egcarry_edges.toml (slow_0.6_-55), the two corner_libs
+                configurations, grid/ (the other grid corners), the locked egcarry.limits.toml,
                 the driver shapes, pending
 tests/          pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate test bugs)
 doc/            engineering notes and the design review table
