@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1,sg13g2_buf_8
-CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40,slow_0.6_-55
+CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
 # -j takes at most 64 ngspice runs at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
 
@@ -46,9 +46,7 @@ effort:
 
 signoff:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_edges.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_corner_libs.toml
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_edges_corner_libs.toml
 
 # Both adders at every width on what 'char' built: proofs, binding, recount, the small design.
 adders:

@@ -21,8 +21,8 @@ any other width is refused with the list of allowed ones.
 the cell functions of the first corner's library, binds each to the per-cell libraries of every
 corner, maps a small behavioural 8-bit adder with ABC onto each corner's one-library file, and
 writes the recount. A corner that lacks a cell's library fails the command by that cell's name
-before anything runs (design review, finding 10). CI runs it at 8, 16, 32 and 64 bits at the four
-CI corners, about 2 to 3 s a width.
+before anything runs (design review, finding 10). CI runs it at 8, 16, 32 and 64 bits at the three
+shipped corners, about 2 to 3 s a width.
 
 **Netlist form.** One module a file, ports ``a``, ``b``, ``s`` and ``co``, only the seven cells,
 one instance a line with named connections, tied pins as ``1'b0`` or ``1'b1``, instances named
@@ -32,8 +32,9 @@ one instance a line with named connections, tied pins as ``1'b0`` or ``1'b1``, i
 **Libraries for Yosys.** Yosys 0.69's ABC refuses a library of fewer than three cell classes, so
 char and liberty also write ``build/lib/egcarry_CORNER.lib`` at the end of each command, under the
 build folder's lock, from every per-cell file at that corner, with template names prefixed by the
-cell. ``signoff/egcarry_corner_libs.toml`` and ``signoff/egcarry_edges_corner_libs.toml`` judge
-these files in CI (design review, findings 22 and 36).
+cell. ``signoff/egcarry_corner_libs.toml`` judges these files in CI, and
+``signoff/egcarry_edges_corner_libs.toml`` the edge corner's outside it (design review, findings
+22 and 36).
 
 The 8-bit netlists ``tests/cases/adders/kogge_stone_8.v`` and ``sparse_tree_8.v`` are written by
 ``python -m egcarry.adders.netlist --width 8 --output tests/cases/adders``, and a test holds them

@@ -574,8 +574,8 @@ Corners past the shipped three
   command at each corner and serves every cell there.
 - **Edge configuration.** ``signoff/egcarry_edges.toml`` judges the seven cells at
   ``slow_0.6_-55`` with that corner's own driver shape. It includes no locked limits file, since
-  the locked one names the three shipped corners, and signoff notes so. CI runs char, switching,
-  paths and effort at this corner and ``signoff run`` on this configuration.
+  the locked one names the three shipped corners, and signoff notes so. CI does not run it
+  (below).
 - **Grid configurations.** Every other corner of the grid takes the shape of one configuration in
   ``signoff/grid/``, made by ``reports/grid_shapes.py``. Each corner gets its own loaded driver
   shape, and takes a shape already held if that moves sg13g2_inv_1's delay by under 1.5 % at three
@@ -601,8 +601,13 @@ Corners past the shipped three
      - SIGNOFF PASS, ``liberty`` 25 of 25, ``logic`` 7 of 7, ``arcs`` 217 of 217, ``reference``
        N/A (the kit ships no table at this corner)
 
-CI runs the edge corner beside the shipped three. The run times are in the CI table of the
-results.
+We put the edge corner into ``.ci/run`` beside the shipped three and ran it on a clean clone of
+91b876d with ``-j 2``. Every gate passed there, ``egcarry switching`` (worst sg13g2_mux2_1 S when
+A0&!A1, -1.55 %), ``egcarry paths`` (whole paths -4.1 to +2.4 % at slow_0.6_-55) and both signoff
+configurations whole, but the run took 2780 s, past the 45 minutes of design review finding 32.
+char alone took 2159 s for 37742 transients, against 1449 s for 28215 at the three shipped
+corners in the CI run of cdf36f4. CI therefore runs the three shipped corners only, and the edge
+corner's measured cost stands in ``plan:corner_grid``.
 
 The whole grid
 ~~~~~~~~~~~~~~
@@ -893,6 +898,15 @@ and 4.59 % in the CI run of f87caf0).
    * - whole ``.ci/run`` on 2 cores, empty HOME (CI run of 28bb42f)
      -
      - 2016 s
+   * - char of 7 cells at 4 corners, the edge corner in (CI run of 91b876d)
+     - 37742, 1267
+     - 2159 s
+   * - ``egcarry switching``, ``paths`` and ``effort`` at 4 corners (CI run of 91b876d)
+     - 302, 288 and 88 ngspice runs
+     - 93, 117 and 232 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME, the edge corner in (CI run of 91b876d)
+     -
+     - 2780 s
 
 char took 366 s longer at d9e1552 than at 85198c1 for 2 % more transients and runs. The supply
 and load integrals, the load's source and the machine's load share that, and we have not split

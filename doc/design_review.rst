@@ -134,7 +134,8 @@ we give the case that fails, our severity, the fix that the architecture now car
        Black-box warnings are errors. The worst corner is chosen over the declared list. The edge
        configuration holds all seven cells.
      - Built in part. ``signoff/egcarry_edges.toml`` holds all seven cells at slow_0.6_-55 and
-       runs in CI. ``egcarry adders`` checks every cell's library at every declared corner before
+       its configuration passed whole in the CI run of 91b876d, which CI then left out for time
+       (finding 32). ``egcarry adders`` checks every cell's library at every declared corner before
        it runs and fails by the cell's name (``tests/test_adders_command.py``
        ``test_corner_missing_a_cell``, either corner lacking it), and its Yosys binding does the
        same (``tests/test_adders_yosys.py``). The OpenSTA half and the worst corner come with
@@ -418,8 +419,9 @@ we give the case that fails, our severity, the fix that the architecture now car
      - medium
      - One per-corner configuration for each shape group, run whole in CI beside its per-cell
        configuration.
-     - Built. ``signoff/egcarry_edges_corner_libs.toml`` judges ``egcarry_slow_0.6_-55.lib`` with
-       the edge shape, run whole in CI.
+     - Built in part. ``signoff/egcarry_edges_corner_libs.toml`` judges
+       ``egcarry_slow_0.6_-55.lib`` with the edge shape. It is not in CI, as the edge corner is not
+       (finding 32, pending row ``plan:corner_grid``).
    * - 37
      - OpenSTA merges the slew of an edge that the ties disable
      - show_1 with a falling input at slow_0.6_-55 was +10.8 % off ngspice, past the 10 %
@@ -431,7 +433,7 @@ we give the case that fails, our severity, the fix that the architecture now car
        analysis disables, then walks the paths. It prints the whole path's arrival from before
        the disable beside the gated one.
      - Built. ``tcl/path.tcl``, and ``tests/test_paths.py`` as in finding 14. In ``egcarry
-       paths`` on the work tree of 56570c0 with the walker change (four CI corners), show_1's
+       paths`` in the CI run of 91b876d (the three shipped corners and slow_0.6_-55), show_1's
        falling input went from +10.8 to +2.2 % at slow_0.6_-55 and from +5.8 to +0.8 % at
        typ_nom_25, and every whole path lies within -6.7 to +2.8 % at the shipped corners and
        -4.1 to +2.4 % at slow_0.6_-55.

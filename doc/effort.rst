@@ -6,7 +6,7 @@ edge of the seven cells, with the setup of the tutorial's slides "Characterizati
 Characterization Setup for Static Gates" (architecture section 6). It writes
 ``build/effort/CORNER.csv``, a short table beside the tutorial's figures in
 ``build/effort/CORNER.md``, and keeps the raw delays in ``build/effort/CORNER.json``. CI runs it
-at the three shipped corners and ``slow_0.6_-55``.
+at the three shipped corners. ``slow_0.6_-55`` runs outside CI (``plan:effort``).
 
 Design
 ------
@@ -286,7 +286,7 @@ Special cases
   sets our range over each cell's written lines beside those three rows, for comparison only.
   Its carry-merge rows are left out, as their figures cannot be told apart in the text copy.
 
-.. list-table:: Our range beside the slide "Normalized L.E", extracted view (egcarry effort on the work tree of 84823ce)
+.. list-table:: Our range beside the slide "Normalized L.E", extracted view (egcarry effort in the CI run of 91b876d)
    :header-rows: 1
 
    * - gate

@@ -17,16 +17,15 @@ runs. Every part not built yet stands in `signoff/pending` with its reason.
 On a fresh machine, from the repository's root:
 
 ```
-make char     # Python environment, signoff extract, egcarry char at the four CI corners
+make char     # Python environment, signoff extract, egcarry char at the three shipped corners
 make test     # Python environment, then pytest of the fast suite, which needs no built file
 ```
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make switching`
 runs the switching-energy gate, `make paths` the timed-path gate, `make adders` the adder proofs
-and recount, and `make signoff` the sign-off of the four CI configurations on what `make char`
-built. The four CI corners are the three shipped ones under `signoff/egcarry.toml` and
-`slow_0.6_-55` under `signoff/egcarry_edges.toml`, and their one-library files are judged under
-`signoff/egcarry_corner_libs.toml` and `signoff/egcarry_edges_corner_libs.toml`. `make
+and recount, and `make signoff` the sign-off on what `make char` built: the per-cell libraries
+under `signoff/egcarry.toml` and the one-library files under `signoff/egcarry_corner_libs.toml`.
+`make
 test-built` runs char and then the tests that read its files (the tied a21oi case). `.ci/run`
 does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use, at most 64).
@@ -142,8 +141,8 @@ whichever is larger. A miss, a missing or garbled table, or a group missing for 
 fails the command with exit 1. It prints the worst point of each cell and corner and keeps every
 point in `build/switching/CORNER/CELL.json`. Its last line on stderr says "the switching-energy
 gate missed" on a miss and "the switching-energy gate could not judge" where a table or cell
-could not be judged, both lines when both hold. CI runs it on the seven cells at the four CI
-corners.
+could not be judged, both lines when both hold. CI runs it on the seven cells at the three
+shipped corners.
 
 ## paths
 
@@ -179,7 +178,9 @@ in `build/effort/CORNER.md`. A line whose worst residual passes 5 % of d is left
 in `signoff/pending`. It reads the char records for the pin capacitances (`doc/effort.rst`).
 
 The edge corner takes its own configuration, `signoff/egcarry_edges.toml`, for char, switching,
-paths and effort alike, and `signoff run signoff/egcarry_edges.toml` judges it in CI. `signoff run` on a configuration of `signoff/grid/`
+paths and effort alike, and `signoff run signoff/egcarry_edges.toml` judges it, with
+`signoff/egcarry_edges_corner_libs.toml` for its one-library file. CI does not run it: with it a
+clean clone's run took 46 minutes with -j 2, past the 45-minute budget (`plan:corner_grid`). `signoff run` on a configuration of `signoff/grid/`
 judges its corners once char has built them. `reports/corner_grid.py -j N` runs the whole grid
 and every configuration and writes `reports/corner_grid.md`.
 
