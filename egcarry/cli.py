@@ -4,7 +4,6 @@ import math
 import signal
 import sys
 import time
-from pathlib import Path
 
 from . import char
 from .cells import CellError, cell
@@ -157,11 +156,9 @@ def command_char(args):
 # least three cell classes in one file.
 def write_corner_libraries(build, chosen_corners):
     for k in chosen_corners:
-        if not any((Path(build) / "lib" / k.name).glob("*.lib")):
-            corner_library.path_of(build, k.name).unlink(missing_ok=True)
-            print(f"no library written at {k.name}, so no {corner_library.path_of(build, k.name)}")
-            continue
-        print(f"wrote {corner_library.write(build, k.name)}")
+        written = corner_library.refresh(build, k.name)
+        print(f"wrote {written}" if written else
+              f"no library written at {k.name}, so no {corner_library.path_of(build, k.name)}")
 
 
 # ONE VIEW A BUILD FOLDER

@@ -6,7 +6,7 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from . import char, paths
+from . import char, paths, runs
 from . import waveform as waveforms
 from .cells import CELLS, CellError, arcs
 from .char.setup import pwl_text
@@ -284,16 +284,17 @@ def markdown_text(rows, corner, view, shape):
         "Adder Design\", in its own process. Ours are the range over every written line of the cell "
         "(input, side state and output edge). For comparison only.",
         "",
-        "| gate | tutorial g | tutorial p / p_inv | our cell | our g | our p / p_inv | our lines |",
-        "|---|---|---|---|---|---|---|",
     ]
+    found = []
     for gate, g, p, cell in TUTORIAL:
         ours = [r for r in rows if r.cell == cell]
         if ours:
-            lines.append(f"| {gate} | {g:.2f} | {p:.2f} | {cell} | {span([r.g for r in ours])} | "
-                         f"{span([r.p_over_p_inv for r in ours])} | {len(ours)} |")
+            found.append((gate, f"{g:.2f}", f"{p:.2f}", cell, span([r.g for r in ours]),
+                          span([r.p_over_p_inv for r in ours]), len(ours)))
         else:
-            lines.append(f"| {gate} | {g:.2f} | {p:.2f} | {cell} | no line written | no line written | 0 |")
+            found.append((gate, f"{g:.2f}", f"{p:.2f}", cell, "no line written", "no line written", 0))
+    lines += runs.table(("gate", "tutorial g", "tutorial p / p_inv", "our cell", "our g", "our p / p_inv",
+                         "our lines"), found)
     return "\n".join(lines) + "\n"
 
 

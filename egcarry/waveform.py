@@ -20,8 +20,9 @@ class Shape:
 
 
 # CONFIGURATIONS
-# Each corner takes the driver shape of the one configuration that judges it. CI runs the first
-# two. reports/grid_shapes.py writes those of the other grid corners to GRID_FOLDER.
+# Each corner takes the driver shape of the one configuration that judges it. CI runs the first,
+# the second judges the edge corner, and reports/grid_shapes.py writes those of the other grid
+# corners to GRID_FOLDER.
 CONFIGURATIONS = ("signoff/egcarry.toml", "signoff/egcarry_edges.toml")
 GRID_FOLDER = "signoff/grid"
 

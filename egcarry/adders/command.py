@@ -15,12 +15,6 @@ class AdderError(ValueError):
     pass
 
 
-def libraries(build, corner):
-    """The per-cell libraries written at the corner."""
-    folder = Path(build) / "lib" / corner
-    return sorted(folder.glob("*.lib")) if folder.is_dir() else []
-
-
 def run(width, corners, build="build"):
     """Both designs at the width: written, simulated, proved, bound at every corner, recounted;
     the small design mapped at every corner. The report lines, or an error at the first failure."""
@@ -33,7 +27,7 @@ def run(width, corners, build="build"):
     # Every corner is read before any run, so that a corner with a cell left out stops the command
     # by that cell's name (design review, finding 10).
     for corner in corners:
-        found = {path.stem for path in libraries(build, corner)}
+        found = {path.stem for path in corner_library.per_cell(build, corner)}
         missing = [name for name in CELLS if name not in found]
         if missing:
             raise AdderError(f"corner {corner} has no written library of {', '.join(missing)}: "
@@ -64,7 +58,7 @@ def run(width, corners, build="build"):
 
         # BINDING AT EVERY CORNER
         for corner in corners:
-            found = yosys.bind(path, libraries(build, corner), folder / "yosys" / corner)
+            found = yosys.bind(path, corner_library.per_cell(build, corner), folder / "yosys" / corner)
             cells = ", ".join(f"{name} {count}" for name, count in sorted(found["cells"].items()))
             lines.append(f"{design} {width} bits at {corner}: bound, area {found['area']:.1f} um2, {cells}")
 

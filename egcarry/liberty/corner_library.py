@@ -4,7 +4,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..files import write_whole
-from .writer import COMMENT, LibertyError
+from .writer import COMMENT, LibertyError, read_text
 
 # Library-level groups that every per-cell file holds alike, written once.
 SHARED_GROUPS = ("operating_conditions",)
@@ -89,12 +89,7 @@ def _renamed(lines, names):
 
 # ONE PER-CELL FILE
 def _read(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CornerLibraryError(f"{path}: cannot be read ({error.strerror or error})")
-    except UnicodeDecodeError:
-        raise CornerLibraryError(f"{path}: not UTF-8 text, not a library egcarry wrote")
+    text = read_text(path, CornerLibraryError)
     try:
         library = parse_liberty(text)
     except Exception as error:
@@ -210,13 +205,27 @@ def _check(text, corner, cells):
                                          f"template {_name(table.args[0])}, which it does not hold")
 
 
+def per_cell(build, corner):
+    """The per-cell libraries written at the corner."""
+    folder = Path(build) / "lib" / corner
+    if not folder.is_dir():
+        return []
+    return sorted(path for path in folder.glob("*.lib") if not path.name.startswith("."))
+
+
 def write(build, corner):
     """build/lib/egcarry_CORNER.lib from every per-cell library written at the corner."""
-    folder = Path(build) / "lib" / corner
-    paths = []
-    if folder.is_dir():
-        paths = sorted(path for path in folder.glob("*.lib") if not path.name.startswith("."))
+    paths = per_cell(build, corner)
     if not paths:
-        raise CornerLibraryError(f"corner {corner}: no per-cell library in {folder}: run 'egcarry char' "
-                                 f"or 'egcarry liberty' at {corner}")
+        raise CornerLibraryError(f"corner {corner}: no per-cell library in {Path(build) / 'lib' / corner}: "
+                                 f"run 'egcarry char' or 'egcarry liberty' at {corner}")
     return write_whole(path_of(build, corner), text_of(corner, paths))
+
+
+def refresh(build, corner):
+    """write(), or at a corner with no per-cell library left, remove the combined file of an
+    earlier command: the path written, or None."""
+    if not per_cell(build, corner):
+        path_of(build, corner).unlink(missing_ok=True)
+        return None
+    return write(build, corner)

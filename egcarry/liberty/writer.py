@@ -24,14 +24,19 @@ COMMENT = re.compile(r"egcarry: \S+ at corner \S+ \(\S+ V, \S+ C\), ngspice runs
 LIBRARY_COMMENT = re.compile(r'\A[^{]*\{\s*comment\s*:\s*"(?P<text>[^"]*)"\s*;')
 
 
+def read_text(path, error=LibertyError):
+    """A written library's text, or the error class given naming why it cannot be read."""
+    try:
+        return Path(path).read_text()
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror or failure})")
+    except UnicodeDecodeError:
+        raise error(f"{path}: not UTF-8 text, not a library egcarry wrote")
+
+
 def provenance(path):
     """(view, shape) of a written library, from its comment."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot be read ({error.strerror or error})")
-    except UnicodeDecodeError:
-        raise LibertyError(f"{path}: not UTF-8 text, not a library egcarry wrote")
+    text = read_text(path)
     found = LIBRARY_COMMENT.match(text)
     if found is None:
         raise LibertyError(f"{path}: no comment at the head of the library, so its view and driver "
