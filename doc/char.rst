@@ -652,6 +652,26 @@ compares the direct run with bilinear interpolation of the grid.
   corner, and the cell stands in ``signoff/pending`` with the measured error.
 - Check points are direct runs, so a midpoint that joins an axis needs no new run.
 
+**Decided centres.** Each pass runs the grid and the edge midpoints first. A cell centre not yet
+run is then left out of the pass where its eight neighbours decide it (issue 22).
+
+- The eight-node serendipity element through the cell's corners and edge midpoints predicts the
+  bilinear error at the centre as half the midpoints' sum less half the corners' sum.
+- It is exact up to the s^2 l and s l^2 terms. What it misses is the fourth-order term
+  f_ssll hs^2 hl^2 / 64 (``tests/test_refinement.py``).
+- A centre whose predicted error lies within half of char's bound in all six tables is not run.
+  The other half, and the margin from char's 3 % to signoff's 5 %, is left to that term.
+- Each record lists the centres of its final grid that were decided and not run
+  (``decided_centres``).
+
+The rule holds for smooth tables only. A bend along the cell's diagonal is invisible to the eight
+neighbours, and a made-up energy table with such a bend gets a centre 0.875 fJ off, over the 0.75
+fJ floor (``tests/test_energy.py``, listed in ``signoff/pending``). On real cells the old rule's
+records tell how far the prediction holds. ``reports/decided_centres.md`` takes the dev run at the
+three shipped corners and slow_0.6_-55, where every centre of each final grid was run. About 90 %
+of the centres would have been decided there, and the worst of them was off by 0.63 of char's
+bound (sg13g2_a21oi_1 A1 fall_transition at slow_0.6_-55).
+
 Failures
 --------
 

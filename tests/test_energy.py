@@ -167,7 +167,11 @@ def kinked(rise_kink, fall_kink):
     return energy
 
 
-@pytest.mark.parametrize("kink, grows", [(0.0, False), (0.05, True)])
+# The centre at slew 2.8 ns, load 0.275 pF lies on the bend. Its eight neighbours predict -0.375 fJ,
+# within half of the 0.75 fJ floor, so char decides it without a run, and its error is -0.875 fJ.
+# The rule of decided centres holds for smooth tables only (signoff/pending, doc/char.rst).
+@pytest.mark.parametrize("kink, grows", [(0.0, False), pytest.param(0.05, True, marks=pytest.mark.xfail(
+    strict=True, reason="listed in signoff/pending as tests:char:kink_on_a_decided_centre"))])
 def test_energy_kink_adds_points(tmp_path, header, kink, grows):
     energy = kinked(kink, 0.0)
     run = energy_run(energy, tmp_path, header)

@@ -10,8 +10,10 @@ import pytest
 
 from egcarry.cells import CELLS, arcs, leakage_states, when_of
 from egcarry.char.setup import Setup
-from egcarry.char.timing import (COARSE, POINTS_PER_DECK, STEPS_PER_SLEW, ArcFailure, ArcRun, additions,
-                                 check_points, miss, slowest, start_grid, too_coarse)
+from egcarry.char import timing
+from egcarry.char.timing import (CENTRE_SHARE, COARSE, POINTS_PER_DECK, POWER, STEPS_PER_SLEW, TABLES,
+                                 ArcFailure, ArcRun, additions, centre_error, check_points, miss,
+                                 slowest, start_grid, too_coarse)
 from egcarry.corners import Corner
 from egcarry.liberty.interp import bilinear
 from egcarry.spice.run import Result, RunError
@@ -603,3 +605,105 @@ def test_deck_of_48_prints_47(tmp_path, header):
     setup.runner = DropLast(smooth, tmp_path)
     with pytest.raises(RunError, match="47 points printed for 48 in the deck"):
         run.ensure(forty_eight())
+
+
+# DECIDED CENTRES
+# A hand calculation on the cell s in [0, 2], l in [0, 4]. For f = s^2 the corners are 0, 0, 4, 4
+# and the bilinear value at the centre is 2, where f is 1, an error of -1. The edge midpoints are
+# 1, 1 (s = 1) and 0, 4 (l = 2): half their sum, 3, less half the corners' sum, 4, is -1.
+def test_centre_error_by_hand():
+    assert centre_error([0, 0, 4, 4], [1, 1, 0, 4]) == pytest.approx(-1.0)
+
+
+# The serendipity element is exact up to s^2 l and s l^2, so the predicted error is the bilinear
+# error itself on such a function, with every corner different.
+def test_centre_error_exact_to_third_order():
+    def f(s, l):
+        return 0.3 + 0.7 * s - 0.2 * l + 0.9 * s * s + 0.05 * l * l + 0.4 * s * l + 0.11 * s * s * l - 0.07 * s * l * l
+
+    s0, s1, l0, l1 = 0.1, 0.5, 0.02, 0.3
+    sm, lm = (s0 + s1) / 2, (l0 + l1) / 2
+    corners = [f(s0, l0), f(s0, l1), f(s1, l0), f(s1, l1)]
+    middles = [f(sm, l0), f(sm, l1), f(s0, lm), f(s1, lm)]
+    assert len(set(corners)) == 4
+    assert centre_error(corners, middles) == pytest.approx(f(sm, lm) - sum(corners) / 4, rel=1e-9)
+
+    # It misses the fourth-order term, f_ssll hs^2 hl^2 / 64, with f_ssll = 12 for 3 s^2 l^2.
+    def g(s, l):
+        return f(s, l) + 3.0 * s * s * l * l
+
+    corners = [g(s0, l0), g(s0, l1), g(s1, l0), g(s1, l1)]
+    middles = [g(sm, l0), g(sm, l1), g(s0, lm), g(s1, lm)]
+    missed = g(sm, lm) - sum(corners) / 4 - centre_error(corners, middles)
+    assert missed == pytest.approx(12 * (s1 - s0) ** 2 * (l1 - l0) ** 2 / 64, rel=1e-9)
+
+
+def cell_points(delay_error, energy_error=0.0):
+    """A cell of corners 1, 1.1, 1.2, 1.3 ns (pJ in the energy tables) and edge midpoints that
+    put the predicted centre error at delay_error in cell_rise only."""
+    slews, loads = [0.1, 0.3], [0.01, 0.03]
+    corner = {(0.1, 0.01): 1.0, (0.1, 0.03): 1.1, (0.3, 0.01): 1.2, (0.3, 0.03): 1.3}
+    points = {}
+    for (s, l), value in corner.items():
+        points[(s, l)] = {name: value for name in TABLES + POWER}
+    # Linear midpoints predict no error. Raising the four midpoints by x raises the estimate by 2x.
+    middles = {(0.2, 0.01): 1.1, (0.2, 0.03): 1.2, (0.1, 0.02): 1.05, (0.3, 0.02): 1.25}
+    for point, value in middles.items():
+        points[point] = {name: value for name in TABLES + POWER}
+        points[point]["cell_rise"] = value + delay_error / 2
+        points[point]["rise_power"] = value + energy_error / 2
+    return slews, loads, points
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, decided", [(0.99, True), (1.01, False)])
+def test_centre_decided_at_its_limit(tmp_path, header, sign, share, decided):
+    # The centre estimate is 1.15 ns plus the error, so the bound is 3 % of that.
+    limit = CENTRE_SHARE * timing.RELATIVE
+    error = sign * share * limit * 1.15 / (1 - sign * share * limit)
+    slews, loads, points = cell_points(error)
+    run = arc_run(smooth, tmp_path, header)
+    run.points = points
+    assert run.decided(0.2, 0.02, slews, loads) is decided
+
+
+@pytest.mark.parametrize("share, decided", [(0.99, True), (1.01, False)])
+def test_centre_decided_by_energy_too(tmp_path, header, share, decided):
+    # 3 % of 1.15 pJ is far over the absolute floor, so the relative bound sets the limit.
+    limit = CENTRE_SHARE * timing.RELATIVE
+    error = share * limit * 1.15 / (1 - share * limit)
+    slews, loads, points = cell_points(0.0, error)
+    run = arc_run(smooth, tmp_path, header)
+    run.points = points
+    assert run.decided(0.2, 0.02, slews, loads) is decided
+
+
+def test_centre_with_missing_neighbour_fails(tmp_path, header):
+    slews, loads, points = cell_points(0.0)
+    del points[(0.3, 0.02)]
+    run = arc_run(smooth, tmp_path, header)
+    run.points = points
+    with pytest.raises(KeyError):
+        run.decided(0.2, 0.02, slews, loads)
+
+
+def test_decided_centres_save_runs_and_hold_the_bound(tmp_path, header, monkeypatch):
+    run = arc_run(smooth, tmp_path, header)
+    slews, loads, _ = run.characterise(AXIS_SLEWS, AXIS_LOADS)
+    summary = run.summary(slews, loads, 0)
+    assert run.skipped and summary["decided_centres"] == [list(point) for point in run.skipped]
+
+    # Each decided centre of the final grid meets the bound against the model itself.
+    tables = {name: run.table(name, slews, loads) for name in ("cell_rise", "cell_fall")}
+    for s, l in run.skipped:
+        assert (s, l) not in run.points
+        for edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            assert not miss(smooth(edge, s, l)[0], bilinear(slews, loads, tables[name], s, l))[0]
+
+    # The same model with every centre run takes more transients.
+    monkeypatch.setattr(timing, "CENTRE_SHARE", 0.0)
+    every = arc_run(smooth, tmp_path / "every", header)
+    (tmp_path / "every").mkdir()
+    every.characterise(AXIS_SLEWS, AXIS_LOADS)
+    assert not every.skipped
+    assert run.transients < every.transients

@@ -13,6 +13,7 @@ RELATIVE = 0.03           # a margin under signoff's 5 %
 ABSOLUTE = 0.0015         # ns, a margin under signoff's 2 ps
 ENERGY_ABSOLUTE = 0.00075  # pJ, a margin under the specification's 1 fJ
 EXTRA_FIRST_LOADS = 2     # inside the first load interval, where delay bends most
+CENTRE_SHARE = 0.5        # of the bound, for a cell centre that its eight neighbours decide
 
 # WINDOW AND STEP
 PILOT_WINDOW = 10e-9      # s after the input edge, first try, times the slew index's stretch
@@ -58,6 +59,20 @@ def check_points(slews, loads):
     points += [(m, l, "slew") for m in mid_slews for l in loads]
     points += [(m, n, "centre") for m in mid_slews for n in mid_loads]
     return points
+
+
+def centre_error(corners, middles):
+    """The bilinear error at a cell centre that the eight-node serendipity element of its four
+    corners and four edge midpoints predicts: half the midpoints' sum less half the corners'."""
+    return sum(middles) / 2 - sum(corners) / 2
+
+
+# DECIDED CENTRES (issue 22)
+# A cell centre is not run where its eight neighbours decide it. The serendipity element through
+# the four corners and four edge midpoints is exact up to the s^2 l and s l^2 terms, so the
+# bilinear error it predicts at the centre is off by the fourth-order term f_ssll hs^2 hl^2 / 64
+# only. A centre whose predicted error is within CENTRE_SHARE of char's bound leaves the other
+# half, and the margin between char's bound and signoff's, to that term (doc/char.rst).
 
 
 def additions(missed, slews, loads):
@@ -142,6 +157,7 @@ class ArcRun:
         self.transients = 0
         self.runs = 0
         self.estimate = None
+        self.skipped = []         # centres of the last pass decided without a run
         negative = arc.sense == "negative_unate"
         self.edge1 = "fall" if negative else "rise"
         self.edge2 = "rise" if negative else "fall"
@@ -327,6 +343,22 @@ class ArcRun:
         return [[self.points[(s, l)][name] for l in loads] for s in slews]
 
     # REFINEMENT
+    def decided(self, slew, load, slews, loads):
+        """Whether the centre (slew, load) of a grid cell meets the bound in every table by its
+        eight neighbours alone, each already run."""
+        i = max(k for k, x in enumerate(slews) if x < slew)
+        j = max(k for k, x in enumerate(loads) if x < load)
+        corners = [(slews[a], loads[b]) for a in (i, i + 1) for b in (j, j + 1)]
+        middles = [(slew, loads[j]), (slew, loads[j + 1]), (slews[i], load), (slews[i + 1], load)]
+        for name in TABLES + POWER:
+            corner_values = [self.points[point][name] for point in corners]
+            error = centre_error(corner_values, [self.points[point][name] for point in middles])
+            estimate = sum(corner_values) / 4 + error
+            absolute = ENERGY_ABSOLUTE if name in POWER else ABSOLUTE
+            if abs(error) > CENTRE_SHARE * max(RELATIVE * abs(estimate), absolute):
+                return False
+        return True
+
     def characterise(self, slews, loads):
         slews, loads = start_grid(slews, loads)
         self.pilot(slews, loads)
@@ -334,7 +366,16 @@ class ArcRun:
         while True:
             passes += 1
             checks = check_points(slews, loads)
-            self.ensure([(s, l) for s in slews for l in loads] + [(s, l) for s, l, _ in checks])
+
+            # Grid and edge midpoints first, then the centres they leave open.
+            sides = [check for check in checks if check[2] != "centre"]
+            self.ensure([(s, l) for s in slews for l in loads] + [(s, l) for s, l, _ in sides])
+            centres = [check for check in checks if check[2] == "centre"]
+            self.skipped = [(s, l) for s, l, _ in centres
+                            if (s, l) not in self.points and self.decided(s, l, slews, loads)]
+            checks = sides + [check for check in centres if check[:2] not in self.skipped]
+            self.ensure([(s, l) for s, l, _ in checks])
+
             tables = {name: self.table(name, slews, loads) for name in TABLES + POWER}
             misses = []
             for s, l, kind in checks:
@@ -348,7 +389,7 @@ class ArcRun:
                         misses.append((excess, error / max(abs(direct), 1e-30), error, name, s, l, kind))
             progress(f"{self.setup.cell.name} at {self.setup.corner.name}: {self.arc.key} pass {passes}, "
                      f"{len(slews)}x{len(loads)} points, {len(misses)} of {len(checks) * len(TABLES + POWER)} "
-                     f"checks missed")
+                     f"checks missed, {len(self.skipped)} centres decided")
             if not misses:
                 break
             misses.sort(key=lambda m: -m[0])
@@ -387,5 +428,6 @@ class ArcRun:
             "index_1": slews, "index_2": loads,
             "tables": {name: self.table(name, slews, loads) for name in TABLES + POWER},
             "passes": passes, "transients": self.transients, "runs": self.runs,
+            "decided_centres": [[s, l] for s, l in self.skipped],
             "points": [dict(slew=s, load=l, **v) for (s, l), v in sorted(self.points.items())],
         }
