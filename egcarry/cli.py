@@ -31,6 +31,9 @@ from .adders.graph import WidthError
 from .adders.recount import RecountError
 from .adders.simulate import SimulationError
 from .adders.verilog import VerilogError
+from .adders.reference import DeckError
+from .adders.sta import StaError
+from .adders.wires import WireError
 from .adders.yosys import YosysError
 from .liberty import corner_library
 
@@ -411,8 +414,13 @@ def command_adders(args):
         width = int(args.width)
     except ValueError:
         raise AdderError(f"--width '{args.width}' is not a whole number of bits")
+    names = [k.name for k in chosen]
     with BuildLock(args.build):
-        lines = adders.run(width, [k.name for k in chosen], args.build)
+        if args.without_timing:
+            lines = adders.run(width, names, args.build)
+        else:
+            runner = Runner(kit, jobs=args.jobs, build=args.build, watchdog=args.watchdog)
+            lines = until_stopped(runner, lambda: adders.run(width, names, args.build, kit, runner, args.view))
     for line in lines:
         print(line)
     return 0
@@ -469,9 +477,14 @@ def parser():
     f.set_defaults(run=command_effort)
 
     a = commands.add_parser("adders", help="Kogge-Stone and sparse-tree netlists: random vectors, Yosys SAT "
-                            "proof, binding to every corner's libraries, structure recount")
+                            "proof, binding to every corner's libraries, structure recount, wires, OpenSTA's "
+                            "slowest path, its path deck within 10 %% and the LE estimate")
     a.add_argument("--width", required=True, help="8, 16, 32 or 64")
     a.add_argument("--corners", required=True, help="comma-separated corner names, each with all seven cells written")
+    a.add_argument("--view", default="extracted", choices=VIEWS)
+    a.add_argument("--without-timing", action="store_true",
+                   help="stop after the recount and the small design: no wires, OpenSTA or path decks")
+    run_options(a)
     a.set_defaults(run=command_adders)
 
     p = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
@@ -497,7 +510,8 @@ def main(argv=None):
         return STOPPED
     except (KitError, CornerError, CellError, RunError, PendingError, FileNotFoundError, BuildError,
             RecordError, LibertyError, WaveformError, GateError, PathError, EffortError, AdderError,
-            WidthError, VerilogError, SimulationError, RecountError, YosysError) as error:
+            WidthError, VerilogError, SimulationError, RecountError, YosysError, WireError, StaError,
+            DeckError) as error:
         print(f"egcarry: {error}", file=sys.stderr)
         return 1
     finally:

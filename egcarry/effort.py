@@ -26,9 +26,11 @@ RESIDUAL_LIMIT = 0.05     # worst |d - (a h + b)| / d of a line that is written
 EDGES = ("rise", "fall")
 
 # TRANSIENT
-# A half lasts 40 input slews and a step is a twentieth of one, as in the path deck. The settle
-# checks at the end of each half catch a half too short for a slow gate at h = 8.
-HALF_SLEWS = 40
+# A half lasts 20 input slews and a step is a twentieth of one, as in the path deck. A deck whose
+# nodes have not settled at the end of a half runs again with halves twice as long, since xor2 and
+# mux2 at h = 6 and 8 need about 40 (issue 22).
+HALF_SLEWS = 20
+SETTLE_TRIES = 3
 SETTLED = 0.02            # of the supply, at the end of each half
 MULTIPLIER_ECHO = 1e-5    # ngspice echoes 6 significant digits
 
@@ -38,6 +40,10 @@ COLUMNS = ("cell", "input", "when", "edge", "g", "p", "p_over_p_inv", "tau_ps", 
 
 class EffortError(Exception):
     pass
+
+
+class Unsettled(RunError):
+    """A node had not settled at the end of a half."""
 
 
 # UNITS
@@ -81,9 +87,9 @@ def capacitance(build, corner, cell, pin):
 
 
 # DECK
-def timing(slews):
-    """The path deck's timing, which checks the slews, with a half of HALF_SLEWS slews."""
-    return replace(paths.timing(slews), half=HALF_SLEWS * max(slews.values()) * 1e-9)
+def timing(slews, half_slews=HALF_SLEWS):
+    """The path deck's timing, which checks the slews, with a half of half_slews slews."""
+    return replace(paths.timing(slews), half=half_slews * max(slews.values()) * 1e-9)
 
 
 def multipliers(cin, cinv, fanouts=FANOUTS):
@@ -104,9 +110,9 @@ def input_edges(arc):
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
-def deck(s, arc, cin, cinv, slews, fanouts=FANOUTS):
+def deck(s, arc, cin, cinv, slews, fanouts=FANOUTS, half_slews=HALF_SLEWS):
     """One arc's deck: both edges at every h in one ngspice run."""
-    t = timing(slews)
+    t = timing(slews, half_slews)
     state = side_state(arc)
     ties = {pin: "VDD" if value else "VSS" for pin, value in state.items()}
     output = CELLS[arc.cell].output
@@ -141,14 +147,14 @@ FIELDS = ("point", "h", "multiplier", "delay1", "settle1", "shaped1", "delay2", 
           "temper", "vdd")
 
 
-def deck_name(arc, corner):
+def deck_name(arc, corner, half_slews=HALF_SLEWS):
     return re.sub(r"[^A-Za-z0-9_.+-]", "_", ".".join(["effort", arc.cell, arc.pin, arc.when or "always",
-                                                      corner.name]))
+                                                      corner.name, f"half{half_slews}"]))
 
 
-def spice(s, arc, cin, cinv, slews, runner, fanouts=FANOUTS):
+def spice(s, arc, cin, cinv, slews, runner, fanouts=FANOUTS, half_slews=HALF_SLEWS):
     """The delays (ns) at each h of each output edge, and the run."""
-    result = runner.run(deck_name(arc, s.corner), deck(s, arc, cin, cinv, slews, fanouts))
+    result = runner.run(deck_name(arc, s.corner, half_slews), deck(s, arc, cin, cinv, slews, fanouts, half_slews))
     rows = records(result, FIELDS)
     where = f"deck {result.deck}, log {result.log}"
     if [row["point"] for row in rows] != list(range(len(fanouts))):
@@ -166,13 +172,24 @@ def spice(s, arc, cin, cinv, slews, runner, fanouts=FANOUTS):
             for net, value, level in (("out", row[f"settle{half}"], edge),
                                       ("shaped", row[f"shaped{half}"], edges[half - 1])):
                 if not paths.settled(value, level, s.vdd):
-                    raise RunError(f"{net} at {value:g} V at the end of half {half} at h = {h}, not settled "
+                    raise Unsettled(f"{net} at {value:g} V at the end of half {half} at h = {h}, not settled "
                                    f"{level}: {where}")
             delay = row[f"delay{half}"] * 1e9
             if not delay > 0:
                 raise RunError(f"{edge} delay {delay:g} ns at h = {h} is not positive: {where}")
             delays[edge].append(delay)
     return delays, result
+
+
+def settled_spice(s, arc, cin, cinv, slews, runner, fanouts=FANOUTS):
+    """spice, run again with halves twice as long while a node has not settled, SETTLE_TRIES in all."""
+    for attempt in range(SETTLE_TRIES):
+        half_slews = HALF_SLEWS * 2 ** attempt
+        try:
+            return spice(s, arc, cin, cinv, slews, runner, fanouts, half_slews)
+        except Unsettled as error:
+            unsettled = error
+    raise Unsettled(f"not settled with halves of {half_slews} input slews: {unsettled}")
 
 
 # LINE FIT
@@ -329,7 +346,7 @@ def check(kit, corners, runner, pending, view="extracted", build="build"):
         corner, arc = unit
         s, slews, pins = inputs[corner.name]
         try:
-            delays, result = spice(s, arc, pins[(arc.cell, arc.pin)], pins[(INVERTER, "A")], slews, runner)
+            delays, result = settled_spice(s, arc, pins[(arc.cell, arc.pin)], pins[(INVERTER, "A")], slews, runner)
         except Stopped:
             raise
         except (RunError, EffortError, paths.PathError, KitError, CellError, waveforms.WaveformError,

@@ -936,3 +936,132 @@ def definition_check(kit, corner, found, runner, library_folder, definition, vie
             raise PathError(str(error))
         comparisons[edge] = compare(case.name, corner.name, edge, written[edge], matched)
     return comparisons
+
+
+# ONE-EDGE DECKS (architecture section 8, "Path reference")
+# The adders' critical paths take one input edge through any netlist: the driver shape at one
+# node, the cells with their nodes, the wires and loads as plain elements, and per probed node the
+# 50 % crossing and the slew from the input's 50 %. The setting, thresholds, driver edge, echo and
+# settle checks are those of the chain's decks above.
+EDGE_STEP_SLEWS = STEP_SLEWS
+EDGE_WINDOW_ARRIVALS = 3  # the window after the edge starts, in STA arrivals of the path
+EDGE_WINDOW_SLEWS = 40    # and in input slews on top
+PROBE = re.compile(r"[a-z][a-z0-9_]*")
+
+
+@dataclass(frozen=True)
+class Probe:
+    name: str                 # label of its measures
+    node: str
+    edge: str                 # the node's edge
+
+
+@dataclass(frozen=True)
+class EdgeDeck:
+    title: str                # the title line after 'egcarry '
+    made_from: str            # what the fields were filled from
+    source: str               # node that the driver drives
+    edge: str                 # its edge
+    slew: float               # ns, the driver's slew
+    instances: tuple          # (name, cell, {port: node}) with every port of the cell
+    elements: tuple           # resistor and capacitor lines
+    probes: tuple             # Probe of every measured node
+    window: float             # s, from the start of the edge to the settle checks
+    step: float               # s, the largest time step
+
+
+def edge_window(slew, arrival, slews):
+    """(window, step) in s for an input slew and the path's expected arrival (ns), the step a
+    twentieth of the fastest of the input slew and the expected slews."""
+    for name, value in [("input slew", slew), ("arrival", arrival)] + [("slew", v) for v in slews]:
+        if not _positive(value):
+            raise PathError(f"{name} {value!r} ns is not a positive number")
+    window = (EDGE_WINDOW_ARRIVALS * arrival + EDGE_WINDOW_SLEWS * slew) * 1e-9
+    return window, min([slew, *slews]) * 1e-9 / EDGE_STEP_SLEWS
+
+
+def edge_input(s, d):
+    """PWL points of the driver, at its starting rail from 0, one edge from RISE_AT."""
+    start = 0.0 if d.edge == "rise" else s.vdd
+    return [(0.0, start)] + waveforms.pwl(s.shape, d.slew, d.edge, s.header, s.vdd, RISE_AT)
+
+
+def edge_measures(s, d):
+    v = levels(s.header, s.vdd)
+    end = RISE_AT + d.window
+    lines, fields = [], []
+
+    def meas(name, text):
+        lines.append(f"meas tran {name} {text}")
+        fields.append(f"{name}=$&{name}")
+
+    def slew(node, edge):
+        low, high = (v["slew_low_rise"], v["slew_high_rise"]) if edge == "rise" else \
+            (v["slew_high_fall"], v["slew_low_fall"])
+        return f"trig {_crossing(node, edge, low, 0.0)} targ {_crossing(node, edge, high, 0.0)}"
+
+    meas("input_slew", slew(d.source, d.edge))
+    trig = f"trig {_crossing(d.source, d.edge, v[f'input_{d.edge}'], 0.0)}"
+    for probe in d.probes:
+        lines.append(f"* {probe.name.upper()}: {probe.node.upper()} {probe.edge.upper()}S")
+        meas(f"at_{probe.name}", f"{trig} targ {_crossing(probe.node, probe.edge, v[f'output_{probe.edge}'], 0.0)}")
+        meas(f"slew_{probe.name}", slew(probe.node, probe.edge))
+        meas(f"settle_{probe.name}", f"find v({probe.node}) at={end:.9g}")
+    fields += ["temper=$&temper_seen", "vdd=$&vdd_seen"]
+    return "\n".join(lines), 'echo "egc ' + " ".join(fields) + '"'
+
+
+def edge_deck(s, d):
+    """The filled one-edge deck."""
+    names = [probe.name for probe in d.probes]
+    bad = [name for name in names if PROBE.fullmatch(name) is None]
+    if bad or len(set(names)) != len(names):
+        raise PathError(f"probe names {', '.join(names)}: each must be [a-z][a-z0-9_]* and used once")
+    cells = list(dict.fromkeys(cell for _, cell, _ in d.instances))
+    missing = [cell for cell in cells if cell not in s.netlists]
+    if missing:
+        raise PathError(f"the setting has no netlist of {', '.join(missing)}")
+    lines = []
+    for name, cell, nodes in d.instances:
+        if set(nodes) != set(s.ports[cell]):
+            raise PathError(f"instance {name} ({cell}) wires {' '.join(sorted(nodes))}, its netlist has "
+                            f"ports {' '.join(s.ports[cell])}")
+        lines.append(f"X{name.upper()} " + " ".join(nodes[port] for port in s.ports[cell]) + f" {cell}")
+    text, echo = edge_measures(s, d)
+    return render(
+        "edge_path.sp", title=d.title, made_from=d.made_from, corner=s.corner.name, vdd=s.vdd,
+        temp=s.corner.temp, view=s.view, section=s.kit.model_section(s.corner.process),
+        includes="\n".join(f".include {netlist}" for netlist in dict.fromkeys(s.netlists[cell] for cell in cells)),
+        edge=d.edge,
+        slew=f"{d.slew:g}", shape=s.shape.source, source=d.source, input=pwl_text(edge_input(s, d)),
+        ports="; ".join(f"{cell} {' '.join(s.ports[cell])}" for cell in cells),
+        instances="\n".join(lines), elements="\n".join(d.elements), step=f"{d.step:.6g}",
+        stop=f"{RISE_AT + d.window + d.step:.9g}", measures=text, echo=echo)
+
+
+def edge_spice(s, d, runner, name):
+    """Per probe (arrival from the input's 50 %, slew), both ns, the measured input slew and the
+    run. A probe that never crosses, or that has not settled at the end of the window, fails."""
+    result = runner.run(name, edge_deck(s, d))
+    fields = ["input_slew", "temper", "vdd"] + [f"{kind}_{probe.name}" for probe in d.probes
+                                                for kind in ("at", "slew", "settle")]
+    rows = records(result, fields)
+    where = f"deck {result.deck}, log {result.log}"
+    if len(rows) != 1:
+        raise RunError(f"{len(rows)} measurement lines printed, one expected: {where}")
+    row = rows[0]
+    check_echo(row, s.corner, s.vdd, result)
+    derate = s.header.slew_derate
+    input_slew = row["input_slew"] * 1e9 / derate
+    if abs(input_slew / d.slew - 1) > INPUT_SLEW_MATCH:
+        raise RunError(f"input slew {input_slew * 1e3:.2f} ps, {d.slew * 1e3:g} ps asked: {where}")
+    found = {}
+    for probe in d.probes:
+        if not settled(row[f"settle_{probe.name}"], probe.edge, s.vdd):
+            raise RunError(f"{probe.node} at {row[f'settle_{probe.name}']:g} V at the end of the window, "
+                           f"not settled {probe.edge}: {where}")
+        arrival, slew = row[f"at_{probe.name}"] * 1e9, row[f"slew_{probe.name}"] * 1e9 / derate
+        if not slew > 0:
+            raise RunError(f"{probe.node}: slew {slew:g} ns is not positive: {where}")
+        found[probe.name] = (arrival, slew)
+    return found, input_slew, result

@@ -66,6 +66,39 @@ def centres(arc):
             yield slew, load, decided, rows
 
 
+def against(old, new, corners, cells):
+    """Per corner: arcs, arcs whose final grid differs, and the worst change of a written figure,
+    the new table at each point of the old grid against the old table there."""
+    rows = []
+    for corner in corners:
+        arcs = changed = 0
+        worst = None
+        for cell in cells:
+            before = {arc_name(arc): arc for arc in old[(corner, cell)]["arcs"]}
+            after = {arc_name(arc): arc for arc in new[(corner, cell)]["arcs"]}
+            if set(before) != set(after):
+                raise ReportError(f"{cell} at {corner}: the arcs differ between the two builds")
+            for name, arc in before.items():
+                arcs += 1
+                fresh = after[name]
+                if (arc["index_1"], arc["index_2"]) != (fresh["index_1"], fresh["index_2"]):
+                    changed += 1
+                for table in TABLES + POWER:
+                    for i, slew in enumerate(arc["index_1"]):
+                        for j, load in enumerate(arc["index_2"]):
+                            was = arc["tables"][table][i][j]
+                            now = bilinear(fresh["index_1"], fresh["index_2"], fresh["tables"][table], slew, load)
+                            floor = 0.0001 if table in POWER else 0.0002
+                            share = abs(now - was) / max(0.005 * abs(was), floor)
+                            if worst is None or share > worst[0]:
+                                worst = (share, cell, name, table, slew, load, was, now)
+        share, cell, name, table, slew, load, was, now = worst
+        unit = "fJ" if table in POWER else "ps"
+        rows.append([corner, arcs, changed, f"{share:.2f}",
+                     f"{cell} {name} {table} at {slew:g} / {load:g}, {1000 * was:.3f} to {1000 * now:.3f} {unit}"])
+    return rows
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="centres that their eight neighbours decide, "
                                      "against their direct runs")
@@ -73,6 +106,8 @@ def main(argv):
     parser.add_argument("--corners", required=True)
     parser.add_argument("--cells", required=True)
     parser.add_argument("--run", required=True, help="the run that made the records, for the report")
+    parser.add_argument("--old", help="a build folder of the same sample under the old rule, every centre run")
+    parser.add_argument("--old-run", help="the run that made the old build's records")
     parser.add_argument("--out", default=str(ROOT / "reports" / "decided_centres.md"))
     args = parser.parse_args(argv)
     command, commit, day = identity(ROOT, SCRIPT, argv)
@@ -122,6 +157,22 @@ def main(argv):
     lines += ["", "The worst decided centre of each corner:", ""]
     lines += table(["corner", "cell", "arc", "table", "slew (ns) / load (pF)", "predicted error",
                     "direct error", "of the bound"], worst)
+    if args.old:
+        if not args.old_run:
+            raise ReportError("--old needs --old-run")
+        compared = against(records(args.old, corners, cells), found, corners, cells)
+        lines += [
+            "",
+            "## Old rule against new",
+            "",
+            f"The records of {args.old_run} ran every centre. Each figure of its tables is set against "
+            f"the table of {args.run} at the same point, bilinear where the new grid lacks it. The rule "
+            "of architecture section 12 is 0.5 % or a tenth of the figure's bound (0.2 ps, 0.1 fJ), "
+            "whichever is larger, and the share column is the worst change as a share of it.",
+            "",
+        ]
+        lines += table(["corner", "arcs", "arcs whose grid changed", "worst change, of the rule", "where"],
+                       compared)
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 0

@@ -186,8 +186,8 @@ def test_deck_filled(schematic):
 
     # The first half's output rises from the pin's fall, the second's falls from its rise.
     assert "meas tran delay1 trig v(shaped) val=0.6 td=0 fall=1 targ v(out) val=0.6 td=0 rise=1" in deck
-    assert "meas tran delay2 trig v(shaped) val=0.6 td=2.38e-09 rise=1 targ v(out) val=0.6 td=2.38e-09 fall=1" in deck
-    assert "meas tran settle2 find v(out) at=4.66e-09" in deck
+    assert "meas tran delay2 trig v(shaped) val=0.6 td=1.24e-09 rise=1 targ v(out) val=0.6 td=1.24e-09 fall=1" in deck
+    assert "meas tran settle2 find v(out) at=2.38e-09" in deck
 
 
 def test_positive_gate_edges(schematic, kit):
@@ -241,6 +241,45 @@ def test_run_parses(schematic, tmp_path):
     # Just inside the settle limit.
     effort.spice(schematic, INVERTER, 0.00228, 0.00228, SLEWS,
                  Printed(tmp_path, printed({2: {"settle1": 1.1761, "shaped2": 1.1761, "settle2": 0.0239}})))
+
+
+# SETTLE RETRIES
+# A deck whose output has not settled runs again with halves twice as long, up to 80 input slews.
+class Settling(Printed):
+    def __init__(self, folder, settles_at):
+        super().__init__(folder, "")
+        self.settles_at, self.names = settles_at, []
+
+    def run(self, name, text):
+        self.names.append(name)
+        half = int(re.search(r"half(\d+)$", name).group(1))
+        self.text = printed() if half >= self.settles_at else printed({4: {"settle1": 1.1}})
+        return super().run(name, text)
+
+
+@pytest.mark.parametrize("settles_at, halves", [(20, [20]), (40, [20, 40]), (80, [20, 40, 80])])
+def test_unsettled_runs_again(schematic, tmp_path, settles_at, halves):
+    runner = Settling(tmp_path, settles_at)
+    delays, _ = effort.settled_spice(schematic, INVERTER, 0.00228, 0.00228, SLEWS, runner)
+    assert delays["rise"] == pytest.approx([0.030, 0.040, 0.050, 0.060, 0.080, 0.100])
+    assert [int(name.rsplit("half", 1)[1]) for name in runner.names] == halves
+
+
+def test_never_settles(schematic, tmp_path):
+    runner = Settling(tmp_path, 160)
+    with pytest.raises(effort.Unsettled, match="not settled with halves of 80 input slews: out at 1.1 V"):
+        effort.settled_spice(schematic, INVERTER, 0.00228, 0.00228, SLEWS, runner)
+    assert len(runner.names) == 3
+
+
+# A garbled run fails at once, without a second try.
+def test_garbled_not_run_again(schematic, tmp_path):
+    runner = Settling(tmp_path, 20)
+    runner.run = lambda name, text: (runner.names.append(name), Printed.run(runner, name, text))[1]
+    runner.text = printed(drop=3)
+    with pytest.raises(RunError):
+        effort.settled_spice(schematic, INVERTER, 0.00228, 0.00228, SLEWS, runner)
+    assert len(runner.names) == 1
 
 
 @pytest.mark.parametrize("text", [
