@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 CELLS := sg13g2_inv_1,sg13g2_nand2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,sg13g2_xor2_1,sg13g2_mux2_1,sg13g2_buf_8
-CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40
+CORNERS := typ_nom_25,slow_nom_125,fast_nom_-40,slow_0.6_-55
 # -j takes at most 64 ngspice runs at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 64 ? n : 64 )))
 
@@ -47,7 +47,11 @@ effort:
 signoff:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry.toml
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_corner_libs.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_edges.toml
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/egcarry_edges_corner_libs.toml
 
-# Both adders at every width on what 'char' built: proofs, binding, recount, the small design.
+# Both adders at every width on what 'char' and 'effort' built: proofs, binding, recount, the small
+# design, and at 32 bits the wires, OpenSTA, the path deck's 10 % gate and the LE estimate.
 adders:
-	for width in 8 16 32 64; do $(VENV)/bin/python -m egcarry adders --width $$width --corners $(CORNERS) || exit 1; done
+	for width in 8 16 64; do $(VENV)/bin/python -m egcarry adders --width $$width --corners $(CORNERS) --without-timing || exit 1; done
+	$(VENV)/bin/python -m egcarry adders --width 32 --corners $(CORNERS) -j $(JOBS)

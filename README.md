@@ -10,23 +10,25 @@ sg13g2_mux2_1 and sg13g2_buf_8) at the kit's three shipped corners and the edge 
 leakage and internal energy, `egcarry switching`, the gate that holds the energy tables to
 ngspice at points they never saw, and `egcarry paths`, the gate that holds OpenSTA on our
 libraries to ngspice over whole paths, and `egcarry effort`, logical effort g and p from our own
-runs. Every part not built yet stands in `signoff/pending` with its reason.
+runs. `egcarry adders` builds the Kogge-Stone and sparse-tree adders, proves them, times them in
+OpenSTA on our libraries and holds that to a path deck in ngspice, with the logical-effort estimate
+beside it. Every part not built yet stands in `signoff/pending` with its reason.
 
 ## Set-up and commands
 
 On a fresh machine, from the repository's root:
 
 ```
-make char     # Python environment, signoff extract, egcarry char at the three shipped corners
+make char     # Python environment, signoff extract, egcarry char at the four CI corners
 make test     # Python environment, then pytest of the fast suite, which needs no built file
 ```
 
 Both create `.venv` with the packages of `pyproject.toml` on the first call. `make switching`
-runs the switching-energy gate, `make paths` the timed-path gate, `make adders` the adder proofs
-and recount, and `make signoff` the sign-off on what `make char` built: the per-cell libraries
-under `signoff/egcarry.toml` and the one-library files under `signoff/egcarry_corner_libs.toml`.
-`make
-test-built` runs char and then the tests that read its files (the tied a21oi case). `.ci/run`
+runs the switching-energy gate, `make paths` the timed-path gate, `make adders` the adder proofs,
+recount and, after `make effort`, the timing at 32 bits, and `make signoff` the sign-off on what
+`make char` built: the per-cell libraries and the one-library files of the shipped corners
+(`signoff/egcarry.toml`, `signoff/egcarry_corner_libs.toml`) and of the edge corner
+(`signoff/egcarry_edges.toml`, `signoff/egcarry_edges_corner_libs.toml`). `make test-built` runs char and then the tests that read its files (the tied a21oi case). `.ci/run`
 does all of these and checks the pending list.
 `make char JOBS=2` sets the ngspice runs at once (default: the cores the shell may use, at most 64).
 
@@ -179,8 +181,8 @@ in `signoff/pending`. It reads the char records for the pin capacitances (`doc/e
 
 The edge corner takes its own configuration, `signoff/egcarry_edges.toml`, for char, switching,
 paths and effort alike, and `signoff run signoff/egcarry_edges.toml` judges it, with
-`signoff/egcarry_edges_corner_libs.toml` for its one-library file. CI does not run it: with it a
-clean clone's run took 46 minutes with -j 2, past the 45-minute budget (`plan:corner_grid`). `signoff run` on a configuration of `signoff/grid/`
+`signoff/egcarry_edges_corner_libs.toml` for its one-library file. CI runs it beside the three
+shipped corners. `signoff run` on a configuration of `signoff/grid/`
 judges its corners once char has built them. `reports/corner_grid.py -j N` runs the whole grid
 and every configuration and writes `reports/corner_grid.md`.
 
@@ -195,8 +197,19 @@ It writes the Kogge-Stone and sparse-tree adders as structural Verilog of the se
 Yosys's SAT, binds each to every corner's written libraries, maps a small behavioural adder with
 ABC onto each corner's one-library file `build/lib/egcarry_CORNER.lib` (which char and liberty
 write at the end of each command), and recounts the structure into
-`build/adders/W/structure.csv`. A corner lacking a cell's library fails by that cell's name. The
-timing of the adders is not built yet (`doc/adders.rst`, `plan:adders`).
+`build/adders/W/structure.csv`. A corner lacking a cell's library fails by that cell's name.
+
+Then it times both designs at every corner (`--without-timing` stops before this):
+- a wire model from the kit's tech LEF, one cell row a bit, written as `build/adders/W/DESIGN.spef`;
+- OpenSTA's slowest path over every output and both edges, walked by `tcl/adders_sta.tcl` into
+  `build/adders/W/DESIGN.CORNER.path.json` with each stage's `when` and arc slew, the SDF written
+  and read back, the worst corner over the declared list, and `build/adders/W/timing.csv`;
+- the path deck of that path from the view's cell netlists and the SPEF, which must lie within
+  10 % of OpenSTA's arrival or the command fails (`build/adders/W/reference.csv`);
+- the logical-effort estimate D = sum of tau_e (g h + p) against the path deck, a finding and
+  never a gate, which needs `egcarry effort` at the same corners (`build/adders/W/estimate.csv`).
+
+CI runs the timing at 32 bits at all four CI corners (`doc/adders.rst`).
 
 The method and the figures of the CI run (kit median per corner, points per axis, run times) are
 in `doc/char.rst`. The deck templates are in `egcarry/spice/decks/`. A rendered deck in
