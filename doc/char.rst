@@ -641,8 +641,9 @@ Index grid and refinement
 -------------------------
 
 We start from the kit's index of the cell (7 slews, 7 loads) plus two loads inside the first load
-interval. Each pass simulates every interval midpoint of each axis and every cell centre, and
-compares the direct run with bilinear interpolation of the grid.
+interval. Each pass simulates every interval midpoint of each axis and every cell centre that its
+neighbours do not decide (below), and compares the direct run with bilinear interpolation of the
+grid.
 
 - A miss is a difference over the larger of 3 % and 1.5 ps, a margin under signoff's 5 % or
   2 ps.
@@ -667,10 +668,14 @@ run is then left out of the pass where its eight neighbours decide it (issue 22)
 The rule holds for smooth tables only. A bend along the cell's diagonal is invisible to the eight
 neighbours, and a made-up energy table with such a bend gets a centre 0.875 fJ off, over the 0.75
 fJ floor (``tests/test_energy.py``, listed in ``signoff/pending``). On real cells the old rule's
-records tell how far the prediction holds. ``reports/decided_centres.md`` takes the dev run at the
-three shipped corners and slow_0.6_-55, where every centre of each final grid was run. About 90 %
-of the centres would have been decided there, and the worst of them was off by 0.63 of char's
-bound (sg13g2_a21oi_1 A1 fall_transition at slow_0.6_-55).
+records tell how far the prediction holds. ``reports/decided_centres.md`` takes char of ff232f4,
+which ran every centre of each final grid, at the three shipped corners and slow_0.6_-55.
+
+- 89.7 to 93.9 % of the centres of a corner would have been decided.
+- The worst of them was off by 0.63 of char's bound (sg13g2_a21oi_1 A1 fall_transition at
+  slow_0.6_-55, 202 ps against a predicted 146 ps at 7.98 ns and 0.052 pF).
+- char of b5d77ae, which decides them, wrote the same index and the same value in every table of
+  the 22 arcs at each of the four corners.
 
 Failures
 --------
@@ -958,6 +963,37 @@ system time that the char process reaped).
 
 The ratio is 0.87, short of issue 22's target of 0.6. The two commits ran side by side, not the
 old and new rules at one commit.
+
+We ran the three again side by side from clean clones once char decided cell centres, each with
+``-j 2`` on two cores of its own while other work shared the machine, and took the user and system
+time of the char command with the ngspice runs it reaped.
+
+.. list-table:: CPU of the CI sample's char, three clean clones side by side
+   :header-rows: 1
+
+   * - commit
+     - transients, ngspice runs
+     - CPU
+     - wall time
+     - CPU over 308d078's
+   * - 308d078, bisection of the pin capacitance, 24 points a deck
+     - 30192, 3859
+     - 4189 s
+     - 2235 s
+     - 1
+   * - ff232f4, one sweep a corner, 48 points a deck
+     - 28215, 950
+     - 3662 s
+     - 1846 s
+     - 0.87
+   * - b5d77ae, cell centres decided by their neighbours
+     - 22722, 944
+     - 3115 s
+     - 1572 s
+     - 0.74
+
+The ratio is 0.74, still short of 0.6. At slow_0.6_-55 the same clone of b5d77ae took 7667
+transients in 329 runs, 955 s of CPU and 486 s of wall time with ``-j 2``.
 
 The rows cost the rest. ``reports/step_hold.py`` reruns every point of the CI sample's final grids
 at input slews of 0.3 ns or more (4000 points, records of the CI run of a6743e4) under char's rule

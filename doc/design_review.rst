@@ -41,7 +41,11 @@ we give the case that fails, our severity, the fix that the architecture now car
      - high
      - The project's Tcl walks ``find_timing_paths`` and writes each point's edge. Side states
        follow from the edges and side inputs.
-     - Not built yet. Architecture section 8, pending row ``plan:adders``.
+     - Built. ``tcl/adders_sta.tcl`` writes each stage's pins, nets, edges, arrivals, slews, load
+       and the ``when`` of every arc that matches its step to
+       ``build/adders/W/DESIGN.CORNER.path.json``, and ``egcarry/adders/sta.py`` reads it back and
+       fails on a stage whose edge, arc, arrival or slew is missing (``tests/test_adders_sta.py``).
+       CI runs it on both 32-bit adders at the four CI corners.
    * - 2
      - Unconditional arc times an unreachable state
      - An a21oi used as NOR2 with A2 tied high. STA keeps the unconditional B1 arc at its slowest
@@ -133,13 +137,14 @@ we give the case that fails, our severity, the fix that the architecture now car
      - ``adders`` checks each cell's library at every declared corner and fails by name.
        Black-box warnings are errors. The worst corner is chosen over the declared list. The edge
        configuration holds all seven cells.
-     - Built in part. ``signoff/egcarry_edges.toml`` holds all seven cells at slow_0.6_-55 and
-       its configuration passed whole in the CI run of 91b876d, which CI then left out for time
-       (finding 32). ``egcarry adders`` checks every cell's library at every declared corner before
+     - Built. ``signoff/egcarry_edges.toml`` holds all seven cells at slow_0.6_-55.
+       ``egcarry adders`` checks every cell's library at every declared corner before
        it runs and fails by the cell's name (``tests/test_adders_command.py``
        ``test_corner_missing_a_cell``, either corner lacking it), and its Yosys binding does the
-       same (``tests/test_adders_yosys.py``). The OpenSTA half and the worst corner come with
-       the timing (architecture section 8, pending row ``plan:adders``).
+       same (``tests/test_adders_yosys.py``). ``tests/test_adders_sta.py`` fails a black box on
+       OpenSTA's warning, and holds the worst corner over the declared list, in both orders, with
+       a missing corner and a corner with a left-out cell failing by name. CI runs the edge
+       configurations whole again.
    * - 11
      - Missed accuracy gate passes through the pending list
      - signoff ends OPEN with exit 0 when all that failed is listed, so a listed miss of an
@@ -183,15 +188,22 @@ we give the case that fails, our severity, the fix that the architecture now car
        tied inputs disable, so OpenSTA's own slew is that of the arc taken, and each whole path
        also prints OpenSTA's figure as it is, the bias. ``tests/test_paths.py``
        ``test_walker_takes_the_tied_state_slew`` holds a tied xor2 between two inverters on a
-       made-up library to a hand calculation. The adders' walker is not built yet (architecture
-       section 8, pending row ``plan:adders``).
+       made-up library to a hand calculation. The adders' walker writes each stage's arc slew from
+       ``report_dcalc`` on the arc taken and the pin's slew from before the disable, and
+       ``build/adders/W/reference.csv`` gives both biases for every tied NOR2 stage.
+       ``tests/test_adders_sta.py`` holds a tied NOR2 on a made-up library to a hand
+       calculation. No tied NOR2 on the 32-bit critical paths is entered on B1 at the four CI
+       corners.
    * - 15
      - One tau for both edges
      - inv_1 at ``typ_nom_25``, extracted view, rises at 3.03 ps/fF and falls at 2.50 ps/fF. For eight
        inverters one tau misses the per-edge sum by about 10 %, in a finding that is never gated.
      - high
      - tau per output edge, and D = sum of tau_e (g h + p) over the stages.
-     - Not built yet. Architecture sections 6 and 8, pending row ``plan:effort``.
+     - Built. ``egcarry effort`` gives tau per output edge, and the adders' LE estimate takes
+       each stage's tau from its own output edge (``egcarry/adders/reference.py``).
+       ``tests/test_adders_reference.py`` holds a three-stage sum to a hand calculation, and a
+       sum with one tau fails it.
    * - 16
      - Path deck cannot know the B1 state
      - a21oi B1 with A1 and A2 free has three states of one sense. At ``typ_nom_25``, extracted view,
@@ -199,7 +211,9 @@ we give the case that fails, our severity, the fix that the architecture now car
      - high
      - The walker writes the arc whose delay matches the stage's arrival step. Where that is not
        unique the deck times every matching state and keeps the slowest.
-     - Not built yet. Architecture section 8, pending row ``plan:adders``.
+     - Built. ``tcl/adders_sta.tcl`` lists every ``when`` whose delay matches the step, and the
+       path deck times each combination and keeps the slowest (``tests/test_adders_reference.py``,
+       unequal delays in both orders). A free input that no state fixes runs at both values.
    * - 17
      - Energy error budget needs thousands of additions
      - At activity 0.05 the toggles per addition vary by 55 %. A 1 % standard error from

@@ -20,6 +20,12 @@ Design
   to two instances within 0.5 %.
 - **Runs.** One ngspice run an arc steps h in a ``.control`` loop, both input edges in one
   transient, with the echo and settle checks of the other decks.
+- **Window.** Each half lasts 20 input slews at first. A run whose output or shaped node has not
+  settled within 2 % of its rail runs again with halves twice as long, up to 80 slews. The xor2
+  and mux2 arcs need 40 (38 of the 88 runs at the four CI corners). Halves of 40 slews for every
+  arc took 539 s of CPU there, and this rule 377 s, with g within 0.3 % and p within 0.9 % of the
+  longer halves' values and the same lines past 5 % (both runs on the same libraries, char of
+  ff232f4).
 - **Fit.** For each output edge, d from the pin's 50 % to the output's 50 % and the least-squares
   line d = a h + b. A line whose worst residual passes 5 % of d is left out and stands in
   ``signoff/pending``.

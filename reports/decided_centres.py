@@ -94,20 +94,21 @@ def against(old, new, corners, cells):
                                 worst = (share, cell, name, table, slew, load, was, now)
         share, cell, name, table, slew, load, was, now = worst
         unit = "fJ" if table in POWER else "ps"
-        rows.append([corner, arcs, changed, f"{share:.2f}",
-                     f"{cell} {name} {table} at {slew:g} / {load:g}, {1000 * was:.3f} to {1000 * now:.3f} {unit}"])
+        where = (f"{cell} {name} {table} at {slew:g} / {load:g}, {1000 * was:.3f} to {1000 * now:.3f} {unit}"
+                 if share > 0 else "every figure equal")
+        rows.append([corner, arcs, changed, f"{share:.2f}", where])
     return rows
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="centres that their eight neighbours decide, "
                                      "against their direct runs")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--build", default="build", help="char records made with every centre run")
     parser.add_argument("--corners", required=True)
     parser.add_argument("--cells", required=True)
     parser.add_argument("--run", required=True, help="the run that made the records, for the report")
-    parser.add_argument("--old", help="a build folder of the same sample under the old rule, every centre run")
-    parser.add_argument("--old-run", help="the run that made the old build's records")
+    parser.add_argument("--new", help="a build folder of the same sample with decided centres")
+    parser.add_argument("--new-run", help="the run that made the new build's records")
     parser.add_argument("--out", default=str(ROOT / "reports" / "decided_centres.md"))
     args = parser.parse_args(argv)
     command, commit, day = identity(ROOT, SCRIPT, argv)
@@ -157,16 +158,16 @@ def main(argv):
     lines += ["", "The worst decided centre of each corner:", ""]
     lines += table(["corner", "cell", "arc", "table", "slew (ns) / load (pF)", "predicted error",
                     "direct error", "of the bound"], worst)
-    if args.old:
-        if not args.old_run:
-            raise ReportError("--old needs --old-run")
-        compared = against(records(args.old, corners, cells), found, corners, cells)
+    if args.new:
+        if not args.new_run:
+            raise ReportError("--new needs --new-run")
+        compared = against(found, records(args.new, corners, cells), corners, cells)
         lines += [
             "",
             "## Old rule against new",
             "",
-            f"The records of {args.old_run} ran every centre. Each figure of its tables is set against "
-            f"the table of {args.run} at the same point, bilinear where the new grid lacks it. The rule "
+            f"Each figure of the tables of {args.run}, which ran every centre, is set against the table "
+            f"of {args.new_run} at the same point, bilinear where the new grid lacks it. The rule "
             "of architecture section 12 is 0.5 % or a tenth of the figure's bound (0.2 ps, 0.1 fJ), "
             "whichever is larger, and the share column is the worst change as a share of it.",
             "",

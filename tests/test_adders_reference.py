@@ -2,6 +2,9 @@ import csv
 import json
 import os
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -495,3 +498,54 @@ def test_library_pins():
         ref.library_pins(folder, "schematic", "signoff/waveform_typ_nom_25.toml")("sg13g2_inv_1", "A", None)
     with pytest.raises(ref.DeckError, match="has 0 rise_capacitance"):
         found("sg13g2_inv_1", "Y", "rise")
+
+
+# PLANTED FAULT
+# tests/faults/deck_drops_off_path_cells.patch on a copy of the package: its deck of the same path
+# must miss the second deck by more than the check.
+FAULT = ROOT / "tests" / "faults" / "deck_drops_off_path_cells.patch"
+FAULTED_RUN = """
+import sys
+sys.path[:0] = [{copy!r}, {tests!r}]
+import egcarry
+assert egcarry.__file__.startswith({copy!r}), egcarry.__file__
+from egcarry import paths
+from egcarry.adders import reference as ref
+from egcarry.adders.verilog import parse
+from egcarry.cells import CELLS
+from egcarry.corners import corner
+from egcarry.kit import Kit
+from egcarry.spice.run import Runner
+import test_adders_reference as case
+kit = Kit()
+s = paths.setting(kit, corner("typ_nom_25", kit), list(CELLS), "schematic")
+runner = Runner(kit, jobs=1, build={build!r})
+try:
+    result = ref.time_path(ref.load_path(case.PATH), parse(case.VERILOG.read_text()),
+                           ref.load_spef(case.SPEF), case.pins, s, runner)
+finally:
+    runner.close()
+print("deck", result.whole.deck_delay, len(result.rows))
+"""
+
+
+def test_fault_deck_drops_off_path_cells(kit, tmp_path):
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    for folder in ("egcarry", "signoff", "tcl"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "--quiet", "-p1", "-d", str(copy), "-i", str(FAULT)], check=True)
+    run = subprocess.run([sys.executable, "-c", FAULTED_RUN.format(copy=str(copy), tests=str(ROOT / "tests"),
+                                                                   build=str(tmp_path / "build"))],
+                         capture_output=True, text=True, cwd=copy)
+    assert run.returncode == 0, run.stderr
+    faulted = float(re.search(r"^deck (\S+) ", run.stdout, re.M).group(1))
+
+    text = render(CASES / "ks8_s2_check.sp", netlist=kit.netlist("schematic", "sg13g2_inv_1"),
+                  input=hand_input(0.05))
+    runner = Runner(kit, jobs=1, build=tmp_path / "second")
+    try:
+        second = hand_delays(runner, "ks8_s2_check", text)
+    finally:
+        runner.close()
+    assert abs(faulted / second["rise"] - 1) > PATH_CHECK
