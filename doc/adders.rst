@@ -260,3 +260,139 @@ Stages, input to sum or co: Kogge-Stone 5, 6, 7 and 8 at 8, 16, 32 and 64 bits; 
 6, 7 and 9. At 64 bits the sparse tree's (31:0) feeds eight level-6 merges and four muxes, so
 two buf_8s take part of its load and the path through them gains a stage. Carry-merge gates:
 Kogge-Stone 27, 83, 227 and 579; sparse tree 11, 27, 63 and 143.
+
+Timing
+------
+
+``egcarry adders`` times both designs at every declared corner unless ``--without-timing`` is
+given. CI times the 32-bit designs at the four CI corners.
+
+- **Wires** (``egcarry/adders/wires.py``, slides "Wiring Load" and "Modeling interconnect cap."
+  of "Speed and Power Trade-offs: Applied to Adder Design"). One cell row a bit, the bit pitch the
+  core site's row height (3.78 um). A net spanning k bits is k pitches of Metal2, the trunk, plus
+  one cell width of Metal3 at the driver, the stub. R and C per um come from the tech LEF at
+  minimum width (both layers 0.515 ohm/um, Metal2 0.0930 fF/um, Metal3 0.0920 fF/um). The trunk
+  is one pi segment under 4 bits and four from 4 bits, and the stub is a pi of its own. Each sink
+  taps the trunk node nearest its bit. ``build/adders/W/DESIGN.spef`` carries it, with the taps
+  as 0 ohm resistors.
+- **OpenSTA** (``tcl/adders_sta.tcl``, ``egcarry/adders/sta.py``). The corner's per-cell
+  libraries, the netlist and the SPEF, every input at sg13g2_inv_1's FO4 slews from its char
+  record, every output loaded by four sg13g2_inv_1 A pins (the larger of the written rise and
+  fall capacitance). Any warning fails the corner. The walker records the arrival and each
+  output pin's slew as OpenSTA gives them, disables the edges that the ties disable (design
+  review, finding 37), takes the largest arrival over every output and both edges, and writes
+  each stage with the ``when`` of every arc whose delay matches its step and that arc's slew from
+  ``report_dcalc``. It writes the SDF and reads it back. The worst corner is taken over the
+  declared list, and a corner without a result or with a cell left out fails by name.
+- **Path deck** (``egcarry/adders/reference.py`` with the one-edge deck of ``egcarry/paths.py``,
+  template ``edge_path.sp``). Every on-path cell from the view's netlist in the state of the arc
+  OpenSTA took, every off-path cell on an on-path net with its other inputs non-controlling and
+  its output into a capacitor of its STA load, the SPEF's RC of every on-path net, the driver
+  shape of the corner's configuration at OpenSTA's input slew and the output load. Each stage is
+  driven by its own simulated edge. Where several states match a stage, each combination gets its
+  deck and the slowest is kept. OpenSTA's arrival must lie within 10 % of the deck's delay, or
+  the command fails after writing ``build/adders/W/reference.csv``.
+- **LE estimate.** D = sum of tau_e (g h + p), g and p from ``build/effort/CORNER.csv`` for the
+  stage's input, state and output edge, tau of that edge, and h = (C on-path + C off-path + C wire)
+  / C in with the written pin capacitances. A stage without its effort row leaves the estimate
+  empty and says so in ``build/adders/W/estimate.csv``. It is a finding and never a gate.
+
+``tests/test_adders_wires.py`` holds one net's R and C to a hand calculation on a made-up LEF whose
+layers differ, and reads a two-net SPEF in OpenSTA with its total capacitance asserted.
+``tests/test_adders_sta.py`` holds a tied NOR2 stage on a made-up library to a hand calculation.
+``tests/test_adders_reference.py`` holds the builder's deck of three stages of the 8-bit
+Kogge-Stone to a second deck written apart in ``tests/cases/adders_deck/`` within 0.5 %, and
+``tests/faults/deck_drops_off_path_cells.patch`` must miss that second deck.
+
+Results at 32 bits
+~~~~~~~~~~~~~~~~~~
+
+Both designs had seven stages on their slowest path at every corner. The figures below are the CI
+run of 03adeba, extracted view. slow_0.6_-55 rests on an extrapolation of the models.
+
+.. list-table:: OpenSTA against the path deck, and the LE estimate against the deck (CI run of 03adeba)
+   :header-rows: 1
+
+   * - design
+     - corner
+     - OpenSTA
+     - path
+     - path deck
+     - STA off the deck
+     - worst stage
+     - LE off the deck
+   * - Kogge-Stone
+     - typ_nom_25
+     - 1.0376 ns
+     - b[0] rise to s[24] rise
+     - 1017.4 ps
+     - +2.0 %
+     - +14.9 %, gm_23_5 o21ai A2
+     - +7.2 %
+   * - Kogge-Stone
+     - slow_nom_125
+     - 1.6525 ns
+     - b[0] rise to s[24] rise
+     - 1601.6 ps
+     - +3.2 %
+     - +16.2 %, gm_23_5 o21ai A2
+     - +8.1 %
+   * - Kogge-Stone
+     - fast_nom_-40
+     - 0.6734 ns
+     - a[0] rise to s[24] rise
+     - 670.2 ps
+     - +0.5 %
+     - +12.1 %, gm_23_5 o21ai A2
+     - +6.7 %
+   * - Kogge-Stone
+     - slow_0.6_-55
+     - 24.3032 ns
+     - a[2] rise to s[31] rise
+     - 23245.4 ps
+     - +4.6 %
+     - +9.6 %, gm_30_5 o21ai A2
+     - +20.9 %
+   * - sparse tree
+     - typ_nom_25
+     - 1.4215 ns
+     - a[1] rise to s[31] fall
+     - 1465.6 ps
+     - -3.0 %
+     - -14.7 %, gm_15_4 a21oi A2
+     - +6.9 %
+   * - sparse tree
+     - slow_nom_125
+     - 2.2566 ns
+     - a[1] rise to s[31] fall
+     - 2304.2 ps
+     - -2.1 %
+     - -12.6 %, gm_15_4 a21oi A2
+     - +7.2 %
+   * - sparse tree
+     - fast_nom_-40
+     - 0.9341 ns
+     - a[1] rise to s[31] fall
+     - 973.8 ps
+     - -4.1 %
+     - -14.0 %, gm_15_4 a21oi A2
+     - +6.5 %
+   * - sparse tree
+     - slow_0.6_-55
+     - 32.1393 ns
+     - a[1] rise to s[31] fall
+     - 33183.7 ps
+     - -3.1 %
+     - +10.5 %, gm_3_2 a21oi A2
+     - +5.9 %
+
+- The worst corner is slow_0.6_-55 for both designs.
+- Our sparse tree is slower than our Kogge-Stone at every corner. At typ_nom_25 its path deck
+  takes 1465.6 ps against 1017.4 ps, 44 % more. Its tree carries drive the select pins of the
+  side path's mux2s as well as the next merges, so gm_3_2, gm_7_3 and gm_15_4 see 21.7 to 29.4 fF
+  (h of 8.4 to 11.3), and our cells come in one size. The paper sizes its gates, and we do not.
+- The tied NOR2 stages on these paths are entered on A1, so the slew bias of design review
+  finding 14 does not arise there. The largest is pm_2_1 of Kogge-Stone at slow_0.6_-55, whose pin
+  slew before the disable was 0.52 % over its arc's.
+- The LE estimate lies 5.9 to 8.1 % over the deck at the shipped corners. At slow_0.6_-55 it is
+  20.9 % over for Kogge-Stone, whose path there starts at a[2] into a tied NOR2.

@@ -574,8 +574,8 @@ Corners past the shipped three
   command at each corner and serves every cell there.
 - **Edge configuration.** ``signoff/egcarry_edges.toml`` judges the seven cells at
   ``slow_0.6_-55`` with that corner's own driver shape. It includes no locked limits file, since
-  the locked one names the three shipped corners, and signoff notes so. CI does not run it
-  (below).
+  the locked one names the three shipped corners, and signoff notes so. CI runs it whole beside
+  the shipped configuration (below).
 - **Grid configurations.** Every other corner of the grid takes the shape of one configuration in
   ``signoff/grid/``, made by ``reports/grid_shapes.py``. Each corner gets its own loaded driver
   shape, and takes a shape already held if that moves sg13g2_inv_1's delay by under 1.5 % at three
@@ -606,8 +606,10 @@ We put the edge corner into ``.ci/run`` beside the shipped three and ran it on a
 A0&!A1, -1.55 %), ``egcarry paths`` (whole paths -4.1 to +2.4 % at slow_0.6_-55) and both signoff
 configurations whole, but the run took 2780 s, past the 45 minutes of design review finding 32.
 char alone took 2159 s for 37742 transients, against 1449 s for 28215 at the three shipped
-corners in the CI run of cdf36f4. CI therefore runs the three shipped corners only, and the edge
-corner's measured cost stands in ``plan:corner_grid``.
+corners in the CI run of cdf36f4. CI then ran the three shipped corners only. With the cell
+centres decided by their neighbours, char at the four corners took 1820 s for 30389 transients,
+and a clean clone's whole ``.ci/run`` with the edge corner in took 2593 s with ``-j 2`` on 2 cores
+(CI run of 03adeba). The edge corner is back in CI.
 
 The whole grid
 ~~~~~~~~~~~~~~
@@ -932,6 +934,16 @@ and 4.59 % in the CI run of f87caf0).
    * - whole ``.ci/run`` on 2 cores, empty HOME, the edge corner in (CI run of 91b876d)
      -
      - 2780 s
+   * - char of 7 cells at 4 corners, centres decided by their neighbours (CI run of 03adeba)
+     - 30389, 1273
+     - 1820 s
+   * - ``egcarry switching``, ``paths`` and ``effort`` at 4 corners (CI run of 03adeba)
+     - 302, 288 and 107 ngspice runs
+     - 101, 140 and 217 s
+   * - whole ``.ci/run`` on 2 cores, empty HOME, the edge corner in, the adders timed at 32 bits
+       (CI run of 03adeba)
+     -
+     - 2593 s
 
 char took 366 s longer at d9e1552 than at 85198c1 for 2 % more transients and runs. The supply
 and load integrals, the load's source and the machine's load share that, and we have not split

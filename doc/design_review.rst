@@ -58,8 +58,8 @@ we give the case that fails, our severity, the fix that the architecture now car
        ``tests/test_built.py`` runs OpenSTA on ``tests/cases/tied/nor2.v`` with the typ_nom_25
        library. The B1 arrival equals the written table of the reachable state (A1 low, A2 high),
        not the slowest state's. ``signoff run`` passed ``arcs`` on all seven cells at the three
-       corners (CI run of 85198c1). The STA against path deck side is not built yet (architecture section
-       8, pending row ``plan:adders``).
+       corners (CI run of 85198c1). ``egcarry adders`` holds OpenSTA to the path deck within 10 % on
+       both 32-bit adders at the four CI corners, tied NOR2 stages included (CI run of 03adeba).
    * - 3
      - Effort rows have no side state
      - The three B1 states of a21oi differ in rise delay (153 to 199 ps at ``typ_nom_25``, extracted
@@ -68,8 +68,9 @@ we give the case that fails, our severity, the fix that the architecture now car
      - high
      - Effort rows keyed by the ``when`` state. The LE estimate uses the state that the path deck
        sets.
-     - Not built yet. Architecture sections 6 and 8, pending row ``plan:effort``. The states
-       come from the arc enumeration, which ``tests/test_cells.py`` covers.
+     - Built. Each row of ``build/effort/CORNER.csv`` carries its ``when``, and the adders' LE
+       estimate takes the row of the state the path deck set (``tests/test_adders_reference.py``).
+       The states come from the arc enumeration, which ``tests/test_cells.py`` covers.
    * - 4
      - Icarus rejects the kit's cell Verilog
      - iverilog 13 stops on xor2, a21oi, o21ai and mux2 ("ifnone with an edge-sensitive path"), so
@@ -83,7 +84,8 @@ we give the case that fails, our severity, the fix that the architecture now car
      - The LE finding would be missing at two of the CI corners.
      - low
      - Effort runs at every corner at which adders runs. A missing corner is a pending row.
-     - Not built yet. Architecture section 6, pending row ``plan:effort``.
+     - Built. CI runs ``egcarry effort`` and ``egcarry adders`` at the same four corners, and the
+       LE estimate fails with the command to run where ``build/effort/CORNER.csv`` is missing.
    * - 6
      - CI char sample too long for CI
      - With one ngspice process per point, most of it start-up, the planned CI sample takes hours
@@ -93,12 +95,10 @@ we give the case that fails, our severity, the fix that the architecture now car
        budget in counts, and the sample measured with ``-j 2`` in each issue.
      - Built in part. A timing deck takes up to 48 points of any slews in a ``.control`` loop
        (finding 29), and ``egcarry char`` prints its transient count and wall time. CI runs the
-       seven cells at the three shipped corners, char in 1846 s and the whole ``.ci/run`` in
-       1988 s with ``-j 2`` on 2 cores (CI run of 85198c1, ``doc/char.rst``). The energy tables
-       come from the same transients, and the switching-energy gate adds its own runs. Their CI
-       time is in ``doc/char.rst``. ``slow_0.6_-55`` runs under its own configuration outside CI,
-       since its char would add about 14 minutes with ``-j 2`` (architecture sections 5 and 13,
-       pending row ``plan:corner_grid``).
+       seven cells at the three shipped corners and slow_0.6_-55, char in 1820 s and the whole
+       ``.ci/run`` in 2593 s with ``-j 2`` on 2 cores (CI run of 03adeba, ``doc/char.rst``). The
+       energy tables come from the same transients, and the switching-energy gate adds its own
+       runs.
    * - 7
      - Refinement cap reached and tables still miss
      - From the kit's 7x7 grid with a 3 % threshold and a cap of 12 points an axis, the first pass
@@ -156,8 +156,10 @@ we give the case that fails, our severity, the fix that the architecture now car
        ``arcs`` or ``reference`` or a project gate. ``tests/test_pending.py`` covers a pending file
        with an accuracy row. The switching-energy gate (``egcarry switching``) fails its command
        and CI on a miss, and ``tests/test_switching.py`` covers its bound just past and just
-       inside, a table with a missing row and the worst item in both orders. The other gates are
-       not built yet (timed paths ``plan:adders``, inversion voltage ``plan:invert``).
+       inside, a table with a missing row and the worst item in both orders. The timed-path gates
+       of ``egcarry paths`` and ``egcarry adders`` fail their commands, and
+       ``tests/test_adders_reference.py`` holds the adders' 10 % just past and just inside in both
+       directions. The inversion-voltage gate is not built yet (``plan:invert``).
    * - 12
      - Monotonic rule rejects every energy table
      - The kit's own energy rows fall at large loads and its slew columns flatten to solver
@@ -246,8 +248,9 @@ we give the case that fails, our severity, the fix that the architecture now car
        not compared. ``egcarry paths`` holds stage 1 of each path to the definition on its own
        terms within 5 %. Crossing matching misses that check on 17 of 18 path edges at each
        shipped corner, by -6.8 to -33.5 % written over matched, and each miss stands in
-       ``signoff/pending`` (``reports/pin_capacitance.md``, clean clone of c09aadc). The edge
-       corner is not in CI yet (pending row ``plan:corner_grid``).
+       ``signoff/pending`` (``reports/pin_capacitance.md``, clean clone of c09aadc). At the edge
+       corner, in CI since 03adeba, the written sums lie 5 to 7 % over on six path edges, each in
+       ``signoff/pending``.
    * - 20
      - ``make test`` runs before the built files exist
      - On a clean clone the chain test finds no build/extracted and no library, and CI stops.
@@ -297,7 +300,7 @@ we give the case that fails, our severity, the fix that the architecture now car
      - Built in part. Both shapes are committed, and the spread (at most 1.5 % within the shipped
        configuration) and the sensitivity are in ``reports/driver_waveform.md`` (commit 0894f12).
        ``signoff/egcarry_edges.toml`` declares the slow_0.6_-55 shape, and char at that corner
-       drives it. It is not in CI yet (pending row ``plan:corner_grid``).
+       drives it, in CI since 03adeba.
    * - 25
      - A shaped edge in a charge-window capacitance counts the whole Miller charge
      - The value depends on where the window is cut. With the shaped edge the window gave inv_1 A
@@ -387,10 +390,11 @@ we give the case that fails, our severity, the fix that the architecture now car
      - The edge corner joins CI only once a measured ``.ci/run`` with ``-j 2`` and the edge corner
        ends within 45 minutes. Until then its char stays outside CI with its cost in
        ``plan:corner_grid``.
-     - Built in part. The capacitance search takes one sweep a corner and three pin runs a pin,
-       and a timing deck 48 points. char's ngspice CPU on the CI sample fell to 0.87 of 308d078's,
-       and the whole ``.ci/run`` took 2016 s (CI run of 28bb42f). The edge corner stays out of CI
-       (pending rows ``plan:corner_grid`` and ``plan:char_cost``).
+     - Built. The capacitance search takes one sweep a corner and three pin runs a pin, a timing
+       deck 48 points, and a cell centre that its eight neighbours decide is not run. char's CPU on
+       the CI sample fell to 0.74 of 308d078's (``doc/char.rst``). With the edge corner in, a clean
+       clone's ``.ci/run`` took 2593 s with ``-j 2`` on 2 cores (CI run of 03adeba), char 1820 s
+       for 30389 transients. The 0.6 of issue 22 is not met (pending row ``plan:char_cost``).
    * - 33
      - A 0.5 % rule on every figure cannot pass
      - Energy at char's step and at a four times shorter one differ by up to 0.28 fJ, 18 % of a
@@ -404,6 +408,9 @@ we give the case that fails, our severity, the fix that the architecture now car
        a change made to save cost. Its delay-matched values equal the bisection's to the printed
        0.001 fF for the nine pin and corner values of ``doc/char.rst``. ``reports/step_hold.py``
        holds two cheaper row rules to it, and both miss (``reports/step_hold.md``, run at a6743e4).
+       The decided cell centres are a change made to save cost, and char with them wrote the same
+       index and value in every table of the four CI corners as char without them
+       (``reports/decided_centres.md``).
    * - 34
      - Booking the pin's settled charge as ``internal_power`` fails both energy checks
      - nand2_2 A at typ_nom_25 settles at 6.19 fF against 4.24 fF delay matched, 2.8 fJ a toggle
@@ -433,9 +440,8 @@ we give the case that fails, our severity, the fix that the architecture now car
      - medium
      - One per-corner configuration for each shape group, run whole in CI beside its per-cell
        configuration.
-     - Built in part. ``signoff/egcarry_edges_corner_libs.toml`` judges
-       ``egcarry_slow_0.6_-55.lib`` with the edge shape. It is not in CI, as the edge corner is not
-       (finding 32, pending row ``plan:corner_grid``).
+     - Built. ``signoff/egcarry_edges_corner_libs.toml`` judges ``egcarry_slow_0.6_-55.lib`` with
+       the edge shape, whole in CI (SIGNOFF PASS in the CI run of 03adeba).
    * - 37
      - OpenSTA merges the slew of an edge that the ties disable
      - show_1 with a falling input at slow_0.6_-55 was +10.8 % off ngspice, past the 10 %

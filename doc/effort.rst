@@ -6,7 +6,7 @@ edge of the seven cells, with the setup of the tutorial's slides "Characterizati
 Characterization Setup for Static Gates" (architecture section 6). It writes
 ``build/effort/CORNER.csv``, a short table beside the tutorial's figures in
 ``build/effort/CORNER.md``, and keeps the raw delays in ``build/effort/CORNER.json``. CI runs it
-at the three shipped corners. ``slow_0.6_-55`` runs outside CI (``plan:effort``).
+at the three shipped corners and ``slow_0.6_-55``.
 
 Design
 ------
