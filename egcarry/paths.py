@@ -348,6 +348,13 @@ def _crossing(net, edge, level, start):
     return f"v({net}) val={level} td={start:.9g} {edge}=1"
 
 
+def _slew_measure(v, net, edge, start):
+    """trig and targ of a slew measure on the net's edge from start (s), at the levels v."""
+    low, high = (v["slew_low_rise"], v["slew_high_rise"]) if edge == "rise" else \
+        (v["slew_high_fall"], v["slew_low_fall"])
+    return f"trig {_crossing(net, edge, low, start)} targ {_crossing(net, edge, high, start)}"
+
+
 def measures(s, case, t):
     """The .measure lines and the echo line of each half."""
     v = levels(s.header, s.vdd)
@@ -363,9 +370,7 @@ def measures(s, case, t):
             fields.append(f"{name}=$&{name}_{half}")
 
         def slew(net, edge):
-            low, high = (v["slew_low_rise"], v["slew_high_rise"]) if edge == "rise" else \
-                (v["slew_high_fall"], v["slew_low_fall"])
-            return f"trig {_crossing(net, edge, low, start)} targ {_crossing(net, edge, high, start)}"
+            return _slew_measure(v, net, edge, start)
 
         meas("input_slew", slew("in", input_edge))
         for stage, edge_in, edge_out in edges(case, input_edge):
@@ -820,15 +825,19 @@ def check(kit, corners, chosen, runner, pending, view="extracted", build="build"
 
 
 # WRITTEN FANOUT
-def pin_capacitance(path, cell, pin, edge):
-    """A pin's written rise_capacitance or fall_capacitance (pF)."""
+def read_library(path):
+    """The parsed Liberty file."""
     try:
-        library = parse_liberty(Path(path).read_text())
+        return parse_liberty(Path(path).read_text())
     except OSError as error:
         raise PathError(f"{path}: {error}")
     except Exception as error:
         raise PathError(f"{path} does not parse: {error}")
 
+
+def pin_value(library, path, cell, pin, name):
+    """A pin's one positive attribute name (pF for a capacitance) of a parsed library; path names
+    the file in errors."""
     # Count groups and attributes here: liberty-parser's get_group and get_attribute assert on
     # none or two.
     groups = library.get_groups("cell", cell)
@@ -837,19 +846,24 @@ def pin_capacitance(path, cell, pin, edge):
     pins = groups[0].get_groups("pin", pin)
     if len(pins) != 1:
         raise PathError(f"{path}: {cell} has {len(pins)} pins {pin}, one expected")
-    values = pins[0].get_attributes(f"{edge}_capacitance")
+    values = pins[0].get_attributes(name)
     if not values:
-        raise PathError(f"{path}: {cell} {pin} has no {edge}_capacitance")
+        raise PathError(f"{path}: {cell} {pin} has no {name}")
     if len(values) > 1:
-        raise PathError(f"{path}: {cell} {pin} has {len(values)} {edge}_capacitance, one expected")
+        raise PathError(f"{path}: {cell} {pin} has {len(values)} {name}, one expected")
     value = values[0]
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise PathError(f"{path}: {cell} {pin} {edge}_capacitance is {value}, not a number")
+        raise PathError(f"{path}: {cell} {pin} {name} is {value}, not a number")
     if not (math.isfinite(number) and number > 0):
-        raise PathError(f"{path}: {cell} {pin} {edge}_capacitance is {value}")
+        raise PathError(f"{path}: {cell} {pin} {name} is {value}")
     return number
+
+
+def pin_capacitance(path, cell, pin, edge):
+    """A pin's written rise_capacitance or fall_capacitance (pF)."""
+    return pin_value(read_library(path), path, cell, pin, f"{edge}_capacitance")
 
 
 def written_fanout(case, library_folder, edge):
@@ -996,9 +1010,7 @@ def edge_measures(s, d):
         fields.append(f"{name}=$&{name}")
 
     def slew(node, edge):
-        low, high = (v["slew_low_rise"], v["slew_high_rise"]) if edge == "rise" else \
-            (v["slew_high_fall"], v["slew_low_fall"])
-        return f"trig {_crossing(node, edge, low, 0.0)} targ {_crossing(node, edge, high, 0.0)}"
+        return _slew_measure(v, node, edge, 0.0)
 
     meas("input_slew", slew(d.source, d.edge))
     trig = f"trig {_crossing(d.source, d.edge, v[f'input_{d.edge}'], 0.0)}"

@@ -1,8 +1,8 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
+from egcarry import char
 from egcarry.char.timing import (ABSOLUTE, CENTRE_SHARE, ENERGY_ABSOLUTE, POWER, RELATIVE, TABLES,
                                  centre_error)
 from egcarry.liberty.interp import bilinear
@@ -20,10 +20,13 @@ def records(build, corners, cells):
     found = {}
     for corner in corners:
         for cell in cells:
-            path = Path(build) / "char" / corner / f"{cell}.json"
-            if not path.is_file():
-                raise ReportError(f"{path} missing: run 'egcarry char' for {cell} at {corner}")
-            found[(corner, cell)] = json.loads(path.read_text())
+            try:
+                record = char.load(corner, cell, build)
+            except (FileNotFoundError, char.RecordError) as error:
+                raise ReportError(str(error))
+            if record["status"] != "passed":
+                raise ReportError(f"{record['record']}: {cell} at {corner} was left out by char")
+            found[(corner, cell)] = record
     return found
 
 

@@ -5,11 +5,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from hand_decks import hand_delays, hand_input
 
 from egcarry import paths
 from egcarry.adders import reference as ref
@@ -415,38 +415,26 @@ def test_read_effort_garbled(old, new, says):
 PATH_CHECK = 0.005
 
 
-def hand_input(slew, vdd=1.2):
-    """The typ_nom_25 shape, whose 0.2 and 0.8 points lie one table unit apart, rising from 0.1 ns
-    and falling from 3 ns."""
-    with open(ROOT / "signoff" / "waveform_typ_nom_25.toml", "rb") as handle:
-        table = tomllib.load(handle)["models"]["waveform"]
-    shares = [share for _, share in table]
-    span = table[shares.index(0.8)][0] - table[shares.index(0.2)][0]
-    points = ([(0.0, 0.0)] + [(1e-10 + t * slew * 1e-9 / span, vdd * s) for t, s in table]
-              + [(3e-9 + t * slew * 1e-9 / span, vdd * (1 - s)) for t, s in table])
-    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
-
-
-def hand_delays(runner, name, text):
-    output = runner.run(name, text).text
-    found = {key: float(value) for key, value in
-             re.findall(r"^(input_slew|fall_delay|rise_delay)\s+=\s+([-+0-9.eE]+)", output, re.M)}
-    assert sorted(found) == ["fall_delay", "input_slew", "rise_delay"], output
-    assert found["input_slew"] * 1e9 == pytest.approx(0.05, rel=1e-3)
-    return {"fall": found["fall_delay"] * 1e9, "rise": found["rise_delay"] * 1e9}
-
-
-def test_path_against_second_deck(kit, schematic, netlist, spef, tmp_path):
-    path = ref.load_path(PATH)
+@pytest.fixture(scope="module")
+def second_deck(kit, tmp_path_factory):
+    """The second deck's rise and fall delays (ns), and those without the gm_3_2 receiver."""
     text = render(CASES / "ks8_s2_check.sp", netlist=kit.netlist("schematic", "sg13g2_inv_1"),
-                  input=hand_input(0.05))
+                  input=hand_input(0.05, 0.05))
     receiver = "XGM32 ygm32 VDD k2 VSS VDD VSS sg13g2_a21oi_1\n"
     assert text.count(receiver) == 1
+    runner = Runner(kit, jobs=2, build=tmp_path_factory.mktemp("second_deck"))
+    try:
+        return (hand_delays(runner, "ks8_s2_check", text, 0.05),
+                hand_delays(runner, "ks8_s2_check_short", text.replace(receiver, ""), 0.05))
+    finally:
+        runner.close()
+
+
+def test_path_against_second_deck(kit, schematic, netlist, spef, second_deck, tmp_path):
+    second, short = second_deck
     runner = Runner(kit, jobs=2, build=tmp_path)
     try:
-        second = hand_delays(runner, "ks8_s2_check", text)
-        short = hand_delays(runner, "ks8_s2_check_short", text.replace(receiver, ""))
-        result = ref.time_path(path, netlist, spef, pins, schematic, runner)
+        result = ref.time_path(ref.load_path(PATH), netlist, spef, pins, schematic, runner)
     finally:
         runner.close()
     assert result.whole.deck_delay == pytest.approx(second["rise"], rel=PATH_CHECK)
@@ -496,7 +484,7 @@ def test_library_pins():
     assert values["rise"] != values["fall"]
     with pytest.raises(ref.DeckError, match="schematic view"):
         ref.library_pins(folder, "schematic", "signoff/waveform_typ_nom_25.toml")("sg13g2_inv_1", "A", None)
-    with pytest.raises(ref.DeckError, match="has 0 rise_capacitance"):
+    with pytest.raises(ref.DeckError, match="Y has no rise_capacitance"):
         found("sg13g2_inv_1", "Y", "rise")
 
 
@@ -529,7 +517,7 @@ print("deck", result.whole.deck_delay, len(result.rows))
 """
 
 
-def test_fault_deck_drops_off_path_cells(kit, tmp_path):
+def test_fault_deck_drops_off_path_cells(second_deck, tmp_path):
     copy = tmp_path / "copy"
     copy.mkdir()
     for folder in ("egcarry", "signoff", "tcl"):
@@ -541,11 +529,5 @@ def test_fault_deck_drops_off_path_cells(kit, tmp_path):
     assert run.returncode == 0, run.stderr
     faulted = float(re.search(r"^deck (\S+) ", run.stdout, re.M).group(1))
 
-    text = render(CASES / "ks8_s2_check.sp", netlist=kit.netlist("schematic", "sg13g2_inv_1"),
-                  input=hand_input(0.05))
-    runner = Runner(kit, jobs=1, build=tmp_path / "second")
-    try:
-        second = hand_delays(runner, "ks8_s2_check", text)
-    finally:
-        runner.close()
+    second, _ = second_deck
     assert abs(faulted / second["rise"] - 1) > PATH_CHECK

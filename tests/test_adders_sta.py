@@ -2,7 +2,6 @@ import copy
 import csv
 import json
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -15,7 +14,6 @@ CASES = ROOT / "tests" / "cases" / "adders_sta"
 ADDERS = ROOT / "tests" / "cases" / "adders"
 BUILD = Path(os.environ.get("EGCARRY_BUILD", ROOT / "build"))
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="sta not found on PATH")
 
 
 # HAND CALCULATION OF A TABLE LOOK-UP
@@ -62,7 +60,6 @@ def walk_tied(folder, slews, spef=None):
                     folder / "tied_nor2.sdf")
 
 
-@needs_sta
 def test_walker_takes_the_reachable_state(tmp_path):
     path = walk_tied(tmp_path, {"rise": 0.05, "fall": 0.06})
     assert (path["startpoint"], path["start_edge"], path["endpoint"], path["end_edge"]) == ("b", "rise", "s[0]", "fall")
@@ -97,7 +94,6 @@ def test_walker_takes_the_reachable_state(tmp_path):
     assert path["spef"] is None
 
 
-@needs_sta
 def test_walker_takes_the_other_edge_when_slower(tmp_path):
     # A slow falling input makes b falling to s[0] rising the slowest path.
     path = walk_tied(tmp_path, {"rise": 0.05, "fall": 0.3})
@@ -109,7 +105,6 @@ def test_walker_takes_the_other_edge_when_slower(tmp_path):
     assert path["stages"][0]["delay"] == pytest.approx(inverter_delay(0.3), abs=1e-6)
 
 
-@needs_sta
 def test_walker_reads_the_spef(tmp_path):
     path = walk_tied(tmp_path, {"rise": 0.05, "fall": 0.06}, CASES / "tied_nor2.spef")
     assert path["spef"] == str(CASES / "tied_nor2.spef")
@@ -122,14 +117,12 @@ def test_walker_reads_the_spef(tmp_path):
     assert gate["as_is_slew"] > 2 * gate["arc_slew"]
 
 
-@needs_sta
 def test_walker_writes_and_reads_sdf(tmp_path):
     path = walk_tied(tmp_path, {"rise": 0.05, "fall": 0.06})
     assert Path(path["sdf"]).read_text().count("IOPATH B1 Y") == 3
     assert f"adders_sta read back {path['sdf']}" in (tmp_path / "sta.log").read_text()
 
 
-@needs_sta
 def test_black_box_warning_fails(tmp_path):
     with pytest.raises(sta.StaError, match="sta said 'Warning"):
         sta.walk("black_box", 2, "typ_nom_25", "made_up", [CASES / "adders_sta.lib"], CASES / "black_box.v",
@@ -329,14 +322,11 @@ def test_output_load_takes_the_larger_edge(tmp_path, rise, fall):
     assert sta.output_load(tmp_path, "typ_nom_25") == pytest.approx(4 * 0.0021, rel=1e-12)
 
 
-def test_output_load_of_one_capacitance(tmp_path):
-    inverter_library(tmp_path, {"capacitance": 0.0020})
-    assert sta.output_load(tmp_path, "typ_nom_25") == pytest.approx(0.008, rel=1e-12)
-
-
 @pytest.mark.parametrize("capacitances, says", [
-    ({}, "has no capacitance"), ({"rise_capacitance": 0.002}, "without the other edge's"),
-    ({"capacitance": "x"}, "not a number"), ({"capacitance": 0}, "capacitance is 0"),
+    ({}, "has no rise_capacitance"), ({"rise_capacitance": 0.002}, "has no fall_capacitance"),
+    ({"capacitance": 0.002}, "has no rise_capacitance"),
+    ({"rise_capacitance": "x", "fall_capacitance": 0.002}, "not a number"),
+    ({"rise_capacitance": 0.002, "fall_capacitance": 0}, "fall_capacitance is 0"),
 ])
 def test_output_load_garbled(tmp_path, capacitances, says):
     inverter_library(tmp_path, capacitances)

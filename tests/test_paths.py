@@ -2,12 +2,12 @@ import json
 import math
 import re
 import threading
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from hand_decks import hand_delays, hand_input
 
 from egcarry import cli, paths
 from egcarry.cells import cell
@@ -400,27 +400,6 @@ def test_chain_runs(kit, schematic, tmp_path):
 STAGE_CHECK = 0.005
 
 
-def hand_input(rise_slew, fall_slew, vdd=1.2):
-    """The typ_nom_25 shape, whose 0.2 and 0.8 points lie one table unit apart, rising from 0.1 ns
-    and falling from 3 ns."""
-    with open(ROOT / "signoff" / "waveform_typ_nom_25.toml", "rb") as handle:
-        table = tomllib.load(handle)["models"]["waveform"]
-    shares = [share for _, share in table]
-    span = table[shares.index(0.8)][0] - table[shares.index(0.2)][0]
-    points = ([(0.0, 0.0)] + [(1e-10 + t * rise_slew * 1e-9 / span, vdd * s) for t, s in table]
-              + [(3e-9 + t * fall_slew * 1e-9 / span, vdd * (1 - s)) for t, s in table])
-    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
-
-
-def hand_delays(runner, name, text):
-    output = runner.run(name, text).text
-    found = {key: float(value) for key, value in
-             re.findall(r"^(input_slew|fall_delay|rise_delay)\s+=\s+([-+0-9.eE]+)", output, re.M)}
-    assert sorted(found) == ["fall_delay", "input_slew", "rise_delay"], output
-    assert found["input_slew"] * 1e9 == pytest.approx(SLEWS["rise"], rel=1e-3)
-    return {"fall": found["fall_delay"] * 1e9, "rise": found["rise_delay"] * 1e9}
-
-
 def test_stage_against_second_deck(kit, schematic, tmp_path):
     case = paths.read(CHAIN)
     text = render(paths.CASES / "stage_check.sp", netlist=kit.netlist("schematic", "sg13g2_inv_1"),
@@ -429,8 +408,8 @@ def test_stage_against_second_deck(kit, schematic, tmp_path):
     assert text.count(receiver) == 1
     runner = Runner(kit, jobs=1, build=tmp_path)
     try:
-        second = hand_delays(runner, "stage_check", text)
-        short = hand_delays(runner, "stage_check_short", text.replace(receiver, ""))
+        second = hand_delays(runner, "stage_check", text, SLEWS["rise"])
+        short = hand_delays(runner, "stage_check_short", text.replace(receiver, ""), SLEWS["rise"])
         measured, _ = paths.spice(schematic, case, SLEWS, runner)
     finally:
         runner.close()

@@ -1,6 +1,5 @@
 from pathlib import Path
 
-from ..cells import CELLS
 from ..liberty import corner_library
 from . import netlist, recount, reference, simulate, sta, verilog, wires, yosys
 from .graph import DESIGNS, check_width
@@ -28,12 +27,11 @@ def run(width, corners, build="build", kit=None, runner=None, view="extracted"):
     # LIBRARIES OF EVERY CORNER
     # Every corner is read before any run, so that a corner with a cell left out stops the command
     # by that cell's name (design review, finding 10).
+    try:
+        sta.check_libraries(build, corners)
+    except sta.StaError as error:
+        raise AdderError(str(error))
     for corner in corners:
-        found = {path.stem for path in corner_library.per_cell(build, corner)}
-        missing = [name for name in CELLS if name not in found]
-        if missing:
-            raise AdderError(f"corner {corner} has no written library of {', '.join(missing)}: "
-                             "the adders are not timed or bound there")
         if not corner_library.path_of(build, corner).is_file():
             raise AdderError(f"corner {corner} has no {corner_library.path_of(build, corner)}: run "
                              "'egcarry liberty' at that corner")

@@ -7,7 +7,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from .. import paths
 from ..cells import CELLS, CellError, arcs, evaluate, parse_function
@@ -294,31 +293,20 @@ def library_pins(folder, view, shape):
     cache = {}
 
     def pins(cell, pin, kind):
+        path = Path(folder) / f"{cell}.lib"
         if cell not in cache:
-            path = Path(folder) / f"{cell}.lib"
             if not path.is_file():
                 raise DeckError(f"{path} missing: run 'egcarry char' for {cell}")
             try:
                 check_provenance(path, view, shape)
-                cache[cell] = parse_liberty(path.read_text())
-            except LibertyError as error:
+                cache[cell] = paths.read_library(path)
+            except (LibertyError, paths.PathError) as error:
                 raise DeckError(str(error))
-            except Exception as error:
-                raise DeckError(f"{path} does not parse: {error}")
-        groups = cache[cell].get_groups("cell", cell)
-        found = groups[0].get_groups("pin", pin) if len(groups) == 1 else []
-        name = "capacitance" if kind is None else f"{kind}_capacitance"
-        values = found[0].get_attributes(name) if len(found) == 1 else []
-        if len(values) != 1:
-            raise DeckError(f"{folder}/{cell}.lib: {cell} pin {pin} has {len(values)} {name}, one "
-                                 "expected")
         try:
-            value = float(values[0])
-        except (TypeError, ValueError):
-            raise DeckError(f"{folder}/{cell}.lib: {cell} {pin} {name} is {values[0]}, not a number")
-        if not (math.isfinite(value) and value > 0):
-            raise DeckError(f"{folder}/{cell}.lib: {cell} {pin} {name} is {value}")
-        return value
+            return paths.pin_value(cache[cell], path, cell, pin,
+                                   "capacitance" if kind is None else f"{kind}_capacitance")
+        except paths.PathError as error:
+            raise DeckError(str(error))
 
     return pins
 

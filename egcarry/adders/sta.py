@@ -7,8 +7,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .. import paths
 from .. import waveform as waveforms
 from ..cells import CELLS
@@ -43,49 +41,17 @@ def input_transition(build, corner):
         raise StaError(str(error))
 
 
-def pin_capacitance(library, cell, pin):
-    """The pin's capacitance (pF): the larger of rise_capacitance and fall_capacitance where the
-    library gives both, which our writer does, else its capacitance."""
-    try:
-        parsed = parse_liberty(Path(library).read_text())
-    except OSError as error:
-        raise StaError(f"{library}: cannot be read ({error.strerror or error})")
-    except Exception as error:
-        raise StaError(f"{library} does not parse: {error}")
-    cells = parsed.get_groups("cell", cell)
-    if len(cells) != 1:
-        raise StaError(f"{library}: {len(cells)} cells {cell}, one expected")
-    pins = cells[0].get_groups("pin", pin)
-    if len(pins) != 1:
-        raise StaError(f"{library}: {cell} has {len(pins)} pins {pin}, one expected")
-    found = {}
-    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        values = pins[0].get_attributes(name)
-        if len(values) > 1:
-            raise StaError(f"{library}: {cell} {pin} has {len(values)} {name}, one expected")
-        if values:
-            try:
-                found[name] = float(values[0])
-            except (TypeError, ValueError):
-                raise StaError(f"{library}: {cell} {pin} {name} is {values[0]}, not a number")
-            if not (math.isfinite(found[name]) and found[name] > 0):
-                raise StaError(f"{library}: {cell} {pin} {name} is {values[0]}")
-    edges = [name for name in ("rise_capacitance", "fall_capacitance") if name in found]
-    if len(edges) == 2:
-        return max(found["rise_capacitance"], found["fall_capacitance"])
-    if edges:
-        raise StaError(f"{library}: {cell} {pin} gives {edges[0]} without the other edge's")
-    if "capacitance" not in found:
-        raise StaError(f"{library}: {cell} {pin} has no capacitance")
-    return found["capacitance"]
-
-
 def output_load(build, corner):
-    """FANOUT sg13g2_inv_1 A pins (pF) from our written library at the corner."""
+    """FANOUT sg13g2_inv_1 A pins (pF) from our written library at the corner, each at the larger of
+    its rise_capacitance and fall_capacitance."""
     library = Path(build) / "lib" / corner / f"{DRIVER}.lib"
     if not library.is_file():
         raise StaError(f"{library} missing: run 'egcarry char' for {DRIVER} at {corner}")
-    return FANOUT * pin_capacitance(library, DRIVER, "A")
+    try:
+        parsed = paths.read_library(library)
+        return FANOUT * max(paths.pin_value(parsed, library, DRIVER, "A", f"{edge}_capacitance") for edge in EDGES)
+    except paths.PathError as error:
+        raise StaError(str(error))
 
 
 def extrapolated(corner):
@@ -105,7 +71,7 @@ def check_libraries(build, corners):
         missing = [name for name in CELLS if name not in found]
         if missing:
             raise StaError(f"corner {corner} has no written library of {', '.join(missing)}: the "
-                           "adders are not timed there")
+                           "adders are not timed or bound there")
 
 
 # THE WALKER
